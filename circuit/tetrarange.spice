@@ -1,0 +1,16 @@
+* ------------------------------------------------------------------------------
+* tetrarange.spice  integrator and comparator of one channel
+* ------------------------------------------------------------------------------
+* Assembly of the leaves. The benches include it; it is not a listed cell.
+
+.include integrator.spice
+
+.subckt tetrarange vdda vssa vddd vref ibias we hold f1 f2 f3 f4 sel1 sel0 strobe decision
+
+Xint    vdda vssa vddd vref ibias we hold f1 f2 f3 f4 integrator
+Xcmp    vdda vssa vddd vref ibias hold sel1 sel0 strobe decision comparator
+
+* estimated wire loads, hold route to the comparator
+Xw_cmp  hold vssa cparasitic c=20f
+
+.ends tetrarange

@@ -19,6 +19,7 @@ RANGE_CYCLES = (8, 64, 512, 4096)   # integrate cycles of ranges 1 to 4
 VREF = 1.65
 FULL_SCALE = 1.0                    # volts below vref
 SETTLE = 5e-9                       # a sample is taken this long before its edge
+OVERLAP = 5e-3                      # trip decisions may disagree this close to the threshold
 
 
 class MeasureError(Exception):
@@ -237,6 +238,9 @@ def trip(table):
         (above if value_at(times, decisions, fall - SETTLE) > level else below).append(given)
     if not below or not above:
         raise MeasureError(f"the decision never changed over {len(below) + len(above)} strobes")
+    if max(below) > min(above) + OVERLAP:
+        raise MeasureError(f"decisions overlap by {(max(below) - min(above)) * 1e3:.1f} mV, so the output "
+                           "does not follow the input's sign")
     point = (max(below) + min(above)) / 2
     reference = value_at(times, column(table, "ref"), rises[0])
     threshold = (point - reference) * 1e3
@@ -363,14 +367,65 @@ def strapped(table, judged, ranges):
 
 def search(table):
     """Range on which the search ends, before and after the reset pulse that separates the two cases."""
+    reset, _ = split_cases(table)
+    ended = edges_of(table, "search_done", "rise")
+    first_case = [time for time in ended if time < reset]
+    second_case = [time for time in ended if time > reset]
+    return {"range_3u": range_at(table, first(first_case, "end of the first search") + 2 * CYCLE),
+            "range_400n": range_at(table, first(second_case, "end of the second search") + 2 * CYCLE)}
+
+
+def split_cases(table):
+    """Times of the one reset pulse that separates a deck's two cases."""
     resets = edges_of(table, "rst_n", "fall", scale(table)[0] + CYCLE)
     if len(resets) != 1:
         raise MeasureError(f"{len(resets)} reset pulses between the cases; the deck gives one")
-    ended = edges_of(table, "search_done", "rise")
-    first_case = [time for time in ended if time < resets[0]]
-    second_case = [time for time in ended if time > resets[0]]
-    return {"range_3u": range_at(table, first(first_case, "end of the first search") + 2 * CYCLE),
-            "range_400n": range_at(table, first(second_case, "end of the second search") + 2 * CYCLE)}
+    return resets[0], first(edges_of(table, "rst_n", "rise", resets[0]), "release of the second reset")
+
+
+def overrange(table):
+    """Current step on range 4 (first case) and reversed current (second case).
+
+    The step case reports the peak of |we - vref| from the step to the reset,
+    whether overrange was flagged, and the range on which the restarted search
+    ends (without a flag, the range of the last hold before the reset). The reversed case reports the peak from its first hold onward,
+    whether reversed was flagged, and the longest range converted on."""
+    times = scale(table)
+    reset, release = split_cases(table)
+    level = max(column(table, "vddd")) / 2
+    current = [value for time, value in zip(times, column(table, "icell")) if time < reset]
+    step = first(crossings(times, column(table, "icell"), half_swing(current), "rise"), "current step")
+    if step > reset:
+        raise MeasureError("the current step comes after the reset")
+    excursion = [abs(we - vref) for we, vref in zip(column(table, "we"), column(table, "vref"))]
+
+    def peak(start, stop):
+        inside = [value for time, value in zip(times, excursion) if start <= time <= stop]
+        if not inside:
+            raise MeasureError(f"no samples from {start:.4g} to {stop:.4g} s")
+        return max(inside) * 1e3
+
+    def flagged(name, start, stop):
+        return int(any(value > level for time, value in zip(times, column(table, name)) if start <= time <= stop))
+
+    flags = [time for time in edges_of(table, "overrange", "rise", step) if time < reset]
+    if flags:
+        ended = first([time for time in edges_of(table, "search_done", "rise", flags[0]) if time < reset],
+                      "end of the search restarted by the step") + 2 * CYCLE
+    else:
+        ended = first([fall - SETTLE for fall in edges_of(table, "hold_valid", "fall", step) if fall < reset][-1:],
+                      "hold after the step")
+    holds = [fall - SETTLE for fall in edges_of(table, "hold_valid", "fall", release)]
+    if not holds:
+        raise MeasureError("no hold in the reversed case")
+    return {
+        "step_we_peak_mv": peak(step, reset),
+        "step_overrange": int(bool(flags)),
+        "step_range": range_at(table, ended),
+        "reversed_we_peak_mv": peak(holds[0], times[-1]),
+        "reversed_flag": flagged("reversed", release, times[-1]),
+        "reversed_range_max": max(range_at(table, time) for time in holds),
+    }
 
 
 # ------------------------------------------------------------------------------
@@ -380,7 +435,7 @@ def search(table):
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["held", "inl", "offset", "comparator", "loop", "noise", "power",
-                                          "ranges", "transfer", "search"])
+                                          "ranges", "transfer", "search", "overrange"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--cdl", type=float, default=1e-9, help="double-layer capacitance of the bench's cell")
     options = parser.parse_args(arguments)
@@ -397,7 +452,8 @@ def main(arguments=None):
         elif options.bench == "transfer":
             figures = strapped(read_table(path), 2, (1, 2))
         else:
-            figures = {"inl": inl, "offset": offset, "noise": noise, "power": power, "search": search}[options.bench](read_table(path))
+            figures = {"inl": inl, "offset": offset, "noise": noise, "power": power, "search": search,
+                       "overrange": overrange}[options.bench](read_table(path))
     except MeasureError as error:
         print(f"error: {options.bench}: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,42 @@
+range search at 3 uA and at 0.4 uA
+* ------------------------------------------------------------------------------
+* search.sp  automatic range search on the whole channel
+* ------------------------------------------------------------------------------
+* The 3 uA case ends on range 1 when its fifth conversion starts, near 23 us.
+* A reset pulse from 24 to 25 us starts the 0.4 uA case, which ends on
+* range 2 near 135 us.
+.param cdl=1n
+.include environment.inc
+.include logic.inc
+.include ../circuit/tetrarange.spice
+
+* channel, cell and ADC load
+Xdut   vdda 0 vddd vref ibias we hold f1 f2 f3 f4 sel1 sel0 strobe decision tetrarange
+Xcell  we dl ref0 randles cdl={cdl}
+Cadc   hold 0 0.5p
+Icell  ref0 dl pwl(0 3u 24.5u 3u 24.51u 400n)
+
+* logic inputs
+Vrst   rst_n      0 pwl(0 0 1u 0 1.001u {vddd} 24u {vddd} 24.001u 0 25u 0 25.001u {vddd})
+Vauto  auto_range 0 {vddd}
+Vstr1  strap1     0 0
+Vstr0  strap0     0 0
+
+.tran 2n 136u 0 50n
+
+* waveforms for the post step
+.save v(rst_n) v(search_done) v(range1) v(range0) v(vddd)
+
+.control
+run
+let rst_n = v(rst_n)
+let search_done = v(search_done)
+let range1 = v(range1)
+let range0 = v(range0)
+let vddd = v(vddd)
+set wr_singlescale
+set wr_vecnames
+wrdata search.txt rst_n search_done range1 range0 vddd
+.endc
+
+.end

@@ -1,0 +1,358 @@
+// ------------------------------------------------------------------------------
+// tetrarange_ctrl.sv  conversion sequencer and range search
+// ------------------------------------------------------------------------------
+//
+// Status outputs refer to the conversion whose hold is valid. range, overrange,
+// search_done and reversed are loaded on the edge that starts the isolate
+// cycle and then stay put for the rest of that conversion and through the
+// integration of the next one. The only exception is reversed, which is also
+// set on the edge that ends r3 (after hold_valid has fallen) when the r3 check
+// finds the held value above the high tap.
+
+`timescale 1ns / 1ps
+
+module tetrarange_ctrl (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       auto_range,
+    input  logic [1:0] range_strap,
+    input  logic       decision,
+
+    output logic       f1,
+    output logic       f2,
+    output logic       f3,
+    output logic       f4,
+    output logic [1:0] sel,
+    output logic       strobe,
+    output logic [1:0] range,
+    output logic       hold_valid,
+    output logic       search_done,
+    output logic       overrange,
+    output logic       reversed
+);
+
+    // ------------------------------------------------------------------------------
+    // Constants
+    // ------------------------------------------------------------------------------
+
+    typedef enum logic [2:0] {
+        INTEGRATE = 3'd0,
+        ISOLATE   = 3'd1,
+        REREF     = 3'd2,
+        RELEASE   = 3'd3,
+        RECONNECT = 3'd4
+    } phase_t;
+
+    localparam logic [1:0] SEL_THR  = 2'b00;
+    localparam logic [1:0] SEL_LOW  = 2'b01;
+    localparam logic [1:0] SEL_HIGH = 2'b10;
+
+    localparam int REREF_CYCLES     = 4;
+    localparam int RELEASE_CYCLES   = 2;
+    localparam int RECONNECT_CYCLES = 3;
+    localparam int SEARCH_CYCLES    = 4;   // conversions per range while searching
+    localparam int SETTLED_CYCLES   = 16;  // conversions on the chosen range
+
+    function automatic logic [11:0] integrate_last(input logic [1:0] code);
+        case (code)
+            2'd0:    integrate_last = 12'd7;
+            2'd1:    integrate_last = 12'd63;
+            2'd2:    integrate_last = 12'd511;
+            default: integrate_last = 12'd4095;
+        endcase
+    endfunction
+
+    // ------------------------------------------------------------------------------
+    // Reset and strap synchronisers
+    // ------------------------------------------------------------------------------
+
+    logic       reset_meta, reset_sync_n;
+    logic       auto_meta, auto_sync;
+    logic [1:0] strap_meta, strap_sync;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            reset_meta   <= 1'b0;
+            reset_sync_n <= 1'b0;
+        end else begin
+            reset_meta   <= 1'b1;
+            reset_sync_n <= reset_meta;
+        end
+    end
+
+    always_ff @(posedge clk or negedge reset_sync_n) begin
+        if (!reset_sync_n) begin
+            auto_meta  <= 1'b0;
+            auto_sync  <= 1'b0;
+            strap_meta <= 2'd0;
+            strap_sync <= 2'd0;
+        end else begin
+            auto_meta  <= auto_range;
+            auto_sync  <= auto_meta;
+            strap_meta <= range_strap;
+            strap_sync <= strap_meta;
+        end
+    end
+
+    // ------------------------------------------------------------------------------
+    // Phase sequencer
+    // ------------------------------------------------------------------------------
+
+    phase_t      phase, phase_next;
+    logic [11:0] cycle, cycle_next;
+    logic [1:0]  conversion_range;
+    logic        boundary;
+
+    logic strobe_enable;
+    logic check_low, check_high, check_thr, check_rev;
+    logic trip_low, trip_high;
+
+    // A strobe ends on the rising edge that samples decision.
+    assign check_low  = strobe_enable && phase == INTEGRATE && cycle[1] == 1'b0;
+    assign check_high = strobe_enable && phase == INTEGRATE && cycle[1] == 1'b1;
+    assign check_thr  = strobe_enable && phase == REREF && cycle[1:0] == 2'd1;
+    assign check_rev  = strobe_enable && phase == REREF && cycle[1:0] == 2'd2;
+
+    assign trip_low  = check_low && !decision;
+    assign trip_high = check_high && decision;
+
+    always_comb begin
+        phase_next = phase;
+        cycle_next = cycle + 12'd1;
+        boundary   = 1'b0;
+
+        case (phase)
+            INTEGRATE:
+                if (trip_low || trip_high || cycle == integrate_last(conversion_range)) begin
+                    phase_next = ISOLATE;
+                    cycle_next = 12'd0;
+                end
+            ISOLATE: begin
+                phase_next = REREF;
+                cycle_next = 12'd0;
+            end
+            REREF:
+                if (cycle == 12'(REREF_CYCLES - 1)) begin
+                    phase_next = RELEASE;
+                    cycle_next = 12'd0;
+                end
+            RELEASE:
+                if (cycle == 12'(RELEASE_CYCLES - 1)) begin
+                    phase_next = RECONNECT;
+                    cycle_next = 12'd0;
+                end
+            RECONNECT:
+                if (cycle == 12'(RECONNECT_CYCLES - 1)) begin
+                    phase_next = INTEGRATE;
+                    cycle_next = 12'd0;
+                    boundary   = 1'b1;
+                end
+            default: begin
+                phase_next = RELEASE;
+                cycle_next = 12'd0;
+            end
+        endcase
+    end
+
+    always_ff @(posedge clk or negedge reset_sync_n) begin
+        if (!reset_sync_n) begin
+            phase <= RELEASE;
+            cycle <= 12'd0;
+        end else begin
+            phase <= phase_next;
+            cycle <= cycle_next;
+        end
+    end
+
+    // ------------------------------------------------------------------------------
+    // Range search
+    // ------------------------------------------------------------------------------
+
+    logic       auto_active;
+    logic       searching;
+    logic [1:0] search_range;
+    logic [1:0] search_count;
+    logic [2:0] small_votes;
+    logic [3:0] settled_count;
+    logic       conversion_settled;
+    logic       tripped_low, tripped_high, held_small;
+
+    logic       reversed_now, small_now;
+    logic [2:0] votes_now;
+
+    assign reversed_now = tripped_high || decision;
+    assign small_now    = held_small && !reversed_now;
+    assign votes_now    = small_votes + {2'b00, small_now};
+
+    // Conversion start
+    always_ff @(posedge clk or negedge reset_sync_n) begin
+        if (!reset_sync_n) begin
+            conversion_range   <= 2'd0;
+            conversion_settled <= 1'b0;
+            auto_active        <= 1'b0;
+        end else if (boundary) begin
+            auto_active <= auto_sync;
+            if (!auto_sync) begin
+                conversion_range   <= strap_sync;
+                conversion_settled <= 1'b0;
+            end else if (!auto_active) begin
+                conversion_range   <= 2'd0;
+                conversion_settled <= 1'b0;
+            end else begin
+                conversion_range   <= search_range;
+                conversion_settled <= !searching;
+            end
+        end
+    end
+
+    // Decision capture
+    always_ff @(posedge clk or negedge reset_sync_n) begin
+        if (!reset_sync_n) begin
+            tripped_low  <= 1'b0;
+            tripped_high <= 1'b0;
+            held_small   <= 1'b0;
+        end else begin
+            if (boundary) begin
+                tripped_low  <= 1'b0;
+                tripped_high <= 1'b0;
+            end else begin
+                if (trip_low)
+                    tripped_low <= 1'b1;
+                if (trip_high)
+                    tripped_high <= 1'b1;
+            end
+            if (check_thr)
+                held_small <= decision;
+        end
+    end
+
+    // Search update at the end of r3
+    always_ff @(posedge clk or negedge reset_sync_n) begin
+        if (!reset_sync_n) begin
+            searching     <= 1'b1;
+            search_range  <= 2'd0;
+            search_count  <= 2'd0;
+            small_votes   <= 3'd0;
+            settled_count <= 4'd0;
+        end else if (boundary && auto_sync && !auto_active) begin
+            searching     <= 1'b1;
+            search_range  <= 2'd0;
+            search_count  <= 2'd0;
+            small_votes   <= 3'd0;
+            settled_count <= 4'd0;
+        end else if (check_rev && auto_active) begin
+            if (tripped_low || tripped_high) begin
+                searching     <= 1'b1;
+                search_range  <= 2'd0;
+                search_count  <= 2'd0;
+                small_votes   <= 3'd0;
+            end else if (searching) begin
+                if (search_count != 2'(SEARCH_CYCLES - 1)) begin
+                    search_count <= search_count + 2'd1;
+                    small_votes  <= votes_now;
+                end else begin
+                    search_count <= 2'd0;
+                    small_votes  <= 3'd0;
+                    if (votes_now >= 3'd3)
+                        search_range <= search_range + 2'd1;
+
+                    // Range 4 is the last one, so reaching it ends the search.
+                    if (votes_now < 3'd3 || search_range == 2'd2) begin
+                        searching     <= 1'b0;
+                        settled_count <= 4'd0;
+                    end
+                end
+            end else if (settled_count == 4'(SETTLED_CYCLES - 1)) begin
+                searching     <= 1'b1;
+                search_range  <= 2'd0;
+                settled_count <= 4'd0;
+            end else begin
+                settled_count <= settled_count + 4'd1;
+            end
+        end
+    end
+
+    // ------------------------------------------------------------------------------
+    // Switch and comparator outputs
+    // ------------------------------------------------------------------------------
+
+    logic [1:0] range_next;
+    logic       comparator_active;
+
+    assign range_next        = boundary ? (!auto_sync ? strap_sync :
+                                           !auto_active ? 2'd0 : search_range)
+                                        : conversion_range;
+    assign comparator_active = range_next != 2'd0;
+
+    always_ff @(posedge clk or negedge reset_sync_n) begin
+        if (!reset_sync_n) begin
+            f1            <= 1'b1;
+            f2            <= 1'b0;
+            f3            <= 1'b1;
+            f4            <= 1'b1;
+            sel           <= SEL_THR;
+            strobe_enable <= 1'b0;
+            hold_valid    <= 1'b0;
+        end else begin
+            f1            <= 1'b1;
+            f2            <= 1'b0;
+            f3            <= 1'b0;
+            f4            <= 1'b0;
+            sel           <= SEL_THR;
+            strobe_enable <= 1'b0;
+            hold_valid    <= 1'b0;
+
+            case (phase_next)
+                INTEGRATE: begin
+                    f1 <= 1'b0;
+                    f2 <= 1'b1;
+                    if (comparator_active) begin
+                        sel           <= cycle_next[1] ? SEL_HIGH : SEL_LOW;
+                        strobe_enable <= cycle_next[0];
+                    end
+                end
+                REREF: begin
+                    f3 <= 1'b1;
+                    if (cycle_next[1:0] == 2'd2)
+                        sel <= SEL_HIGH;
+                    strobe_enable <= cycle_next[1:0] == 2'd1 || cycle_next[1:0] == 2'd2;
+                    hold_valid    <= cycle_next[1:0] == 2'd1 || cycle_next[1:0] == 2'd2;
+                end
+                RELEASE: begin
+                    f3 <= 1'b1;
+                    f4 <= 1'b1;
+                end
+                RECONNECT:
+                    f2 <= cycle_next != 12'd0;
+                default: ;
+            endcase
+        end
+    end
+
+    // strobe_enable only changes just after a rising edge, while clk is high,
+    // so the gate cannot glitch.
+    assign strobe = strobe_enable & ~clk;
+
+    // ------------------------------------------------------------------------------
+    // Status outputs
+    // ------------------------------------------------------------------------------
+
+    always_ff @(posedge clk or negedge reset_sync_n) begin
+        if (!reset_sync_n) begin
+            range       <= 2'd0;
+            overrange   <= 1'b0;
+            reversed    <= 1'b0;
+            search_done <= 1'b0;
+        end else begin
+            if (phase == INTEGRATE && phase_next == ISOLATE) begin
+                range       <= conversion_range;
+                overrange   <= tripped_low || tripped_high || trip_low || trip_high;
+                reversed    <= tripped_high || trip_high;
+                search_done <= conversion_settled;
+            end else if (check_rev && decision) begin
+                reversed <= 1'b1;
+            end
+        end
+    end
+
+endmodule

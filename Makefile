@@ -1,44 +1,55 @@
 # ------------------------------------------------------------------------------
-# Makefile  logic build, tests and the main run of Tetrarange
+# Makefile  logic builds and the RTL testbench
 # ------------------------------------------------------------------------------
+
 IVERILOG ?= iverilog
 VVP      ?= vvp
-PYTHON   ?= python3
+YOSYS    ?= yosys
 
-RTL   := rtl/tetrarange_ctrl.sv rtl/tetrarange_cosim.sv
-COSIM := build/cosim/tetrarange_cosim.vvp
+RTL      := rtl/tetrarange_ctrl.sv
+COSIM    := build/cosim/tetrarange_cosim.vvp
+TB       := build/rtl/tetrarange_ctrl_tb.vvp
 
-.PHONY: all test test-python test-rtl ranges clean
+.PHONY: all test-rtl synth-check clean
 
 all: $(COSIM)
 
-# d_cosim loads this file through ngspice's ivlng
-$(COSIM): $(RTL)
-	mkdir -p $(dir $@)
-	$(IVERILOG) -g2012 -o $@ -s tetrarange_cosim $(RTL)
+# ------------------------------------------------------------------------------
+# d_cosim image
+# ------------------------------------------------------------------------------
+
+$(COSIM): rtl/tetrarange_cosim.sv $(RTL)
+	mkdir -p $(@D)
+	$(IVERILOG) -g2012 -o $@ -s tetrarange_cosim $^
 
 # ------------------------------------------------------------------------------
-# Tests
+# RTL testbench
 # ------------------------------------------------------------------------------
+
+$(TB): tests/rtl/tetrarange_ctrl_tb.sv $(RTL)
+	mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -o $@ -s tetrarange_ctrl_tb $^
+
+test-rtl: $(TB)
+	$(VVP) -N $(TB) </dev/null
+
+synth-check:
+	$(YOSYS) -q -p "read_slang $(RTL); synth -top tetrarange_ctrl; check -assert"
+
+clean:
+	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Project tests and the main run
+# ------------------------------------------------------------------------------
+
+.PHONY: test test-python ranges
 
 test: test-python test-rtl
 
 test-python:
-	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+	python3 -m unittest discover -s tests -p 'test_*.py'
 
-test-rtl: build/rtl/tb_tetrarange_ctrl.vvp
-	$(VVP) -n $<
-
-build/rtl/tb_tetrarange_ctrl.vvp: tests/rtl/tb_tetrarange_ctrl.sv $(RTL)
-	mkdir -p $(dir $@)
-	$(IVERILOG) -g2012 -o $@ -s tb_tetrarange_ctrl $^
-
-# ------------------------------------------------------------------------------
-# Main run: four strapped ranges at typical
-# ------------------------------------------------------------------------------
-
-ranges: $(COSIM)
+# four strapped ranges at typical
+ranges: all
 	signoff sim signoff/tetrarange.toml ranges --corner typical
-
-clean:
-	rm -rf build spec

@@ -33,7 +33,7 @@ XMls4     ls     lsb    vdda  vdda  sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p p
 * Gate logic
 * ------------------------------------------------------------------------------
 
-* closing edge only is delayed: sb follows lsb but falls through a weak pull-down
+* sb follows lsb but falls through a weak pull-down, so only closing is delayed
 XMdl1n    dly    lsb    vssa  vssa  sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMdl1p    dly    lsb    vdda  vdda  sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * slow fall, 5 ns or more at fast_hot

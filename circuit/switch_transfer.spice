@@ -54,4 +54,10 @@ XMn       a      gn     b     vssa  sg13_hv_nmos w=30u l=0.45u ng=3 as=7.2p ad=7
 * keeps Rb flat up to 1.8 V
 XMp       a      gp     b     vdda  sg13_hv_pmos w=70u l=0.45u ng=7 as=14.8p ad=14.8p ps=82.96u pd=82.96u
 
+* half-size dummies on b take back the channel charge F2b leaves on the hold
+* half of Mn
+XMdn      b      gp     b     vssa  sg13_hv_nmos w=15u l=0.45u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u
+* half of Mp
+XMdp      b      gn     b     vdda  sg13_hv_pmos w=35u l=0.45u ng=7 as=7.4p ad=7.4p ps=42.96u pd=42.96u
+
 .ends switch_transfer

@@ -1,13 +1,6 @@
 // ------------------------------------------------------------------------------
 // tetrarange_ctrl.sv  conversion sequencer and range search
 // ------------------------------------------------------------------------------
-//
-// Status outputs refer to the conversion whose hold is valid. range, overrange,
-// search_done and reversed are loaded on the edge that starts the isolate
-// cycle and then stay put for the rest of that conversion and through the
-// integration of the next one. The only exception is reversed, which is also
-// set on the edge that ends r3 (after hold_valid has fallen) when the r3 check
-// finds the held value above the high tap.
 
 `timescale 1ns / 1ps
 
@@ -226,7 +219,7 @@ module tetrarange_ctrl (
         end
     end
 
-    // Search update at the end of r3
+    // Search update after the high check
     always_ff @(posedge clk or negedge reset_sync_n) begin
         if (!reset_sync_n) begin
             searching     <= 1'b1;
@@ -329,14 +322,39 @@ module tetrarange_ctrl (
         end
     end
 
-    // strobe_enable only changes just after a rising edge, while clk is high,
-    // so the gate cannot glitch.
-    assign strobe = strobe_enable & ~clk;
+    // ------------------------------------------------------------------------------
+    // Strobe
+    // ------------------------------------------------------------------------------
+
+    // The strobe is the XOR of a falling-edge and a rising-edge flop rather than
+    // strobe_enable gated with the clock. Only one input changes at each edge, so
+    // it cannot glitch, and the flow times it as an ordinary flop-to-port path.
+    logic strobe_rise, strobe_fall;
+
+    always_ff @(negedge clk or negedge reset_sync_n) begin
+        if (!reset_sync_n)
+            strobe_rise <= 1'b0;
+        else if (strobe_enable)
+            strobe_rise <= ~strobe_rise;
+    end
+
+    always_ff @(posedge clk or negedge reset_sync_n) begin
+        if (!reset_sync_n)
+            strobe_fall <= 1'b0;
+        else
+            strobe_fall <= strobe_rise;
+    end
+
+    assign strobe = strobe_rise ^ strobe_fall;
 
     // ------------------------------------------------------------------------------
     // Status outputs
     // ------------------------------------------------------------------------------
 
+    // Status is loaded on the edge that ends the integration and holds through
+    // the next integration, so it belongs to the hold that is valid. reversed is
+    // the exception: the high check in re-reference can still set it on the edge
+    // after hold_valid falls.
     always_ff @(posedge clk or negedge reset_sync_n) begin
         if (!reset_sync_n) begin
             range       <= 2'd0;

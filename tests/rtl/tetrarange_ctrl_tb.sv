@@ -1,0 +1,602 @@
+// ------------------------------------------------------------------------------
+// tetrarange_ctrl_tb.sv  self-checking testbench of the sequencer
+// ------------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module tetrarange_ctrl_tb;
+
+    // ------------------------------------------------------------------------------
+    // Constants
+    // ------------------------------------------------------------------------------
+
+    localparam real PERIOD    = 250.0;
+    localparam real VREF      = 1.65;
+    localparam real TAP_THR   = 1.55;
+    localparam real TAP_LOW   = 0.45;
+    localparam real TAP_HIGH  = 1.75;
+    localparam real OUT_FLOOR = 0.45;
+    localparam real C_INT     = 20e-12;
+
+    localparam logic [1:0] SEL_THR  = 2'b00;
+    localparam logic [1:0] SEL_LOW  = 2'b01;
+    localparam logic [1:0] SEL_HIGH = 2'b10;
+
+    // switch patterns {f1, f2, f3, f4}
+    localparam logic [3:0] SW_INTEGRATE = 4'b0100;
+    localparam logic [3:0] SW_ISOLATE   = 4'b1000;
+    localparam logic [3:0] SW_REREF     = 4'b1010;
+    localparam logic [3:0] SW_RELEASE   = 4'b1011;
+    localparam logic [3:0] SW_RECONNECT = 4'b1000;
+    localparam logic [3:0] SW_TRANSFER  = 4'b1100;
+
+    localparam int MAX_REPORTED = 30;
+
+    function automatic int integrate_cycles(input int code);
+        return 8 << (3 * code);
+    endfunction
+
+    // ------------------------------------------------------------------------------
+    // Clock and device under test
+    // ------------------------------------------------------------------------------
+
+    logic clk = 1'b0;
+    always #(PERIOD / 2) clk = ~clk;
+
+    logic       rst_n;
+    logic       auto_range  = 1'b0;
+    logic [1:0] range_strap = 2'd0;
+    logic       decision    = 1'b0;
+
+    logic       f1, f2, f3, f4, strobe, hold_valid, search_done, overrange, reversed;
+    logic [1:0] sel, range;
+
+    tetrarange_ctrl dut (
+        .clk         (clk),
+        .rst_n       (rst_n),
+        .auto_range  (auto_range),
+        .range_strap (range_strap),
+        .decision    (decision),
+        .f1          (f1),
+        .f2          (f2),
+        .f3          (f3),
+        .f4          (f4),
+        .sel         (sel),
+        .strobe      (strobe),
+        .range       (range),
+        .hold_valid  (hold_valid),
+        .search_done (search_done),
+        .overrange   (overrange),
+        .reversed    (reversed)
+    );
+
+    wire [12:0] outputs = {f1, f2, f3, f4, sel, strobe, range,
+                           hold_valid, search_done, overrange, reversed};
+    wire [3:0]  switches = {f1, f2, f3, f4};
+
+    // ------------------------------------------------------------------------------
+    // Error counting
+    // ------------------------------------------------------------------------------
+
+    int failures       = 0;
+    int reset_unknowns = 0;
+
+    task automatic fail(input string message);
+        failures++;
+        if (failures <= MAX_REPORTED)
+            $display("FAIL  %10.1f ns  %s", $realtime, message);
+    endtask
+
+    // The summary must stay the last output, so a failing run ends in a silent
+    // $stop, which exits with status 1 under vvp -N.
+    task automatic finish();
+        $display("failures = %0d", failures);
+        $display("reset_unknowns = %0d", reset_unknowns);
+        if (failures != 0 || reset_unknowns != 0)
+            $stop(0);
+        $finish(0);
+    endtask
+
+    task automatic check(input logic condition, input string message);
+        if (condition !== 1'b1)
+            fail(message);
+    endtask
+
+    // ------------------------------------------------------------------------------
+    // Behavioural cell, integrator and comparator
+    // ------------------------------------------------------------------------------
+
+    // The running output is kept as a value at a time mark and a slope, so that a
+    // current step or a range-4 integration costs no simulation events.
+    real cell_current = 0.0;
+    real out_mark     = VREF;
+    real time_mark    = 0.0;
+    real hold_frozen  = VREF;
+    bit  integrating  = 1'b0;
+
+    function automatic real out_now();
+        real value;
+        if (!integrating)
+            return VREF;
+        value = out_mark - cell_current * ($realtime - time_mark) * 1e-9 / C_INT;
+        if (value < OUT_FLOOR)
+            value = OUT_FLOOR;
+        if (value > 3.3)
+            value = 3.3;
+        return value;
+    endfunction
+
+    function automatic real hold_now();
+        if (f2 === 1'b1)
+            return out_now();
+        return hold_frozen;
+    endfunction
+
+    function automatic real tap_now();
+        case (sel)
+            SEL_THR:  return TAP_THR;
+            SEL_LOW:  return TAP_LOW;
+            SEL_HIGH: return TAP_HIGH;
+            default:  return 0.0;
+        endcase
+    endfunction
+
+    task automatic set_current(input real amperes);
+        out_mark     = out_now();
+        time_mark    = $realtime;
+        cell_current = amperes;
+    endtask
+
+    // F1 closes on the edge that opens F2, so the held value is taken when F1
+    // closes. F4 returns the hold to vref.
+    always @(f1 or f2 or f4) begin
+        if (integrating && f1 !== 1'b0) begin
+            hold_frozen = out_now();
+            integrating = 1'b0;
+        end
+        if (!integrating && f1 === 1'b0) begin
+            out_mark    = VREF;
+            time_mark   = $realtime;
+            integrating = 1'b1;
+        end
+        if (f4 === 1'b1)
+            hold_frozen = VREF;
+    end
+
+    // latched comparator, 5 ns after the strobe rises
+    always @(posedge strobe) begin : comparator
+        logic result;
+        if (sel === 2'b11 || (^sel) === 1'bx)
+            fail("strobe with no valid tap selected");
+        result = hold_now() > tap_now();
+        #5 decision = result;
+    end
+
+    // ------------------------------------------------------------------------------
+    // Continuous checks
+    // ------------------------------------------------------------------------------
+
+    bit reset_seen = 1'b0;
+
+    always @(negedge rst_n)
+        reset_seen = 1'b1;
+
+    // Icarus 13 returns 1 from $isunknown of a concatenation inside an automatic
+    // task, so the reduction XOR is used, which is x when any bit is x or z.
+    task automatic check_known(input string where);
+        if (reset_seen && (^{outputs, strobe}) === 1'bx) begin
+            reset_unknowns++;
+            if (reset_unknowns <= MAX_REPORTED)
+                $display("FAIL  %10.1f ns  unknown output %b %s", $realtime, {outputs, strobe}, where);
+        end
+    endtask
+
+    always @(clk) begin
+        #1 check_known("after a clock edge");
+    end
+
+    always @(rst_n) begin
+        #1 check_known("after a reset edge");
+    end
+
+    always @(f2 or f3)
+        if (f2 === 1'b1 && f3 === 1'b1)
+            fail("F2 and F3 closed together");
+
+    // The strobe must rise only on a falling clock edge and fall only on a
+    // rising one, so any other strobe edge is a glitch.
+    always @(posedge strobe)
+        if (clk !== 1'b0)
+            fail("strobe rose while the clock was high");
+
+    always @(negedge strobe)
+        if (clk !== 1'b1 && rst_n === 1'b1)
+            fail("strobe fell while the clock was low");
+
+    // ------------------------------------------------------------------------------
+    // Sequence checker
+    // ------------------------------------------------------------------------------
+
+    // The checker walks the phase table in step with the device and keeps its own
+    // copy of the search. Inputs change only in mid-integration, well ahead of the
+    // boundary and of the two-flop synchronisers.
+    typedef struct packed {
+        int  number;
+        int  code;
+        int  length;
+        bit  tripped;
+        bit  reversed;
+        bit  settled;
+        bit  is_small;
+    } conversion_t;
+
+    conversion_t last;
+    event        conversion_done;
+    event        integrate_started;
+    int          conversion_number = 0;
+
+    bit model_auto      = 1'b0;
+    bit model_searching = 1'b1;
+    int model_range     = 0;
+    int model_count     = 0;
+    int model_votes     = 0;
+    int model_settled   = 0;
+
+    task automatic step_cycle(input logic [3:0] switches_expected,
+                              input logic [1:0] sel_expected,
+                              input logic       strobe_expected,
+                              input logic       hold_valid_expected,
+                              input string      phase_name);
+        logic [12:0] early;
+
+        @(posedge clk);
+        #60;
+        early = outputs;
+        if (switches !== switches_expected)
+            fail($sformatf("%s: switches %b, expected %b", phase_name, switches, switches_expected));
+        if (sel !== sel_expected)
+            fail($sformatf("%s: sel %b, expected %b", phase_name, sel, sel_expected));
+        if (hold_valid !== hold_valid_expected)
+            fail($sformatf("%s: hold_valid %b, expected %b", phase_name, hold_valid, hold_valid_expected));
+        if (strobe !== 1'b0)
+            fail($sformatf("%s: strobe high in the first half cycle", phase_name));
+
+        #130;
+        if (strobe !== strobe_expected)
+            fail($sformatf("%s: strobe %b in the second half cycle, expected %b",
+                           phase_name, strobe, strobe_expected));
+        if ({early[12:7], early[5:0]} !== {outputs[12:7], outputs[5:0]})
+            fail($sformatf("%s: outputs changed within the cycle", phase_name));
+    endtask
+
+    task automatic check_status(input conversion_t conversion, input string phase_name);
+        if (range !== 2'(conversion.code))
+            fail($sformatf("%s: range %0d, expected %0d", phase_name, range, conversion.code));
+        if (overrange !== conversion.tripped)
+            fail($sformatf("%s: overrange %b, expected %b", phase_name, overrange, conversion.tripped));
+        if (search_done !== conversion.settled)
+            fail($sformatf("%s: search_done %b, expected %b", phase_name, search_done, conversion.settled));
+        if (reversed !== conversion.reversed)
+            fail($sformatf("%s: reversed %b, expected %b", phase_name, reversed, conversion.reversed));
+    endtask
+
+    task automatic model_boundary(inout conversion_t conversion);
+        if (!auto_range) begin
+            conversion.code    = range_strap;
+            conversion.settled = 1'b0;
+        end else if (!model_auto) begin
+            model_searching    = 1'b1;
+            model_range        = 0;
+            model_count        = 0;
+            model_votes        = 0;
+            model_settled      = 0;
+            conversion.code    = 0;
+            conversion.settled = 1'b0;
+        end else begin
+            conversion.code    = model_range;
+            conversion.settled = !model_searching;
+        end
+        model_auto = auto_range;
+    endtask
+
+    task automatic model_search(input conversion_t conversion);
+        if (!model_auto)
+            return;
+
+        if (conversion.tripped) begin
+            model_searching = 1'b1;
+            model_range     = 0;
+            model_count     = 0;
+            model_votes     = 0;
+        end else if (model_searching) begin
+            model_count++;
+            model_votes += conversion.is_small;
+            if (model_count == 4) begin
+                if (model_votes >= 3)
+                    model_range++;
+                if (model_votes < 3 || model_range == 3) begin
+                    model_searching = 1'b0;
+                    model_settled   = 0;
+                end
+                model_count = 0;
+                model_votes = 0;
+            end
+        end else begin
+            model_settled++;
+            if (model_settled == 16) begin
+                model_searching = 1'b1;
+                model_range     = 0;
+                model_settled   = 0;
+            end
+        end
+    endtask
+
+    task automatic run_conversion();
+        conversion_t conversion;
+        logic        decision_thr, decision_high;
+        logic        strobe_expected;
+        logic [1:0]  sel_expected;
+        int          cycles;
+
+        conversion.number   = ++conversion_number;
+        conversion.tripped  = 1'b0;
+        conversion.reversed = 1'b0;
+        model_boundary(conversion);
+        cycles = integrate_cycles(conversion.code);
+
+        // integrate
+        // Icarus 13 ignores a break from a loop body that declares variables,
+        // so the per-cycle expectations are declared above.
+        conversion.length = 0;
+        for (int k = 0; k < cycles; k++) begin
+            sel_expected    = SEL_THR;
+            strobe_expected = 1'b0;
+            if (conversion.code != 0) begin
+                sel_expected    = (k % 4 < 2) ? SEL_LOW : SEL_HIGH;
+                strobe_expected = (k % 2 == 1);
+            end
+            step_cycle(SW_INTEGRATE, sel_expected, strobe_expected, 1'b0, "integrate");
+            conversion.length++;
+            if (k == 0)
+                -> integrate_started;
+
+            if (strobe_expected && sel_expected == SEL_LOW && decision == 1'b0)
+                conversion.tripped = 1'b1;
+            if (strobe_expected && sel_expected == SEL_HIGH && decision == 1'b1) begin
+                conversion.tripped  = 1'b1;
+                conversion.reversed = 1'b1;
+            end
+            if (conversion.tripped)
+                break;
+        end
+
+        // isolate and re-reference
+        step_cycle(SW_ISOLATE, SEL_THR, 1'b0, 1'b0, "isolate");
+        check_status(conversion, "isolate");
+        step_cycle(SW_REREF, SEL_THR, 1'b0, 1'b0, "re-reference 0");
+        step_cycle(SW_REREF, SEL_THR, 1'b1, 1'b1, "re-reference 1");
+        check_status(conversion, "re-reference 1");
+        decision_thr = decision;
+        step_cycle(SW_REREF, SEL_HIGH, 1'b1, 1'b1, "re-reference 2");
+        check_status(conversion, "re-reference 2");
+        decision_high = decision;
+        step_cycle(SW_REREF, SEL_THR, 1'b0, 1'b0, "re-reference 3");
+        conversion.reversed = conversion.reversed || decision_high;
+        conversion.is_small    = decision_thr && !decision_high;
+        check_status(conversion, "re-reference 3");
+
+        // release and reconnect
+        step_cycle(SW_RELEASE, SEL_THR, 1'b0, 1'b0, "release 0");
+        step_cycle(SW_RELEASE, SEL_THR, 1'b0, 1'b0, "release 1");
+        step_cycle(SW_RECONNECT, SEL_THR, 1'b0, 1'b0, "reconnect 0");
+        step_cycle(SW_TRANSFER, SEL_THR, 1'b0, 1'b0, "reconnect 1");
+        step_cycle(SW_TRANSFER, SEL_THR, 1'b0, 1'b0, "reconnect 2");
+        check_status(conversion, "reconnect 2");
+
+        model_search(conversion);
+        last = conversion;
+        -> conversion_done;
+    endtask
+
+    task automatic run_from_reset();
+        int release_cycles;
+
+        model_auto     = 1'b0;
+        release_cycles = 0;
+        while (1) begin
+            @(posedge clk);
+            #60;
+            if (switches === SW_RECONNECT)
+                break;
+            if (switches !== SW_RELEASE)
+                fail($sformatf("after reset: switches %b, expected release", switches));
+            release_cycles++;
+            if (release_cycles > 4) begin
+                fail("after reset: release lasts more than 4 cycles");
+                break;
+            end
+        end
+        if (release_cycles < 2)
+            fail($sformatf("after reset: release lasts %0d cycles", release_cycles));
+
+        #130;
+        step_cycle(SW_TRANSFER, SEL_THR, 1'b0, 1'b0, "first reconnect 1");
+        step_cycle(SW_TRANSFER, SEL_THR, 1'b0, 1'b0, "first reconnect 2");
+        forever
+            run_conversion();
+    endtask
+
+    always begin : sequence_checker
+        wait (rst_n === 1'b1);
+        run_from_reset();
+    end
+
+    always @(negedge rst_n)
+        disable sequence_checker;
+
+    // ------------------------------------------------------------------------------
+    // Scenario helpers
+    // ------------------------------------------------------------------------------
+
+    task automatic apply_reset(input int cycles);
+        @(negedge clk);
+        #20 rst_n = 1'b0;
+        #2;
+        check(switches === SW_RELEASE, "reset: switches not at the reset state without a clock edge");
+        repeat (cycles) begin
+            @(posedge clk);
+            #60;
+            check(switches === SW_RELEASE, "reset: switches left the reset state");
+            check(strobe === 1'b0 && hold_valid === 1'b0, "reset: strobe or hold_valid asserted");
+            check({range, search_done, overrange, reversed} === 5'b0, "reset: status not cleared");
+        end
+        @(negedge clk);
+        rst_n = 1'b1;
+    endtask
+
+    task automatic wait_conversions(input int count);
+        repeat (count)
+            @(conversion_done);
+    endtask
+
+    // Run until the search reports done and return the range it chose.
+    task automatic wait_search_done(input int limit, output int code, output int taken);
+        code  = -1;
+        taken = 0;
+        while (taken < limit) begin
+            @(conversion_done);
+            taken++;
+            if (last.settled) begin
+                code = last.code;
+                return;
+            end
+        end
+    endtask
+
+    task automatic search_case(input string label, input real amperes, input int expected_code);
+        int code, taken;
+
+        auto_range = 1'b1;
+        set_current(amperes);
+        apply_reset(4);
+        wait_search_done(40, code, taken);
+        $display("      %-18s range %0d after %0d conversions", label, code + 1, taken);
+        check(code == expected_code,
+              $sformatf("%s: search ended on range %0d, expected %0d", label, code + 1, expected_code + 1));
+    endtask
+
+    // ------------------------------------------------------------------------------
+    // Scenarios
+    // ------------------------------------------------------------------------------
+
+    initial begin
+        int code, taken, failures_before;
+        bit saw_reversed, saw_overrange, reached_range_4;
+
+        // reset from time zero
+        rst_n = 1'b0;
+        #1;
+        check(switches === SW_RELEASE, "reset: switches not at the reset state at time zero");
+        repeat (6) @(posedge clk);
+        @(negedge clk);
+        rst_n = 1'b1;
+
+        // strapped ranges and changes at the boundary
+        $display("test  strapped ranges 1 to 4, 5 nA");
+        set_current(5e-9);
+        for (int code_strap = 0; code_strap < 4; code_strap++) begin
+            @(integrate_started);
+            range_strap = 2'(code_strap);
+            @(conversion_done);
+            check(last.code == (code_strap + 3) % 4 || code_strap == 0,
+                  "strap: change took effect inside a conversion");
+            wait_conversions(2);
+            check(last.code == code_strap, $sformatf("strap: range %0d not reached", code_strap + 1));
+        end
+
+        // asynchronous reset in mid-integration
+        $display("test  reset during integration");
+        @(integrate_started);
+        repeat (3) @(posedge clk);
+        apply_reset(3);
+        range_strap = 2'd0;
+        wait_conversions(1);
+
+        // searches
+        $display("test  range search");
+        search_case("3 uA",    3e-6,  0);
+        search_case("0.4 uA",  0.4e-6, 1);
+        search_case("50 nA",   50e-9, 2);
+        search_case("8 nA",    8e-9,  3);
+
+        // restart after 16 settled conversions
+        $display("test  restart after 16 conversions");
+        search_case("3 uA",    3e-6,  0);
+        for (int n = 1; n < 16; n++) begin
+            @(conversion_done);
+            check(last.settled && last.code == 0, "restart: settled run shorter than 16 conversions");
+        end
+        @(conversion_done);
+        check(!last.settled && last.code == 0, "restart: search did not restart on range 1");
+        wait_search_done(8, code, taken);
+        check(code == 0 && taken == 4, "restart: second search did not end on range 1 after 4 conversions");
+
+        // current step on range 4
+        $display("test  step from 10 nA to 0.4 uA on range 4");
+        search_case("10 nA",   10e-9, 3);
+        @(integrate_started);
+        repeat (40) @(posedge clk);
+        set_current(0.4e-6);
+        @(conversion_done);
+        $display("      tripped after %0d of 4096 cycles", last.length);
+        check(last.code == 3 && last.tripped && last.length < 4096,
+              "step: range-4 integration did not end early with overrange");
+        @(conversion_done);
+        check(last.code == 0 && !last.settled, "step: search did not restart on range 1");
+        wait_search_done(20, code, taken);
+        check(code == 1, "step: search did not settle on range 2");
+
+        // reversed current
+        $display("test  reversed current, -1 uA");
+        auto_range = 1'b1;
+        set_current(-1e-6);
+        apply_reset(4);
+        saw_reversed    = 1'b0;
+        saw_overrange   = 1'b0;
+        reached_range_4 = 1'b0;
+        repeat (40) begin
+            @(conversion_done);
+            saw_reversed    |= last.reversed;
+            saw_overrange   |= last.tripped;
+            reached_range_4 |= (last.code == 3);
+        end
+        check(saw_reversed, "reversed: flag never raised");
+        check(saw_overrange, "reversed: integration never ended early");
+        check(!reached_range_4, "reversed: search climbed to range 4");
+
+        // back to straps and into the search again
+        $display("test  auto_range off and on");
+        auto_range  = 1'b0;
+        range_strap = 2'd2;
+        set_current(1e-9);
+        wait_conversions(3);
+        check(last.code == 2 && !last.settled, "mode: strap range 3 not taken");
+        @(integrate_started);
+        auto_range = 1'b1;
+        wait_conversions(2);
+        check(last.code == 0, "mode: search did not start on range 1");
+
+        finish();
+    end
+
+    // ------------------------------------------------------------------------------
+    // Watchdog
+    // ------------------------------------------------------------------------------
+
+    initial begin
+        #200_000_000;
+        fail("watchdog: run did not finish");
+        finish();
+    end
+
+endmodule

@@ -2,7 +2,7 @@ held value error at 10 uA on range 1
 * ------------------------------------------------------------------------------
 * held.sp  held-value error with and without re-referencing
 * ------------------------------------------------------------------------------
-.param nint=8 icell=10u cdl=1n
+.param ncycles=8 icell=10u cdl=1n
 .include environment.inc
 .include phases.inc
 .include ../circuit/tetrarange.spice

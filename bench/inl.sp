@@ -3,7 +3,7 @@ integral nonlinearity on range 1
 * inl.sp  held value against cell current, 0.5 to 10 uA
 * ------------------------------------------------------------------------------
 * Seven currents, three conversions each; the third of each is judged.
-.param nint=8 cdl=1n
+.param ncycles=8 cdl=1n
 .include environment.inc
 .include phases.inc
 .include ../circuit/tetrarange.spice

@@ -59,6 +59,23 @@ def read_table(path):
     return columns
 
 
+def operating_point(path, name):
+    """One value from a wrdata file written after an operating point: a header and one row."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) != 2 or name not in lines[0] or len(lines[1]) != len(lines[0]):
+        raise MeasureError(f"{path}: not a header with {name!r} and one row")
+    try:
+        value = float(lines[1][lines[0].index(name)])
+    except ValueError:
+        raise MeasureError(f"{path}: {name} is not a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{path}: {name} is not finite")
+    return value
+
+
 def column(table, name):
     if name not in table:
         raise MeasureError(f"no column {name!r} among {', '.join(table)}")
@@ -279,8 +296,8 @@ def loop(folder):
         if cap == "10n" and res == "1k":
             tenfold.append(margin)
         if phase == "1":
-            operating = read_table(os.path.join(os.path.dirname(path), "op." + os.path.basename(path)[5:]))
-            missed.append(abs(column(operating, "v(hold)")[0] - float(level)) * 1e3)
+            missed.append(abs(operating_point(os.path.join(os.path.dirname(path), "op." + os.path.basename(path)[5:]),
+                                              "v(hold)") - float(level)) * 1e3)
     if not tenfold:
         raise MeasureError("no case with 10 nF and 1 kohm")
     if not missed:

@@ -2,7 +2,7 @@ working-electrode offset with no cell current
 * ------------------------------------------------------------------------------
 * offset.sp  we less vref over an integrate phase
 * ------------------------------------------------------------------------------
-.param nint=8 cdl=1n
+.param ncycles=8 cdl=1n
 .include environment.inc
 .include phases.inc
 .include ../circuit/tetrarange.spice

@@ -322,7 +322,6 @@ class LoopTest(unittest.TestCase):
             with open(os.path.join(folder, "op." + name), "w") as handle:
                 handle.write("v(hold)\n")
                 handle.write(f"{float(level) + miss:.6f}\n")
-                handle.write(f"{float(level) + miss:.6f}\n")
 
     def test_worst_picked_in_both_orders(self):
         for poles in ((1e6, 1e5), (1e5, 1e6)):
@@ -333,6 +332,14 @@ class LoopTest(unittest.TestCase):
             self.assertAlmostEqual(figures["pm_worst_deg"], expected_margin(1e5, 1e5), delta=0.5)
             self.assertAlmostEqual(figures["pm_10n_deg"], expected_margin(1e5, poles[0]), delta=0.5)
             self.assertAlmostEqual(figures["op_miss_mv"], 20.0, delta=0.01)
+
+    def test_garbled_operating_point_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write_cases(folder, (1e5, 1e5))
+            with open(os.path.join(folder, "op.1.10n.1k.1.15.txt"), "w") as handle:
+                handle.write("v(hold)\n1.15 2.0\n")
+            with contextlib.redirect_stdout(io.StringIO()), self.assertRaises(MeasureError):
+                measure.loop(folder)
 
     def test_empty_folder_fails(self):
         with tempfile.TemporaryDirectory() as folder:

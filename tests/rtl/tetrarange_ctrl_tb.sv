@@ -485,13 +485,31 @@ module tetrarange_ctrl_tb;
               $sformatf("%s: search ended on range %0d, expected %0d", label, code + 1, expected_code + 1));
     endtask
 
+    // Four range-1 conversions, each small (0.2 uA) or not (3 uA) as the pattern
+    // says, then the range of the fifth. The current is switched just after each
+    // integration starts, which leaves either case at least 45 mV from thr.
+    task automatic vote_case(input logic [3:0] pattern, input int expected_code);
+        auto_range = 1'b1;
+        set_current(3e-6);
+        apply_reset(4);
+        for (int n = 3; n >= 0; n--) begin
+            @(integrate_started);
+            set_current(pattern[n] ? 0.2e-6 : 3e-6);
+        end
+        @(conversion_done);
+        @(conversion_done);
+        $display("      small votes %b    range %0d next", pattern, last.code + 1);
+        check(last.code == expected_code,
+              $sformatf("votes %b: next range %0d, expected %0d", pattern, last.code + 1, expected_code + 1));
+    endtask
+
     // ------------------------------------------------------------------------------
     // Scenarios
     // ------------------------------------------------------------------------------
 
     initial begin
-        int code, taken, failures_before;
-        bit saw_reversed, saw_overrange, reached_range_4;
+        int code, taken;
+        int reversed_count, overrange_count, highest_code;
 
         // reset from time zero
         rst_n = 1'b0;
@@ -529,6 +547,12 @@ module tetrarange_ctrl_tb;
         search_case("50 nA",   50e-9, 2);
         search_case("8 nA",    8e-9,  3);
 
+        // vote count
+        $display("test  three of four votes");
+        vote_case(4'b1010, 0);
+        vote_case(4'b1101, 1);
+        vote_case(4'b0111, 1);
+
         // restart after 16 settled conversions
         $display("test  restart after 16 conversions");
         search_case("3 uA",    3e-6,  0);
@@ -561,18 +585,26 @@ module tetrarange_ctrl_tb;
         auto_range = 1'b1;
         set_current(-1e-6);
         apply_reset(4);
-        saw_reversed    = 1'b0;
-        saw_overrange   = 1'b0;
-        reached_range_4 = 1'b0;
+        reversed_count  = 0;
+        overrange_count = 0;
+        highest_code    = 0;
         repeat (40) begin
             @(conversion_done);
-            saw_reversed    |= last.reversed;
-            saw_overrange   |= last.tripped;
-            reached_range_4 |= (last.code == 3);
+            reversed_count  += last.reversed;
+            overrange_count += last.tripped;
+            if (last.code > highest_code)
+                highest_code = last.code;
         end
-        check(saw_reversed, "reversed: flag never raised");
-        check(saw_overrange, "reversed: integration never ended early");
-        check(!reached_range_4, "reversed: search climbed to range 4");
+        $display("      40 conversions: %0d reversed, %0d overrange, highest range %0d",
+                 reversed_count, overrange_count, highest_code + 1);
+        check(reversed_count > 0, "reversed: flag never raised");
+        check(overrange_count > 0, "reversed: integration never ended early");
+        check(highest_code < 3, "reversed: search climbed to range 4");
+
+        // reversed beyond the high tap on range 1, seen only in re-reference
+        $display("test  reversed current, -2 uA");
+        search_case("-2 uA", -2e-6, 0);
+        check(last.reversed && !last.tripped, "reversed: -2 uA on range 1 not flagged in re-reference");
 
         // back to straps and into the search again
         $display("test  auto_range off and on");

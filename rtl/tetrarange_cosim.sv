@@ -1,17 +1,6 @@
 // ------------------------------------------------------------------------------
 // tetrarange_cosim.sv  d_cosim wrapper with its own 4 MHz clock
 // ------------------------------------------------------------------------------
-//
-// ngspice maps the first node of a d_cosim port list to the most significant
-// bit of the Verilog vector, so the instance lists the nodes in the order of
-// the concatenations below.
-//
-//   in  [4:0]   rst_n auto_range range_strap[1] range_strap[0] decision
-//   out [12:0]  f1 f2 f3 f4 sel[1] sel[0] strobe range[1] range[0]
-//               hold_valid search_done overrange reversed
-//
-// The clock is generated here rather than brought in from the deck, so that
-// its edges never force analog time steps. Only output changes reach ngspice.
 
 `timescale 1ns / 1ps
 
@@ -26,6 +15,8 @@ module tetrarange_cosim (
     // Clock
     // ------------------------------------------------------------------------------
 
+    // The clock stays inside Icarus, so its edges never force an analog time
+    // step. Only output changes reach ngspice.
     logic clk;
 
     initial begin
@@ -59,6 +50,8 @@ module tetrarange_cosim (
         .reversed    (reversed)
     );
 
+    // ngspice maps the first node of a d_cosim port list to the MSB, so the
+    // instance lists its nodes in the order of these concatenations.
     assign out_vec = {f1, f2, f3, f4, sel, strobe, range,
                       hold_valid, search_done, overrange, reversed};
 

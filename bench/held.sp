@@ -21,19 +21,19 @@ Cadc  hold 0 0.5p
 .tran 1n {treset+4*tconv} 0 2n
 
 * waveforms for the post step
-.save v(xdut.xint.xcore.xf1.gn) v(xdut.xint.xcore.xf1.gp) v(xdut.xint.xcore.xf2b.gn)
+.save v(xdut.xint.f1_gn) v(xdut.xint.f1_gp) v(xdut.xint.f2_gn)
 .save v(f3_n) v(f4_n) v(rst_n)
-.save v(xdut.xint.xcore.out) v(we) v(hold) v(xdut.xint.xcore.x) v(dl) v(ref0)
+.save v(xdut.xint.out) v(we) v(hold) v(xdut.xint.xcore.x) v(dl) v(ref0)
 
 .control
 run
-let f1gn = v(xdut.xint.xcore.xf1.gn)
-let f1gp = v(xdut.xint.xcore.xf1.gp)
-let f2bgn = v(xdut.xint.xcore.xf2b.gn)
+let f1gn = v(xdut.xint.f1_gn)
+let f1gp = v(xdut.xint.f1_gp)
+let f2bgn = v(xdut.xint.f2_gn)
 let f3n = v(f3_n)
 let f4n = v(f4_n)
 let rst_n = v(rst_n)
-let out = v(xdut.xint.xcore.out)
+let out = v(xdut.xint.out)
 let we = v(we)
 let hold = v(hold)
 let x = v(xdut.xint.xcore.x)

@@ -13,7 +13,13 @@ loop phase margin of the integrator
 * The input is a gate, so a series source there gives T = -v(we)/v(inn).
 * A double injection (Middlebrook) at typical agreed within 0.9 deg and 1.2 %
 * at every crossover, with 100 pF the worst.
-Xcore vdda 0 vddd vref ibias we inn hold f1_n f2 f3_n f4_n integrator_core
+Xdet  absent vdda 0 vddd vddd_detect
+Xd1   f1_n absent f1_gp f1_gn vdda 0 vddd driver_reset
+Xd2   f2   absent f2_gp f2_gn vdda 0 vddd driver_transfer
+Xd3   f3_n absent f3_gp f3_gn vdda 0 vddd driver_reref
+Xd4   f4_n absent f4_gp f4_gn vdda 0 vddd driver_reref
+Xcore vdda 0 vref ibias we inn out hold f1_gp f1_gn f2_gp f2_gn f3_gp f3_gn f4_gp f4_gn
++     integrator_core
 Vinj  inn we dc 0 ac 1
 Cadc  hold 0 0.5p
 
@@ -74,7 +80,7 @@ foreach phase 1 0
       set current = "$&next"
       alter idc dc = $current
       op
-      let next = $current + (v(xcore.out) - $level) / $rdc
+      let next = $current + (v(out) - $level) / $rdc
       set current = "$&next"
     end
     alter idc dc = $current
@@ -91,7 +97,7 @@ foreach phase 1 0
         wrdata loop.{$name}.{$cap}.{$res}.{$level}.txt gaindb phasedeg
 
         setplot previous
-        let out   = v(xcore.out)
+        let out   = v(out)
         let we    = v(we)
         let icell = $current
         echo operating point $name $cap $res $level: out $&out we $&we icell $current

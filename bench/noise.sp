@@ -71,7 +71,7 @@ ac lin 1 1k 1k
 let capacitance = 1 / (2*pi*1e3*mag(v(cspare)))
 set capacitance = "$&capacitance"
 setplot previous
-let next = $current + (v(xint.xcore.out) - $target) / $rdc
+let next = $current + (v(xint.out) - $target) / $rdc
 set current = "$&next"
 alter icell dc = $current
 
@@ -79,7 +79,7 @@ alter icell dc = $current
 noise v(hold) icell dec 50 1 100meg
 setplot previous
 setplot previous
-let out = v(xint.xcore.out)
+let out = v(xint.out)
 let we  = v(we)
 set out = "$&out"
 set we  = "$&we"

@@ -26,34 +26,12 @@ Xrlow   low    vssa   vssa rhigh w=1u l=303.7u
 * ------------------------------------------------------------------------------
 * Level shifters, vddd to vdda
 * ------------------------------------------------------------------------------
-* The input inverters run on vddd. With vddd absent every input is low, so
-* each cross-coupled pair keeps its state and draws nothing.
+* With vddd absent every input is low, so each shifter holds its output low
+* and draws nothing.
 
-* inverters on vddd
-Xis1p   sel1n    sel1   vddd vddd sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xis1n   sel1n    sel1   vssa vssa sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xis0p   sel0n    sel0   vddd vddd sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xis0n   sel0n    sel0   vssa vssa sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xistp   stroben  strobe vddd vddd sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xistn   stroben  strobe vssa vssa sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* sel1
-Xls1a   s1n      sel1    vssa vssa sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Xls1b   s1       sel1n   vssa vssa sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Xls1c   s1n      s1      vdda vdda sg13_hv_pmos w=0.5u l=1.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xls1d   s1       s1n     vdda vdda sg13_hv_pmos w=0.5u l=1.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* sel0
-Xls0a   s0n      sel0    vssa vssa sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Xls0b   s0       sel0n   vssa vssa sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Xls0c   s0n      s0      vdda vdda sg13_hv_pmos w=0.5u l=1.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xls0d   s0       s0n     vdda vdda sg13_hv_pmos w=0.5u l=1.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* strobe
-Xlsta   stn      strobe  vssa vssa sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Xlstb   st       stroben vssa vssa sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Xlstc   stn      st      vdda vdda sg13_hv_pmos w=0.5u l=1.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xlstd   st       stn     vdda vdda sg13_hv_pmos w=0.5u l=1.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xls1    sel1   s1   s1n  vdda vssa vddd level_shifter
+Xls0    sel0   s0   s0n  vdda vssa vddd level_shifter
+Xlst    strobe st   stn  vdda vssa vddd level_shifter
 
 * ------------------------------------------------------------------------------
 * Tap selector

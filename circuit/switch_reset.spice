@@ -1,74 +1,12 @@
 * ------------------------------------------------------------------------------
-* switch_reset.spice  F1 reset switch with break-before-make driver
+* switch_reset.spice  F1 transmission gate, out to we
 * ------------------------------------------------------------------------------
 
-.subckt switch_reset a b on_n vdda vssa vddd
-
-* ------------------------------------------------------------------------------
-* vddd detector
-* ------------------------------------------------------------------------------
-
-* absent is high while vddd is missing. The pull-up gate sits on vddd, so
-* it weakens to a fraction of a microamp once vddd is present.
-* beats the leak at vddd 1.08 V
-XMsense   absent vddd   vssa  vssa  sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 0.3 uA at 3.6 V with vddd up
-XMleak    absent vddd   vdda  vdda  sg13_hv_pmos w=0.5u l=60u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* ------------------------------------------------------------------------------
-* Level shifter
-* ------------------------------------------------------------------------------
-
-* input inverter on vddd
-* The switch closes on a low control, so that the logic's all-low word and
-* its reset both close it.
-XMinvn    on     on_n   vssa  vssa  sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMinvp    on     on_n   vddd  vddd  sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* cross-coupled pair, pull-downs strong enough at vddd 1.08 V
-XMls1     lsb    on     vssa  vssa  sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMls2     ls     on_n   vssa  vssa  sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMls3     lsb    ls     vdda  vdda  sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMls4     ls     lsb    vdda  vdda  sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* ------------------------------------------------------------------------------
-* Gate logic
-* ------------------------------------------------------------------------------
-
-* sb follows lsb but falls through a weak pull-down, so only closing is delayed
-XMdl1n    dly    lsb    vssa  vssa  sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMdl1p    dly    lsb    vdda  vdda  sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* slow fall, 5 ns or more at fast_hot
-XMdl2n    sb     dly    vssa  vssa  sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMdl2p    sb     dly    vdda  vdda  sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* gate capacitance of the delay
-XMdlc     vssa   sb     vssa  vssa  sg13_hv_nmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-
-* closed with on and the delayed on, or with vddd absent
-XMor1n1   both   lsb    vssa  vssa  sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMor1n2   both   sb     vssa  vssa  sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMor1p1   or1_mid lsb    vdda  vdda  sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMor1p2   both   sb     or1_mid vdda  sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMor2n1   closeb both   vssa  vssa  sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMor2n2   closeb absent vssa  vssa  sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMor2p1   or2_mid both   vdda  vdda  sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMor2p2   closeb absent or2_mid vdda  sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMcln     close  closeb vssa  vssa  sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMclp     close  closeb vdda  vdda  sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* gate drivers
-XMgpn     gp     close  vssa  vssa  sg13_hv_nmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMgpp     gp     close  vdda  vdda  sg13_hv_pmos w=12u l=0.45u as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XMgnn     gn     gp     vssa  vssa  sg13_hv_nmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMgnp     gn     gp     vdda  vdda  sg13_hv_pmos w=12u l=0.45u as=4.08p ad=4.08p ps=24.68u pd=24.68u
-
-* ------------------------------------------------------------------------------
-* Transmission gate
-* ------------------------------------------------------------------------------
+.subckt switch_reset a b gp gn vdda vssa
 
 * 87 ohm at 1.65 V, slow_cold
-XMn       a      gn     b     vssa  sg13_hv_nmos w=50u l=0.45u ng=5 as=11p ad=11p ps=62.2u pd=62.2u
+XMn       a      gn     b     vssa  sg13_hv_nmos w=50u  l=0.45u ng=5  as=11p   ad=11p   ps=62.2u  pd=62.2u
 * PMOS carries most at 1.65 V
-XMp       a      gp     b     vdda  sg13_hv_pmos w=150u l=0.45u ng=15 as=30p ad=30p ps=166u pd=166u
+XMp       a      gp     b     vdda  sg13_hv_pmos w=150u l=0.45u ng=15 as=30p   ad=30p   ps=166u   pd=166u
 
 .ends switch_reset

@@ -1,0 +1,24 @@
+* ------------------------------------------------------------------------------
+* integrator_core.spice  OTA, switches and capacitors, as drawn
+* ------------------------------------------------------------------------------
+* The core brings the OTA's inverting input out as inn, so that the loop
+* bench can break the loop there; the integrator joins it to we. The gate
+* lines of the switches come from the drivers outside the core.
+
+.subckt integrator_core vdda vssa vref ibias we inn out hold
++                       f1_gp f1_gn f2_gp f2_gn f3_gp f3_gn f4_gp f4_gn
+
+* amplifier, we held at vref
+Xota    vdda vssa vref inn out ibias ota
+
+* switches
+Xf1     out  we   f1_gp f1_gn vdda vssa switch_reset
+Xf2a    we   x    f2_gp f2_gn vdda vssa switch_transfer
+Xf2b    out  hold f2_gp f2_gn vdda vssa switch_transfer
+Xf3     x    vref f3_gp f3_gn vdda vssa switch_reref
+Xf4     hold vref f4_gp f4_gn vdda vssa switch_reref
+
+* C1 we-out, C2 x-hold
+Xcaps   we out x hold caps
+
+.ends integrator_core

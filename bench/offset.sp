@@ -16,7 +16,7 @@ Cadc  hold 0 0.5p
 * The pair has no reset. On silicon it powers up either way and the first
 * strobe sets it, because the logic reads no decision before it strobes.
 .ic v(xdut.xcmp.q)=0 v(xdut.xcmp.qn)={vdd}
-.tran 1n {treset+2*tconv} 0 5n
+.tran 1n {treset+2*tconv} 0 20n
 
 * waveforms for the post step
 .save v(we) v(ref0) v(f1_n) v(rst_n)

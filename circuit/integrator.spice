@@ -16,4 +16,14 @@ Xd4     f4_n absent f4_gp f4_gn vdda vssa vddd driver_reref
 Xcore   vdda vssa vref ibias we we out hold f1_gp f1_gn f2_gp f2_gn f3_gp f3_gn f4_gp f4_gn
 +       integrator_core
 
+* estimated wire loads, driver to core
+Xw_f1p  f1_gp vssa cparasitic c=15f
+Xw_f1n  f1_gn vssa cparasitic c=15f
+Xw_f2p  f2_gp vssa cparasitic c=15f
+Xw_f2n  f2_gn vssa cparasitic c=15f
+Xw_f3p  f3_gp vssa cparasitic c=15f
+Xw_f3n  f3_gn vssa cparasitic c=15f
+Xw_f4p  f4_gp vssa cparasitic c=15f
+Xw_f4n  f4_gn vssa cparasitic c=15f
+
 .ends integrator

@@ -45,10 +45,10 @@ XM2     foldb  inn    tail  tail  sg13_hv_pmos w=480u l=0.5u ng=8 as=109.2p ad=9
 * Folding sinks and cascodes
 * ------------------------------------------------------------------------------
 
-* 11 times the diode, 55 uA, 20 uA left for the cascodes
-* 88 um2 for 0.75 mV sigma, scaled by gm ratio 0.55 at the input
-XM3     folda  ibias  vssa  vssa  sg13_hv_nmos w=44u  l=2u   ng=4 as=11.66p ad=8.36p  ps=68.12u pd=45.52u
-XM4     foldb  ibias  vssa  vssa  sg13_hv_nmos w=44u  l=2u   ng=4 as=11.66p ad=8.36p  ps=68.12u pd=45.52u
+* 54 uA, 11 times the diode, 18 uA left for the cascodes; at 6u it takes W/L 19.3
+* 696 um2 each, because their flicker noise led the range-4 estimate
+XM3     folda  ibias  vssa  vssa  sg13_hv_nmos w=116u l=6u   ng=4 as=30.74p ad=22.04p ps=176.12u pd=117.52u
+XM4     foldb  ibias  vssa  vssa  sg13_hv_nmos w=116u l=6u   ng=4 as=30.74p ad=22.04p ps=176.12u pd=117.52u
 
 * Vdsat 0.13 V at 20 uA, lets out swing to 0.35 V
 XM5     mirror nbc    folda vssa  sg13_hv_nmos w=20u  l=0.5u ng=2 as=6.8p   ad=3.8p   ps=41.36u pd=20.76u

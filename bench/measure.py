@@ -562,16 +562,77 @@ def overrange(table):
 
 
 # ------------------------------------------------------------------------------
+# Power-up
+# ------------------------------------------------------------------------------
+
+POWERED = 1.0                       # vdda above which F1 must be held closed
+RAIL_SHARE = 0.1                    # a rail is read within this share of its supply
+
+
+def startup(table):
+    """F1's drive through the power-up, the comparator's output pair after its first strobe, and the first hold.
+
+    f1_open_mv is the worst of vdda - v(f1_gn) and v(f1_gp) while vdda is above
+    1 V and before reset is first released, so 0 means that F1 was driven
+    closed throughout. latch_stuck is 1 unless q and qn sit at opposite rails
+    and the decision at a rail of vddd, each within 10 % of its supply, both
+    where the logic samples the first strobe (just before its fall) and a
+    quarter cycle after it. first_error_pct is the first conversion's held
+    value less vref - I*T/C, C the corner's integrating capacitance, in % of
+    full scale, and its magnitude is what the row judges."""
+    times = scale(table)
+    vdda, vddd = column(table, "vdda"), column(table, "vddd")
+    release = first(edges_of(table, "rst_n", "rise"), "release of reset")
+
+    strays = [(max(supply - on, off), time) for time, supply, on, off
+              in zip(times, vdda, column(table, "f1gn"), column(table, "f1gp"))
+              if supply > POWERED and time < release]
+    if not strays:
+        raise MeasureError(f"vdda never exceeds {POWERED} V before reset is released")
+    stray, worst_time = max(strays)
+
+    strobe = first(edges_of(table, "strobe", "rise", release), "strobe after the release of reset")
+    fall = first(edges_of(table, "strobe", "fall", strobe), "end of the first strobe")
+
+    def valid(time):
+        analog, logic = value_at(times, vdda, time), value_at(times, vddd, time)
+        q, qn = (value_at(times, column(table, name), time) for name in ("q", "qn"))
+        decision = value_at(times, column(table, "decision"), time)
+        low = lambda value, supply: value < RAIL_SHARE * supply
+        high = lambda value, supply: value > (1 - RAIL_SHARE) * supply
+        pair = (low(q, analog) and high(qn, analog)) or (high(q, analog) and low(qn, analog))
+        return pair and (low(decision, logic) or high(decision, logic))
+
+    stuck = not (valid(fall - SETTLE) and valid(fall + CYCLE / 4))
+
+    integrating = capacitance(table, "ic1", "c1") + capacitance(table, "ic2", "c2")
+    sample = first(edges_of(table, "hold_valid", "fall", release), "first hold") - SETTLE
+    number = range_at(table, sample)
+    current = value_at(times, column(table, "icell"), sample)
+    ideal = VREF - current * RANGE_CYCLES[number - 1] * CYCLE / integrating
+    error = 100 * (value_at(times, column(table, "hold"), sample) - ideal) / FULL_SCALE
+    return {
+        "f1_open_mv": max(stray, 0.0) * 1e3,
+        "f1_worst_us": worst_time * 1e6,
+        "latch_stuck": int(stuck),
+        "first_range": number,
+        "first_error_pct": abs(error),
+        "first_error_signed_pct": error,
+        "cint_pf": integrating * 1e12,
+    }
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
-GUARDED = ("held", "inl", "offset", "power", "ranges", "transfer", "search", "overrange")
+GUARDED = ("held", "inl", "offset", "power", "ranges", "transfer", "search", "overrange", "startup")
 
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["held", "inl", "offset", "comparator", "loop", "noise", "power",
-                                          "ranges", "transfer", "search", "overrange"])
+                                          "ranges", "transfer", "search", "overrange", "startup"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--cdl", type=float, default=1e-9, help="double-layer capacitance of the bench's cell")
     options = parser.parse_args(arguments)
@@ -591,7 +652,7 @@ def main(arguments=None):
                 figures = strapped(table, 2, (1, 2))
             else:
                 figures = {"inl": inl, "offset": offset, "noise": noise, "power": power, "search": search,
-                           "overrange": overrange}[options.bench](table)
+                           "overrange": overrange, "startup": startup}[options.bench](table)
             if options.bench in GUARDED:
                 figures.update(reset_state(table))
     except MeasureError as error:

@@ -763,5 +763,142 @@ class OverrangeTest(unittest.TestCase):
             measure.overrange(table)
 
 
+
+def startup_record(gn_drop=0.0, gp_rise=0.0, pair=(0.0, VDDA), decision=0.0, error=0.0, strobes=True):
+    """vdda rises over 2 us and vddd from 2.5 to 3.5 us; reset ends at 6 us; one range-1 conversion at 5 uA.
+
+    F1's gate lines stray by gn_drop over 4.0 to 4.2 us and by gp_rise over
+    4.5 to 4.7 us. F1 is also driven open below 1 V of vdda and while it
+    integrates after reset, where nothing may count. The comparator's pair
+    and decision take their values at the first strobe, and the hold lies
+    error volts above vref - I*T/C with C1 + C2 = 20 pF."""
+    ramp = lambda t, start, stop, top: top * min(max((t - start) / (stop - start), 0.0), 1.0)
+    vdda = lambda t: ramp(t, 0.0, 2e-6, VDDA)
+    integrating = lambda t: 7e-6 <= t < 9e-6
+    early = lambda t: 0.2e-6 <= t < 0.4e-6
+
+    def gate_n(t):
+        if early(t) or integrating(t):
+            return 0.0
+        return vdda(t) - (gn_drop if 4.0e-6 <= t < 4.2e-6 else 0.0)
+
+    def gate_p(t):
+        if early(t) or integrating(t):
+            return vdda(t)
+        return gp_rise if 4.5e-6 <= t < 4.7e-6 else 0.0
+
+    strobe = lambda t: VDDD if strobes and (9.5e-6 <= t < 9.625e-6 or 9.75e-6 <= t < 9.875e-6) else 0.0
+    decided = lambda t: t >= 9.55e-6
+    ideal = measure.VREF - 5e-6 * measure.RANGE_CYCLES[0] * TC / 20e-12
+    return sampled(11e-6, 5e-9, {
+        "vdda": vdda,
+        "vddd": lambda t: ramp(t, 2.5e-6, 3.5e-6, VDDD),
+        "f1gn": gate_n,
+        "f1gp": gate_p,
+        "q": lambda t: pair[0] if decided(t) else 1.6,
+        "qn": lambda t: pair[1] if decided(t) else 1.6,
+        "decision": lambda t: decision if decided(t) else 0.6,
+        "strobe": strobe,
+        "rst_n": lambda t: VDDD if t >= 6e-6 else 0.0,
+        "hold": lambda t: ideal + error if t >= 9.2e-6 else measure.VREF,
+        "hold_valid": lambda t: VDDD if 9.6e-6 <= t < 10.1e-6 else 0.0,
+        "range1": lambda t: 0.0,
+        "range0": lambda t: 0.0,
+        "icell": lambda t: 5e-6 if t >= 5e-6 else 0.0,
+        "we": lambda t: ramp(t, 0.0, 2e-6, measure.VREF),
+        "ref": lambda t: ramp(t, 0.0, 2e-6, measure.VREF),
+        "ic1": lambda t: pulse(t, 0.2e-6, 1.2e-6, 1e-6),
+        "c1": lambda t: min(max(t - 0.2e-6, 0), 1e-6) * 1e-6 / 10e-12,
+        "ic2": lambda t: pulse(t, 0.2e-6, 1.2e-6, 1e-6),
+        "c2": lambda t: min(max(t - 0.2e-6, 0), 1e-6) * 1e-6 / 10e-12,
+    })
+
+
+class StartupTest(unittest.TestCase):
+
+    def test_known_figures(self):
+        figures = measure.startup(startup_record(gn_drop=0.4, error=0.012))
+        self.assertAlmostEqual(figures["f1_open_mv"], 400.0, delta=0.5)
+        self.assertAlmostEqual(figures["f1_worst_us"], 4.1, delta=0.1)
+        self.assertEqual(figures["latch_stuck"], 0)
+        self.assertEqual(figures["first_range"], 1)
+        self.assertAlmostEqual(figures["first_error_pct"], 1.2, delta=0.02)
+        self.assertAlmostEqual(figures["first_error_signed_pct"], 1.2, delta=0.02)
+        self.assertAlmostEqual(figures["cint_pf"], 20.0, delta=0.2)
+
+    def test_worst_gate_in_both_orders(self):
+        for gn_drop, gp_rise in ((0.4, 0.25), (0.25, 0.4)):
+            figures = measure.startup(startup_record(gn_drop=gn_drop, gp_rise=gp_rise))
+            self.assertAlmostEqual(figures["f1_open_mv"], 400.0, delta=0.5)
+
+    def test_gates_outside_the_window_do_not_count(self):
+        # F1 is driven open below 1 V of vdda and while it integrates after reset
+        figures = measure.startup(startup_record())
+        self.assertAlmostEqual(figures["f1_open_mv"], 0.0, delta=1e-6)
+
+    def test_sign_of_error(self):
+        figures = measure.startup(startup_record(error=-0.012))
+        self.assertAlmostEqual(figures["first_error_pct"], 1.2, delta=0.02)
+        self.assertAlmostEqual(figures["first_error_signed_pct"], -1.2, delta=0.02)
+
+    def test_latch_states(self):
+        cases = [((0.0, VDDA), 0.0, 0), ((VDDA, 0.0), VDDD, 0), ((0.3, VDDA), 0.0, 0),
+                 ((1.6, 1.6), 0.0, 1), ((VDDA, VDDA), 0.0, 1), ((0.0, 0.0), 0.0, 1),
+                 ((0.4, VDDA), 0.0, 1), ((0.0, VDDA), 0.6, 1)]
+        for pair, decision, stuck in cases:
+            with self.subTest(pair=pair, decision=decision):
+                figures = measure.startup(startup_record(pair=pair, decision=decision))
+                self.assertEqual(figures["latch_stuck"], stuck)
+
+    def test_no_strobe_fails(self):
+        with self.assertRaises(MeasureError):
+            measure.startup(startup_record(strobes=False))
+
+    def test_no_release_fails(self):
+        table = startup_record()
+        table["rst_n"] = [0.0] * len(table["rst_n"])
+        with self.assertRaises(MeasureError):
+            measure.startup(table)
+
+    def test_missing_column_fails(self):
+        table = startup_record()
+        del table["f1gp"]
+        with self.assertRaises(MeasureError):
+            measure.startup(table)
+
+    def test_through_command_line(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "startup.txt", startup_record(gp_rise=0.05, error=-0.004))
+            status, figures = run_main(["startup", "--folder", folder])
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["f1_open_mv"], 50.0, delta=0.5)
+        self.assertAlmostEqual(figures["first_error_pct"], 0.4, delta=0.02)
+        self.assertAlmostEqual(figures["reset_we_mv"], 0.0, delta=1e-6)
+
+    def test_missing_file_fails_on_the_command_line(self):
+        with tempfile.TemporaryDirectory() as folder:
+            status, figures = run_main(["startup", "--folder", folder])
+        self.assertEqual(status, 1)
+        self.assertEqual(figures, {})
+
+    def test_garbled_file_fails_on_the_command_line(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with open(os.path.join(HERE, "cases", "garbled_held.txt")) as source:
+                text = source.read()
+            with open(os.path.join(folder, "startup.txt"), "w") as copy:
+                copy.write(text)
+            status, figures = run_main(["startup", "--folder", folder])
+        self.assertEqual(status, 1)
+        self.assertEqual(figures, {})
+
+    def test_recorded_f1_opening(self):
+        # Channel at typical before the drivers' shifters had a power-up state:
+        # absent fell before vddd could flip F1's shifter, which had come up
+        # high, and F1 was driven open for 0.6 us.
+        status, figures = run_main(["startup", "--folder", os.path.join(HERE, "cases", "startup_f1_open")])
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["f1_open_mv"], 3337.1, delta=1.0)
+        self.assertAlmostEqual(figures["f1_worst_us"], 33.40, delta=0.01)
+
 if __name__ == "__main__":
     unittest.main()

@@ -10,7 +10,8 @@ comparator trip points at the thr, low and high taps
 
 * bias diode in the OTA, comparator on the hold node
 Xota  vdda 0 vref buffer buffer ibias ota
-Xcmp  vdda 0 vddd vref ibias in sel1 sel0 strobe decision comparator
+Xcmp  vdda 0 vddd vref ibias in sel1 sel0 strobe decision absent comparator
+Xdet  absent vdda 0 vddd vddd_detect
 
 * The NOR pair has no reset. On silicon it powers up either way and the first
 * strobe sets it, because the logic reads no decision before it strobes. Held

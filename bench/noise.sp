@@ -12,7 +12,7 @@ input-referred noise on range 4
 * Integrator in its integrate phase
 * ------------------------------------------------------------------------------
 
-Xint  vdda 0 vddd vref ibias we hold f1_n f2 f3_n f4_n integrator
+Xint  vdda 0 vddd vref ibias we hold f1_n f2 f3_n f4_n absent integrator
 Cadc  hold 0 0.5p
 
 * F2 closed, F1, F3 and F4 open

@@ -2,7 +2,7 @@
 * comparator.spice  tap divider, preamplified latch and output stage
 * ------------------------------------------------------------------------------
 
-.subckt comparator vdda vssa vddd vref ibias in sel1 sel0 strobe decision
+.subckt comparator vdda vssa vddd vref ibias in sel1 sel0 strobe decision absent
 
 * ------------------------------------------------------------------------------
 * Tap divider
@@ -26,12 +26,9 @@ Xrlow   low    vssa   vssa rhigh w=1u l=303.7u
 * ------------------------------------------------------------------------------
 * Level shifters, vddd to vdda
 * ------------------------------------------------------------------------------
-* With vddd absent every input is low, so each shifter holds its output low
-* and draws nothing.
-
-Xls1    sel1   s1   s1n  vdda vssa vddd level_shifter
-Xls0    sel0   s0   s0n  vdda vssa vddd level_shifter
-Xlst    strobe st   stn  vdda vssa vddd level_shifter
+Xls1    sel1   s1   s1n  absent vdda vssa vddd level_shifter
+Xls0    sel0   s0   s0n  absent vdda vssa vddd level_shifter
+Xlst    strobe st   stn  absent vdda vssa vddd level_shifter
 
 * ------------------------------------------------------------------------------
 * Tap selector

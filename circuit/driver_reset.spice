@@ -6,13 +6,8 @@
 
 * The switch closes on a low control, so that the logic's all-low word and
 * its reset both close it. lsb follows on_n at vdda levels.
-Xls       on_n   lsb    ls     vdda  vssa  vddd  level_shifter
+Xls       on_n   lsb    ls     absent vdda  vssa  vddd  level_shifter
 
-* power-up state
-* The shifter's pair has no drive while vddd is absent and powers up either
-* way. absent falls at a lower vddd than the shifter needs to flip, so absent
-* pulls lsb low (closed) until then, and the pair keeps that state.
-XMpwr     lsb    absent vssa  vssa  sg13_hv_nmos w=1u  l=0.45u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 
 * ------------------------------------------------------------------------------
 * Closing delay

@@ -5,13 +5,8 @@
 .subckt driver_transfer on absent gp gn vdda vssa vddd
 
 * lsb is the complement of on at vdda levels
-Xls       on     ls     lsb    vdda  vssa  vddd  level_shifter
+Xls       on     ls     lsb    absent vdda  vssa  vddd  level_shifter
 
-* power-up state
-* The shifter's pair has no drive while vddd is absent and powers up either
-* way. absent falls at a lower vddd than the shifter needs to flip, so absent
-* pulls ls low (open) until then, and the pair keeps that state.
-XMpwr     ls     absent vssa  vssa  sg13_hv_nmos w=1u  l=0.45u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 
 * ------------------------------------------------------------------------------
 * Gate logic

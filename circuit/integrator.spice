@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 * Assembly of the blocks. The benches include it; it is not a listed cell.
 
-.subckt integrator vdda vssa vddd vref ibias we hold f1_n f2 f3_n f4_n
+.subckt integrator vdda vssa vddd vref ibias we hold f1_n f2 f3_n f4_n absent
 
 Xdet    absent vdda vssa vddd vddd_detect
 

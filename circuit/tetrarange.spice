@@ -7,8 +7,8 @@
 
 .subckt tetrarange vdda vssa vddd vref ibias we hold f1_n f2 f3_n f4_n sel1 sel0 strobe decision
 
-Xint    vdda vssa vddd vref ibias we hold f1_n f2 f3_n f4_n integrator
-Xcmp    vdda vssa vddd vref ibias hold sel1 sel0 strobe decision comparator
+Xint    vdda vssa vddd vref ibias we hold f1_n f2 f3_n f4_n absent integrator
+Xcmp    vdda vssa vddd vref ibias hold sel1 sel0 strobe decision absent comparator
 
 * estimated wire loads, hold route to the comparator
 Xw_cmp  hold vssa cparasitic c=20f

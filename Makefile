@@ -53,3 +53,23 @@ test-python:
 # four strapped ranges at typical
 ranges: all
 	signoff sim signoff/tetrarange.toml ranges --corner typical
+
+# ------------------------------------------------------------------------------
+# Drawn integrator core
+# ------------------------------------------------------------------------------
+
+MAGIC   ?= magic
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE_GDS := build/layout/integrator_core.gds
+
+.PHONY: layout
+
+layout: $(CORE_GDS)
+
+# Magic in batch exits 0 even when the script stops on an error, so the GDS
+# is removed first and must exist afterwards.
+$(CORE_GDS): layout/integrator_core.tcl
+	mkdir -p $(@D)
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/integrator_core.tcl </dev/null >$(@D)/magic.log 2>&1
+	test -s $@

@@ -26,6 +26,9 @@ proc via {layer x y} {centred $layer $x $y 0.1 0.1}
 # Each row: instance, model, finger width, length, fingers, drain gate source body.
 # Widths are per finger. Every device is drawn with its fingers vertical, gate
 # contacts at both ends and its own guard ring; the input pair is drawn apart.
+# A list in place of the drain names the net of every strip from the left:
+# XM3 with XM4 (ABBAABBA) and XM9 with XM10 share one gate and one row of
+# fingers.
 
 set rows {
     {
@@ -34,15 +37,13 @@ set rows {
         {pnc    sg13_hv_pmos  2    4   1  nbc    pref   vdda  vdda}
         {pbc    sg13_hv_pmos  1    8   1  pbc    pbc    vdda  vdda}
         {m7     sg13_hv_pmos  10   0.5 2  mirror pbc    topa  vdda}
-        {m9     sg13_hv_pmos  6    3   1  topa   mirror vdda  vdda}
-        {m10    sg13_hv_pmos  6    3   1  topb   mirror vdda  vdda}
+        {m9_10  sg13_hv_pmos  6    3   2  {topa vdda topb} mirror - vdda}
         {m8     sg13_hv_pmos  10   0.5 2  out    pbc    topb  vdda}
     }
     pair
     {
         {m5     sg13_hv_nmos  10   0.5 2  mirror nbc    folda vssa}
-        {m3     sg13_hv_nmos  11   2   4  folda  ibias  vssa  vssa}
-        {m4     sg13_hv_nmos  11   2   4  foldb  ibias  vssa  vssa}
+        {m3_4   sg13_hv_nmos  11   2   8  {folda vssa foldb vssa folda vssa foldb vssa folda} ibias - vssa}
         {m6     sg13_hv_nmos  10   0.5 2  out    nbc    foldb vssa}
         {bias   sg13_hv_nmos  4    2   1  ibias  ibias  vssa  vssa}
         {nref   sg13_hv_nmos  2    2   1  pref   ibias  vssa  vssa}
@@ -123,7 +124,7 @@ proc add_pin {row net kind x y} {
 proc place_device {row name model w l nf guard cx cy d g s b} {
     global short_strips
     set cover 100
-    if {[lsearch $short_strips $name] >= 0} {set cover +30}
+    if {[lsearch $short_strips $name] >= 0} {set cover +15}
     set cell [magic::gencell_makecell sg13g2::$model w $w l $l nf $nf \
         topc 1 botc 1 conn_gates 1 viagate 0 guard $guard viasrc $cover viadrn $cover]
     load integrator_core
@@ -137,7 +138,11 @@ proc place_device {row name model w l nf guard cx cy d g s b} {
     # strips, drain on even ones
     for {set k 0} {$k <= $nf} {incr k} {
         set x [expr {$cx - $nf * $p / 2.0 + $k * $p}]
-        set net [expr {$k % 2 == 0 ? $d : $s}]
+        if {[llength $d] > 1} {
+            set net [lindex $d $k]
+        } else {
+            set net [expr {$k % 2 == 0 ? $d : $s}]
+        }
         add_pin $row $net sd $x [expr {$bot + 0.5}]
     }
 
@@ -203,7 +208,7 @@ proc channel_nets {upper lower} {
 # next to the switch row, to keep out and hold short where they run together.
 set short_strips {f2bp f2bn}
 
-set channel_order {hold vssa out vdda vref we x tail folda foldb mirror topa topb
+set channel_order {hold vssa vdda vref we x out tail folda foldb mirror topa topb
                    pref nbc pbc ibias inn}
 
 # vertical extent of every row first, then the channel tracks between them
@@ -225,7 +230,11 @@ foreach row $rows {
         foreach dev $row {
             lassign $dev name model w l nf d g s b
             lappend low($r) $g
-            lappend up([expr {$r + 1}]) $d $s $b
+            if {[llength $d] > 1} {
+                lappend up([expr {$r + 1}]) {*}$d $b
+            } else {
+                lappend up([expr {$r + 1}]) $d $s $b
+            }
         }
     }
     incr r

@@ -103,10 +103,9 @@ set device_x0 [expr {$spine_x0 + [llength $spine] * $trunk_pitch + 3.0}]
 
 proc pitch_of {l} {return [expr {$l + 0.38}]}
 proc half_diff {l nf} {return [expr {$nf * [pitch_of $l] / 2.0 + 0.15}]}
-proc half_box {model w l nf guard} {
+proc half_box {model w l nf} {
     set e [half_diff $l $nf]
     if {$model eq "sg13_hv_pmos"} {set m 1.13; set n 1.36} else {set m 0.78; set n 1.01}
-    if {!$guard} {set m 1.0; set n 1.0}
     return [list [expr {$e + $m}] [expr {$w / 2.0 + $n}]]
 }
 
@@ -173,10 +172,6 @@ proc place_device {row name model w l nf guard cx cy d g s b} {
 # row above, the lower half the gates of the row below.
 
 set gap_device 2.0
-set row_y      0.0
-set row_index  0
-set row_tops   {}
-set row_bots   {}
 
 proc row_height {row} {
     global pair_width
@@ -184,7 +179,7 @@ proc row_height {row} {
     set hh 0
     foreach dev $row {
         lassign $dev name model w l nf
-        set h [lindex [half_box $model $w $l $nf 1] 1]
+        set h [lindex [half_box $model $w $l $nf] 1]
         if {$h > $hh} {set hh $h}
     }
     return $hh
@@ -204,8 +199,9 @@ proc channel_nets {upper lower} {
     return $result
 }
 
-# F2b's metal2 covers only the lower part of its strips, and its tracks lie
-# next to the switch row, to keep out and hold short where they run together.
+# F2b's metal2 covers only the lowest 15 % of its strips, and the hold track
+# lies next to the switch row, to keep out and hold short where they run
+# together. Full strips gave 19 fF between them, these 10 fF.
 set short_strips {f2bp f2bn}
 
 set channel_order {hold vssa vdda vref we x out tail folda foldb mirror topa topb
@@ -270,7 +266,6 @@ set core_top 0.0
 # Placement
 # ------------------------------------------------------------------------------
 
-set row_right 0
 set r 0
 foreach row $rows {
     set cy $row_centre($r)
@@ -291,6 +286,8 @@ foreach row $rows {
         set pair_right [expr {$x + 1.0}]
 
         # guard ring of the pair in its own well, tied to tail
+        # Its diffusion is 0.5 um wide: at the minimum 0.3 um the ring's own
+        # ThickGateOx strip came out 0.84 um wide, under TGO.f.
         set ring_w [expr {$pair_right - $pair_left}]
         set ring_h [expr {$pair_width + 2.2}]
         set ring_cx [expr {($pair_left + $pair_right) / 2.0}]
@@ -313,16 +310,14 @@ foreach row $rows {
         via via1 $bx $by
         centred m2 $bx $by 0.145 0.145
         add_pin $r tail body $bx $by
-        if {$x > $row_right} {set row_right $x}
     } else {
         foreach dev $row {
             lassign $dev name model w l nf d g s b
-            set hw [lindex [half_box $model $w $l $nf 1] 0]
+            set hw [lindex [half_box $model $w $l $nf] 0]
             set cx [expr {$x + $hw}]
             place_device $r $name $model $w $l $nf 1 $cx $cy $d $g $s $b
             set x [expr {$cx + $hw + $gap_device}]
         }
-        if {$x > $row_right} {set row_right $x}
     }
     incr r
 }
@@ -394,6 +389,7 @@ set array_x1   [expr {$spine_x0 - 8.0}]
 set array_x0   [expr {$array_x1 - $array_w}]
 set array_y0   [expr {$core_bottom + 10.0}]
 set lane_nets  {out vssa hold vssa out}
+# guard 0 keeps the unit a cap_cmim; with a guard ring the kit draws a cap_rfcmim
 set unit_cell  [magic::gencell_makecell sg13g2::cap_cmim w $unit_size l $unit_size guard 0]
 load integrator_core
 
@@ -428,7 +424,6 @@ for {set rr 0} {$rr < 4} {incr rr} {
 }
 
 # lanes between rows, TopMetal1
-set lane_right [expr {$trunk_x(hold) + 2.0}]
 for {set h 0} {$h <= 4} {incr h} {
     set ly [expr {$array_y0 + $lane / 2.0 + $h * $cap_pitch}]
     set net [lindex $lane_nets $h]

@@ -43,7 +43,7 @@ set rows {
     pair
     {
         {m5     sg13_hv_nmos  10   0.5 2  mirror nbc    folda vssa}
-        {m3_4   sg13_hv_nmos  11   2   8  {folda vssa foldb vssa folda vssa foldb vssa folda} ibias - vssa}
+        {m3_4   sg13_hv_nmos  29   6   8  {folda vssa foldb vssa folda vssa foldb vssa folda} ibias - vssa}
         {m6     sg13_hv_nmos  10   0.5 2  out    nbc    foldb vssa}
         {bias   sg13_hv_nmos  4    2   1  ibias  ibias  vssa  vssa}
         {nref   sg13_hv_nmos  2    2   1  pref   ibias  vssa  vssa}

@@ -53,3 +53,29 @@ test-python:
 # four strapped ranges at typical
 ranges: all
 	signoff sim signoff/tetrarange.toml ranges --corner typical
+
+# ------------------------------------------------------------------------------
+# Crossing runs, outside CI
+# ------------------------------------------------------------------------------
+# Each block's shortest bench at ss, 0 C, 3.6 V and ff, 70 C, 3.0 V through
+# --at on the locked corners, then held, inl and the OTA's gm at corners that
+# the locked file cannot give. --samples 0 leaves out the comparator's 30
+# mismatch samples, so that its bench runs once at each crossing. Every run
+# keeps going after a failed one, and the target fails at the end if any did.
+
+CROSSINGS := build/crossings
+
+.PHONY: crossings
+
+crossings:
+	@status=0; \
+	signoff sim signoff/tetrarange.toml loop held comparator --corner slow_cold --at vdd=3.6 \
+	    --samples 0 -j 2 --out $(CROSSINGS)/slow_cold_3v6 || status=1; \
+	signoff sim signoff/tetrarange.toml loop held comparator --corner fast_hot --at vdd=3.0 \
+	    --samples 0 -j 2 --out $(CROSSINGS)/fast_hot_3v0 || status=1; \
+	signoff sim crossings/crossings.toml held inl --corner slow_hot_low \
+	    -j 2 --out $(CROSSINGS)/slow_hot_low || status=1; \
+	signoff sim crossings/crossings.toml ota_gm --corner slow_hot_low,fast_cold_high \
+	    --out $(CROSSINGS)/ota_gm || status=1; \
+	for table in $(CROSSINGS)/*/spec/table.md; do echo "$$table"; cat "$$table"; done; \
+	exit $$status

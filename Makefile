@@ -12,7 +12,7 @@ TB       := build/rtl/tetrarange_ctrl_tb.vvp
 
 .PHONY: all test-rtl synth-check clean
 
-all: $(COSIM)
+all: $(COSIM) $(CORE_GDS)
 
 # ------------------------------------------------------------------------------
 # d_cosim image

@@ -10,6 +10,10 @@ comparator trip points at the thr, low and high taps
 
 * bias diode in the OTA, comparator on the hold node
 Xota  vdda 0 vref buffer buffer ibias ota
+* C1's load, which the channel gives the OTA. Unloaded, the follower keeps
+* 20 dB of loop gain at 6 GHz, and the run at ff, 70 C, 3.0 V stopped with a
+* time step too small at a strobe.
+Cbuf  buffer 0 10p
 Xcmp  vdda 0 vddd vref ibias in sel1 sel0 strobe decision absent comparator
 Xdet  absent vdda 0 vddd vddd_detect
 

@@ -9,6 +9,7 @@ YOSYS    ?= yosys
 RTL      := rtl/tetrarange_ctrl.sv
 COSIM    := build/cosim/tetrarange_cosim.vvp
 TB       := build/rtl/tetrarange_ctrl_tb.vvp
+CORE_GDS := build/layout/integrator_core.gds
 
 .PHONY: all test-rtl synth-check clean
 
@@ -60,7 +61,6 @@ ranges: all
 
 MAGIC   ?= magic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CORE_GDS := build/layout/integrator_core.gds
 
 .PHONY: layout
 

@@ -149,12 +149,16 @@ cause and the fix. All were met in schematic simulation.
      - The output noise at ``hold`` is referred to the input through the
        ideal integrator with the measured C1 + C2 and weighted by the range-4
        window.
-   * - The noise estimate misses its stretch row (62.8 pA at typical against
+   * - The noise estimate missed its stretch row (62.8 pA at typical against
        50 pA).
-     - OTA flicker noise amplified by Cdl/C: the folding sinks carry 58 % of
-       the power and the input pair 34 %, mostly from 100 Hz to 10 kHz.
-     - Not fixed yet. Larger or degenerated folding sinks and more input-pair
-       area would cut the power by the 37 % needed.
+     - OTA flicker noise amplified by Cdl/C: the folding sinks carried 58 %
+       of the power and the input pair 34 %, mostly from 100 Hz to 10 kHz.
+     - Three attempts on the sinks, each run by ``signoff sim`` of ``noise``
+       (schematic). 88u/4u (four times the area at the same W/L) gave 49.0,
+       47.5 and 51.5 pA at typical, slow_cold and fast_hot, still missed at
+       fast_hot. 132u/6u gave 45.6 and 47.9 pA at typical and fast_hot, but
+       the longer channel raised the sinks' current from 53 to 61 uA. 116u/6u
+       keeps 54 uA and gave 45.6, 44.4 and 47.8 pA, and was kept.
    * - F1 never opened in the held, inl and offset decks.
      - The phase parameter was named ``nint``, which ngspice reads as its
        built-in function, so the conversion length came out as 10 cycles.
@@ -175,3 +179,41 @@ cause and the fix. All were met in schematic simulation.
    * - The vddd detector drew about 3 uA.
      - Its pull-up had its gate on vssa.
      - Gate moved to vddd, with a 60 um long device.
+   * - The four-range run stopped with a time step too small at 37.5 us
+       with reltol 2e-4, tried to cut its time points by 14 %.
+     - A looser Newton tolerance at the strobes, as with 1e-3 before.
+     - reltol stays 1e-4. The time was cut instead by one vddd detector and
+       one F2 driver for the channel, 11 % less time a point.
+   * - F1 opened for 0.1 to 1.3 us while vddd rose, at every corner of the
+       start-up run (3.3 V across it at typical).
+     - A level shifter's cross-coupled pair has no drive while vddd is
+       absent and powers up either way. The detector releases ``absent`` at
+       about 0.64 V of vddd, before vddd can flip the pair (0.68 to 0.76 V).
+     - The level-shifter cell pulls its output low from ``absent``, the state
+       of a low input, so every switch driver and the comparator's shifters
+       power up in the reset state.
+   * - The comparator bench stopped with a time step too small at a strobe's
+       rising edge at ff, 70 C, 3.0 V (a crossing run).
+     - The bench's OTA follower, which only biases the comparator, drove
+       nothing and kept 20 dB of loop gain at 6 GHz.
+     - The follower carries 10 pF, as C1 loads the OTA in the channel. The
+       case is the row ``comparator_threshold_crossing``.
+   * - pSD too close to the gate ends of a trial transistor in the core's
+       layout (pSD.i, pSD.j).
+     - Gate contacts at one end only from the kit's generator.
+     - Gate contacts at both ends.
+   * - The generator's Metal2 gate bar came 0.15 um from the source and drain
+       strips (M2.b).
+     - ``viagate`` with joined gates.
+     - No ``viagate``, and one via of the script's own on the contact bar.
+   * - The input pair's guard ring failed TGO.f (0.84 um against 0.86 um).
+     - Its diffusion was drawn at the minimum 0.3 um.
+     - A diffusion width of 0.5 um.
+   * - LVS failed with F2b's drains and sources floating.
+     - Partial via coverage raised its Metal2 strips clear of the drops.
+     - The drops overlap every strip by 0.5 um.
+   * - The first drawn core coupled ``out`` to ``hold`` with 19.4 fF (about
+       1.8 mV of held value).
+     - F2b's Metal2 strips ran the full finger length beside each other.
+     - F2b's Metal2 covers only the lowest 15 % of its strips and the hold
+       track runs beside the switch row: 10.1 fF.

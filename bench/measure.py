@@ -455,15 +455,65 @@ def capacitance(table, current, voltage):
     return charge / change
 
 
-def strapped(table, judged, ranges):
-    """Error of the judged conversion on each strapped range against vref - I*T/C, in % of full scale."""
+SUFFIXES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "meg": 1e6}
+PLATES = ({"out", "we"}, {"hold", "x"})   # C1's and C2's nets in the core
+
+
+def spice_number(text):
+    """A SPICE value such as 1.5f, 2e-15 or 3meg."""
+    lowered = text.lower()
+    for suffix in ("meg", "a", "f", "p", "n", "u", "m"):
+        if lowered.endswith(suffix):
+            try:
+                return float(lowered[: -len(suffix)]) * SUFFIXES[suffix]
+            except ValueError:
+                break
+    try:
+        return float(lowered)
+    except ValueError:
+        raise MeasureError(f"{text!r} is not a SPICE value") from None
+
+
+def plate_wiring(path, cell="integrator_core"):
+    """Wiring capacitance in parallel with C1 and C2 in the netlist that ran.
+
+    The drawn core's extraction adds capacitors between each capacitor's own
+    two nets, which the integrating capacitance must include. A schematic core
+    has none, so its figure is zero; a netlist without the core is an error."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no netlist {path}")
+    inside, found, total = False, False, 0.0
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if not words:
+                continue
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                inside = len(words) > 1 and words[1] == cell
+                found = found or inside
+            elif keyword == ".ends":
+                inside = False
+            elif inside and keyword.startswith("c") and len(words) >= 4:
+                if {words[1], words[2]} in PLATES:
+                    total += spice_number(words[3])
+    if not found:
+        raise MeasureError(f"no subcircuit {cell} in {path}")
+    return total
+
+
+def strapped(table, judged, ranges, wiring=0.0):
+    """Error of the judged conversion on each strapped range against vref - I*T/C, in % of full scale.
+
+    C is the capacitor pair measured at the corner plus the wiring that the
+    netlist puts in parallel with it."""
     times = scale(table)
-    integrating = capacitance(table, "ic1", "c1") + capacitance(table, "ic2", "c2")
+    integrating = capacitance(table, "ic1", "c1") + capacitance(table, "ic2", "c2") + wiring
     seen = {}
     for fall in edges_of(table, "hold_valid", "fall"):
         sample = fall - SETTLE
         seen.setdefault(range_at(table, sample), []).append(sample)
-    figures = {"cint_pf": integrating * 1e12}
+    figures = {"cint_pf": integrating * 1e12, "wiring_ff": wiring * 1e15}
     for number in ranges:
         samples = seen.get(number, [])
         if len(samples) <= judged:
@@ -569,7 +619,7 @@ POWERED = 1.0                       # vdda above which F1 must be held closed
 RAIL_SHARE = 0.1                    # a rail is read within this share of its supply
 
 
-def startup(table):
+def startup(table, wiring=0.0):
     """F1's drive through the power-up, the comparator's output pair after its first strobe, and the first hold.
 
     f1_open_mv is the worst of vdda - v(f1_gn) and v(f1_gp) while vdda is above
@@ -605,7 +655,7 @@ def startup(table):
 
     stuck = not (valid(fall - SETTLE) and valid(fall + CYCLE / 4))
 
-    integrating = capacitance(table, "ic1", "c1") + capacitance(table, "ic2", "c2")
+    integrating = capacitance(table, "ic1", "c1") + capacitance(table, "ic2", "c2") + wiring
     sample = first(edges_of(table, "hold_valid", "fall", release), "first hold") - SETTLE
     number = range_at(table, sample)
     current = value_at(times, column(table, "icell"), sample)
@@ -619,6 +669,7 @@ def startup(table):
         "first_error_pct": abs(error),
         "first_error_signed_pct": error,
         "cint_pf": integrating * 1e12,
+        "wiring_ff": wiring * 1e15,
     }
 
 
@@ -637,6 +688,7 @@ def main(arguments=None):
     parser.add_argument("--cdl", type=float, default=1e-9, help="double-layer capacitance of the bench's cell")
     options = parser.parse_args(arguments)
     path = os.path.join(options.folder, f"{options.bench}.txt")
+    netlist = os.path.join(options.folder, "cells.spice")
     try:
         if options.bench == "loop":
             figures = loop(options.folder)
@@ -647,12 +699,14 @@ def main(arguments=None):
             elif options.bench == "comparator":
                 figures = trip(table)
             elif options.bench == "ranges":
-                figures = strapped(table, 1, (1, 2, 3, 4))
+                figures = strapped(table, 1, (1, 2, 3, 4), plate_wiring(netlist))
             elif options.bench == "transfer":
-                figures = strapped(table, 2, (1, 2))
+                figures = strapped(table, 2, (1, 2), plate_wiring(netlist))
+            elif options.bench == "startup":
+                figures = startup(table, plate_wiring(netlist))
             else:
                 figures = {"inl": inl, "offset": offset, "noise": noise, "power": power, "search": search,
-                           "overrange": overrange, "startup": startup}[options.bench](table)
+                           "overrange": overrange}[options.bench](table)
             if options.bench in GUARDED:
                 figures.update(reset_state(table))
     except MeasureError as error:

@@ -641,6 +641,71 @@ class StrappedTest(unittest.TestCase):
         with self.assertRaises(MeasureError):
             measure.strapped(strapped_record({1: 0, 2: 0}, ranges=(1, 2)), 1, (1, 2, 3))
 
+    def test_wiring_joins_the_integrating_capacitance(self):
+        # 0.2 pF beside 20 pF lowers each half-scale ideal step by 0.5 V * 0.2/20.2,
+        # so a hold right for 20 pF reads 0.495 % FS low.
+        figures = measure.strapped(strapped_record({1: 0, 2: 0, 3: 0, 4: 0}), 1, (1, 2, 3, 4), 0.2e-12)
+        self.assertAlmostEqual(figures["cint_pf"], 20.2, delta=0.2)
+        self.assertAlmostEqual(figures["wiring_ff"], 200.0, delta=1e-9)
+        for number in (1, 2, 3, 4):
+            self.assertAlmostEqual(figures[f"error_r{number}_pct_fs"], -0.495, delta=0.02)
+
+
+CORE_NETLIST = """* netlist written by the tests
+.subckt integrator_core vdda vssa vref ibias we inn out hold
+C0 out we 78f
+C1 we out 1.1e-15
+C2 x hold 26.3f
+C3 out hold 10f
+C4 we vssa 100f
+X0 out we cap_cmim w=28.8u l=28.8u
+.ends integrator_core
+.subckt caps we out x hold
+C0 out we 1p
+.ends caps
+"""
+
+
+def write_netlist(folder, text=CORE_NETLIST):
+    with open(os.path.join(folder, "cells.spice"), "w") as handle:
+        handle.write(text)
+
+
+class PlateWiringTest(unittest.TestCase):
+
+    def test_only_the_plates_own_nets_count(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_netlist(folder)
+            wiring = measure.plate_wiring(os.path.join(folder, "cells.spice"))
+        self.assertAlmostEqual(wiring * 1e15, 105.4, delta=1e-6)
+
+    def test_schematic_core_has_none(self):
+        text = ".subckt integrator_core we out x hold\nXcaps we out x hold caps\n.ends\n"
+        with tempfile.TemporaryDirectory() as folder:
+            write_netlist(folder, text)
+            self.assertEqual(measure.plate_wiring(os.path.join(folder, "cells.spice")), 0.0)
+
+    def test_missing_netlist_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(MeasureError):
+                measure.plate_wiring(os.path.join(folder, "cells.spice"))
+
+    def test_netlist_without_the_core_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_netlist(folder, ".subckt caps we out x hold\nC0 out we 1p\n.ends\n")
+            with self.assertRaises(MeasureError):
+                measure.plate_wiring(os.path.join(folder, "cells.spice"))
+
+    def test_garbled_value_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_netlist(folder, ".subckt integrator_core we out\nC0 out we lots\n.ends\n")
+            with self.assertRaises(MeasureError):
+                measure.plate_wiring(os.path.join(folder, "cells.spice"))
+
+    def test_suffixes(self):
+        for text, value in (("1.5f", 1.5e-15), ("2e-15", 2e-15), ("3p", 3e-12), ("4meg", 4e6), ("5", 5.0)):
+            self.assertAlmostEqual(measure.spice_number(text), value, delta=abs(value) * 1e-12)
+
 
 def case_record(events, resets=((50e-6, 51e-6),), extra=None, stop=100e-6):
     """rst_n releases at 1 us and pulses low over each of resets; events are (time, column, value) steps.
@@ -869,14 +934,23 @@ class StartupTest(unittest.TestCase):
     def test_through_command_line(self):
         with tempfile.TemporaryDirectory() as folder:
             write_table(folder, "startup.txt", startup_record(gp_rise=0.05, error=-0.004))
+            write_netlist(folder, ".subckt integrator_core we out x hold\n.ends\n")
             status, figures = run_main(["startup", "--folder", folder])
         self.assertEqual(status, 0)
         self.assertAlmostEqual(figures["f1_open_mv"], 50.0, delta=0.5)
         self.assertAlmostEqual(figures["first_error_pct"], 0.4, delta=0.02)
         self.assertAlmostEqual(figures["reset_we_mv"], 0.0, delta=1e-6)
 
+    def test_missing_netlist_fails_on_the_command_line(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "startup.txt", startup_record())
+            status, figures = run_main(["startup", "--folder", folder])
+        self.assertEqual(status, 1)
+        self.assertEqual(figures, {})
+
     def test_missing_file_fails_on_the_command_line(self):
         with tempfile.TemporaryDirectory() as folder:
+            write_netlist(folder)
             status, figures = run_main(["startup", "--folder", folder])
         self.assertEqual(status, 1)
         self.assertEqual(figures, {})
@@ -887,6 +961,7 @@ class StartupTest(unittest.TestCase):
                 text = source.read()
             with open(os.path.join(folder, "startup.txt"), "w") as copy:
                 copy.write(text)
+            write_netlist(folder)
             status, figures = run_main(["startup", "--folder", folder])
         self.assertEqual(status, 1)
         self.assertEqual(figures, {})

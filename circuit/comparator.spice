@@ -23,6 +23,14 @@ Xrthr   vref   thr    vssa rhigh w=1u l=67.4u
 Xrmid   thr    low    vssa rhigh w=1u l=742.5u
 Xrlow   low    vssa   vssa rhigh w=1u l=303.7u
 
+* tap decoupling
+* The strobe kicks the selected tap through the selector and the preamplifier's
+* gate. 0.5 pF on each tap holds it, and with the taps bare 4 of 8 mismatch
+* samples at fast_hot stopped with a time step too small at a strobe.
+XChigh  high   vssa   cap_cmim w=18u l=18u
+XCthr   thr    vssa   cap_cmim w=18u l=18u
+XClow   low    vssa   cap_cmim w=18u l=18u
+
 * ------------------------------------------------------------------------------
 * Level shifters, vddd to vdda
 * ------------------------------------------------------------------------------

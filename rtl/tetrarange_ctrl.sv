@@ -56,16 +56,18 @@ module tetrarange_ctrl (
     endfunction
 
     // Over-range check period, less one, in integrate cycles. A check strobes one
-    // tap in its cycle 1 and the other in its cycle 3. Each strobe or tap change
-    // costs the cosimulation a few hundred time points, so ranges 3 and 4 check
-    // every 32 cycles and swap the tap order on every other check, which changes
-    // sel once a check. A 0.4 uA step (20 mV/us on 20 pF) then passes the low tap
-    // at most 34 cycles (8.5 us) before the trip, which leaves at most 3.4 pC
-    // (3.4 mV) on a 1 nF double layer.
+    // tap in its cycle 1 and the other in its cycle 3, and every other check takes
+    // them in the other order, so sel changes once a check. Each strobe or tap
+    // change costs the cosimulation a few hundred time points, so the period grows
+    // with the range: 8 cycles on range 2, 32 on range 3 and 64 on range 4. A
+    // 0.4 uA step on range 4 (20 mV/us on 20 pF) then passes the low tap at most
+    // 66 cycles (16.5 us) before the trip, which leaves at most 6.6 pC (6.6 mV)
+    // on a 1 nF double layer.
     function automatic logic [11:0] check_mask(input logic [1:0] code);
         case (code)
-            2'd1:    check_mask = 12'd3;
-            default: check_mask = 12'd31;
+            2'd1:    check_mask = 12'd7;
+            2'd2:    check_mask = 12'd31;
+            default: check_mask = 12'd63;
         endcase
     endfunction
 
@@ -293,7 +295,7 @@ module tetrarange_ctrl (
                                         : conversion_range;
     assign comparator_active = range_next != 2'd0;
     assign check_cycle       = cycle_next & check_mask(range_next);
-    assign high_first        = range_next[1] && cycle_next[5];
+    assign high_first        = |(cycle_next & (check_mask(range_next) + 12'd1));
 
     // F1, F3 and F4 close on a low control, so that the all-low word is the
     // reset state. The channel then sits in reset before the logic has run and

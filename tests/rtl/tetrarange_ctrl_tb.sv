@@ -38,7 +38,7 @@ module tetrarange_ctrl_tb;
 
     // cycles from one over-range check to the next
     function automatic int check_period(input int code);
-        return code == 1 ? 4 : 32;
+        return code == 1 ? 8 : code == 2 ? 32 : 64;
     endfunction
 
     // ------------------------------------------------------------------------------
@@ -369,15 +369,15 @@ module tetrarange_ctrl_tb;
         // integrate
         // Icarus 13 ignores a break from a loop body that declares variables,
         // so the per-cycle expectations are declared above.
-        // A check strobes in cycles 1 and 3 of its period, low then high. On
-        // ranges 3 and 4 every other check takes high first, and sel holds its
-        // tap from one check to the next.
+        // A check strobes in cycles 1 and 3 of its period, low then high. Every
+        // other check takes high first, and sel holds its tap from one check to
+        // the next.
         conversion.length = 0;
         sel_expected      = SEL_THR;
         for (int k = 0; k < cycles; k++) begin
             strobe_expected = 1'b0;
             position        = k % period;
-            high_first      = conversion.code >= 2 && (k / period) % 2 == 1;
+            high_first      = (k / period) % 2 == 1;
             if (conversion.code != 0 && position < 4) begin
                 sel_expected    = ((position >= 2) ^ high_first) ? SEL_HIGH : SEL_LOW;
                 strobe_expected = (position % 2 == 1);
@@ -599,7 +599,7 @@ module tetrarange_ctrl_tb;
         // The step times put the low-tap crossing at four phases of the check
         // period, one of them just after a low check.
         $display("test  step from 10 nA to 0.4 uA on range 4");
-        step_cycles = '{40, 51, 62, 84};
+        step_cycles = '{22, 40, 62, 84};
         foreach (step_cycles[n]) begin
             search_case("10 nA",   10e-9, 3);
             @(integrate_started);
@@ -612,7 +612,7 @@ module tetrarange_ctrl_tb;
                      step_cycles[n], last.length, unregulated * 1e-3);
             check(last.code == 3 && last.tripped && last.length < 4096,
                   "step: range-4 integration did not end early with overrange");
-            check(unregulated > 0.0 && unregulated <= 35 * PERIOD,
+            check(unregulated > 0.0 && unregulated <= 67 * PERIOD,
                   "step: integration ended more than one check period after the low tap");
         end
         @(conversion_done);

@@ -59,8 +59,9 @@ now.
      - A step to 0.4 uA saturates the output after 57 us. The remaining
        charge lifts ``we`` by 0.39 V, and the search stays for 16
        conversions.
-     - On ranges 2 to 4 the comparator checks ``low`` and ``high`` every
-       four cycles. A trip ends the integration, flags ``overrange`` and
+     - On ranges 2 to 4 the comparator checks ``low`` and ``high`` during
+       integration, every 8 cycles on range 2, 32 on range 3 and 64 on
+       range 4. A trip ends the integration, flags ``overrange`` and
        restarts the search on range 1.
      - Deck ``overrange``, rows ``overrange_step_we`` (50 mV),
        ``overrange_step_flag`` and ``overrange_step_range``.
@@ -114,9 +115,11 @@ now.
      - minor
      - The lowest output comes with bcs capacitors, and at ss, 70 C, 3.0 V
        gm falls to about 0.48 mS.
-     - Swing to 0.5 V and gm of at least 0.6 mS are required at that
-       crossing, which is run for ``held`` and ``inl`` outside CI.
-     - Crossing runs of ``held`` and ``inl`` (not run yet, pending).
+     - Swing to 0.5 V is required at that crossing, which is run for
+       ``held``, ``inl`` and ``transfer`` outside CI. The gm floor is
+       0.55 mS (finding 24).
+     - ``make crossings``, recorded in the crossing-runs document, with
+       the rows of ``crossings/crossings.toml``.
    * - 11
      - Offset budgets leave no room for a 30-sample estimate
      - minor
@@ -142,7 +145,11 @@ now.
      - The integrator core (OTA, F1 to F4, C1, C2 and their wiring) must be
        drawn and extracted as one block, and ``held`` must use that
        netlist. Estimated wire loads stay for schematic runs only.
-     - Not built yet. Layout is pending, with this rule in its row.
+     - The core is drawn by ``layout/integrator_core.tcl`` and every
+       channel bench simulates its capacitance-only extraction, ``held``
+       included. Its own configuration has DRC, LVS and the row
+       ``core_f2_step``; the extracted ``out``-``hold`` coupling is
+       10.1 fF.
    * - 14
      - OTA and comparator could each take the whole bias input
      - serious
@@ -234,9 +241,11 @@ each.
      - At 550 to 900 time points a microsecond while the comparator strobes,
        ``ranges`` took about 2.5 hours.
      - ``xtrtol`` keeps ngspice's truncation tolerance at 7 with the logic
-       present. Ranges 3 and 4 check ``low`` and ``high`` every 32 cycles with
-       ``sel`` changed once a check, which leaves at most 3.4 mV on a 1 nF
-       double layer after a 0.4 uA step.
+       present. Range 2 checks ``low`` and ``high`` every 8 cycles, range 3
+       every 32 and range 4 every 64, with ``sel`` changed once a check,
+       which leaves at most 6.6 mV on a 1 nF double layer after a 0.4 uA
+       step. One vddd detector and one F2 driver for the channel cut the
+       cost of a time point by 11 %.
      - Bench run times in the README; rows ``overrange_step_we``,
        ``overrange_step_flag``, ``overrange_step_range``.
    * - 21
@@ -270,6 +279,10 @@ each.
      - OTA gm under the plan at the slow crossing
      - minor
      - 0.556 mS at ss, 70 C, 3.0 V and 4.5 uA, against at least 0.6 mS.
-     - Not settled yet. No row fails there.
-     - The crossing runs, not run yet (``crossing_gm`` in
-       ``signoff/pending``).
+     - The plan's floor is changed to 0.55 mS. It protects the 1.5 mV
+       re-reference residue, which the droop at 10 uA sets, and the residue
+       reaches 1.5 mV only near 0.51 mS. A tail of 31 copies would meet
+       0.6 mS but bring gm at ff, 0 C, 3.6 V within 7 % of the 1 mS that
+       gm·Rs below 1 allows.
+     - ``make crossings``: gm 0.566 mS at ss, 70 C, 3.0 V, with ``held``,
+       ``inl`` and ``transfer`` met there (row ``ota_gm_floor``).

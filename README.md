@@ -28,20 +28,37 @@ SPICE on the kit's sg13_hv devices, cap_cmim and rhigh.
   vref --[taps thr, low, high]--sel--> comparator --strobe--> decision --> tetrarange_ctrl
 ```
 
-The files are listed in the following table.
+The files are listed in the following table. The integrator core (OTA,
+switches and capacitors) is drawn by `layout/integrator_core.tcl`, and every
+channel bench simulates its extraction. The switch drivers, the vddd detector
+and the comparator are simulated from their netlists.
 
 | Block | File | Ports |
 |---|---|---|
 | OTA | `circuit/ota.spice` | `vdda vssa inp inn out ibias` |
-| F1 reset switch | `circuit/switch_reset.spice` | `a b on_n vdda vssa vddd` |
-| F2a, F2b transfer switches | `circuit/switch_transfer.spice` | `a b on vdda vssa vddd` |
-| F3, F4 re-reference switches | `circuit/switch_reref.spice` | `a b on_n vdda vssa vddd` |
+| F1 reset switch | `circuit/switch_reset.spice` | `a b gp gn vdda vssa` |
+| F2a, F2b transfer switches | `circuit/switch_transfer.spice` | `a b gp gn vdda vssa` |
+| F3, F4 re-reference switches | `circuit/switch_reref.spice` | `a b gp gn vdda vssa` |
 | C1, C2 | `circuit/caps.spice` | `we out x hold` |
-| comparator | `circuit/comparator.spice` | `vdda vssa vddd vref ibias in sel1 sel0 strobe decision` |
-| integrator (assembly) | `circuit/integrator.spice` | `vdda vssa vddd vref ibias we hold f1_n f2 f3_n f4_n` |
-| channel (assembly) | `circuit/tetrarange.spice` | integrator ports and `sel1 sel0 strobe decision` |
+| integrator core (drawn) | `circuit/integrator_core.spice` | `vdda vssa vref ibias we inn out hold` and the gate lines `f1_gp f1_gn` to `f4_gp f4_gn` |
+| vddd detector | `circuit/vddd_detect.spice` | `absent vdda vssa vddd` |
+| level shifter | `circuit/level_shifter.spice` | `in out outb absent vdda vssa vddd` |
+| F1 driver, break-before-make | `circuit/driver_reset.spice` | `on_n absent gp gn vdda vssa vddd` |
+| F2 driver (F2a and F2b) | `circuit/driver_transfer.spice` | `on absent gp gn vdda vssa vddd` |
+| F3 and F4 drivers | `circuit/driver_reref.spice` | `on_n absent gp gn vdda vssa vddd` |
+| comparator | `circuit/comparator.spice` | `vdda vssa vddd vref ibias in sel1 sel0 strobe decision absent` |
+| integrator (assembly) | `circuit/integrator.spice` | `vdda vssa vddd vref ibias we hold f1_n f2 f3_n f4_n absent` |
+| channel (assembly) | `circuit/tetrarange.spice` | `vdda vssa vddd vref ibias we hold f1_n f2 f3_n f4_n sel1 sel0 strobe decision` |
 | sequencer and search | `rtl/tetrarange_ctrl.sv` | `clk rst_n auto_range range_strap[1:0] decision` in; `f1_n f2 f3_n f4_n sel[1:0] strobe` and status out |
 | d_cosim wrapper | `rtl/tetrarange_cosim.sv` | one input and one output vector |
+
+One vddd detector serves the channel, and every switch driver and the
+comparator use the same level-shifter cell. Against a detector and a driver
+in each of the five switches, this removed 22 transistors and cut the cost of
+a time point by 11 % (a 60 us range-4 run at typical, schematic: 7,584 points
+in 35.0 s before, 7,447 points in 30.7 s after). The power saved is under
+1 uW (`power` at typical, schematic: 454.8 uW before, 454.6 uW after, with
+the lengthened folding sinks in the second figure).
 
 F1, F3 and F4 close while their control is low, and F2 while its control is
 high. The all-low control word is therefore the reset state (F1, F3 and F4
@@ -49,10 +66,10 @@ closed, F2 open), which the channel also takes before the logic has run and
 while `vddd` is absent.
 
 On ranges 2 to 4 the comparator checks the `low` and `high` taps during
-integration. Range 2 checks every 4 cycles. Ranges 3 and 4 check every 32
-cycles and swap the tap order on every other check, so that `sel` changes once
-a check. A 0.4 uA step on range 4 then passes the low tap at most 8.5 us
-before the trip, which leaves at most 3.4 pC on a 1 nF double layer.
+integration, every 8 cycles on range 2, 32 on range 3 and 64 on range 4, and
+swaps the tap order on every other check, so that `sel` changes once a check.
+A 0.4 uA step on range 4 then passes the low tap at most 16.5 us before the
+trip, which leaves at most 6.6 pC on a 1 nF double layer.
 
 ## 2 Results
 

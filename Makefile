@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# Makefile  logic builds and the RTL testbench
+# Makefile  builds, layout, tests and the crossing runs
 # ------------------------------------------------------------------------------
 
 IVERILOG ?= iverilog

@@ -183,7 +183,8 @@ cause and the fix. All were met in schematic simulation.
        with reltol 2e-4, tried to cut its time points by 14 %.
      - A looser Newton tolerance at the strobes, as with 1e-3 before.
      - reltol stays 1e-4. The time was cut instead by one vddd detector and
-       one F2 driver for the channel, 11 % less time a point.
+       one F2 driver for the channel (11 % less time a point) and by fewer
+       over-range checks (every 8 cycles on range 2 and every 64 on range 4).
    * - F1 opened for 0.1 to 1.3 us while vddd rose, at every corner of the
        start-up run (3.3 V across it at typical).
      - A level shifter's cross-coupled pair has no drive while vddd is
@@ -217,3 +218,28 @@ cause and the fix. All were met in schematic simulation.
      - F2b's Metal2 strips ran the full finger length beside each other.
      - F2b's Metal2 covers only the lowest 15 % of its strips and the hold
        track runs beside the switch row: 10.1 fF.
+   * - The four-range run took 35 minutes on the drawn core at typical with
+       six other runs on the cores, over the CI budget.
+     - The extraction splits the input pair and the sinks into their drawn
+       units and adds 324 capacitors, so a time point costs more, and range 4
+       spent 60 of its 100 points a microsecond in over-range checks.
+     - Range 4 checks every 64 cycles and range 2 every 8, which still leaves
+       at most 6.6 mV on a 1 nF double layer after a 0.4 uA step.
+   * - The cosimulated search and over-range runs stopped at fast_hot with a
+       time step too small (cause unrecorded) about 7 ns after a strobe, as
+       the comparator decided, on the schematic and on the drawn core alike.
+     - The shared level-shifter cell had taken the switches' 1 um pull-ups,
+       so the strobe's edge into the latch was faster than before. Changing
+       the shifter's sizes, loading the output pair or the decision differently
+       each let the stopped run finish, so the exact mechanism was not found.
+     - The cell keeps the comparator's former sizes (0.5 um devices, 1.5 um
+       pull-ups) for every use. abstol 1e-11 and a 50 ns delay on the decision
+       into the logic did not help.
+   * - Mismatch samples of the comparator bench at fast_hot stopped with a
+       time step too small at a strobe's edge, 4 of 8 seeds, named at nodes on
+       the tap divider.
+     - The strobe kicks the selected tap through the selector and the
+       preamplifier's gate, and the 1.65 Mohm string holds the taps loosely.
+     - 0.5 pF of cap_cmim on each tap: 1 of 8 seeds still stops (listed as
+       ``comparator_fast_hot_edges``). rshunt, itl4 = 100 and method trap did
+       not help.

@@ -150,20 +150,26 @@ from the over-range checks, and a point costs about 6 ms.
 ## 3 Use
 
 The project needs ngspice 45 with its d_cosim and ivlng support, Icarus
-Verilog, Python 3, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off
-command `signoff`, which judges every row of the specification. Only a run
-whose last line reads SIGNOFF PASS is signed off. Open items are listed in
-`signoff/pending`.
+Verilog, Magic, Netgen, KLayout, Python 3, the IHP SG13G2 kit under
+`$PDK_ROOT`, and the sign-off command `signoff`, which judges every row of the
+specification. Only a run whose last line reads SIGNOFF PASS is signed off.
+Open items are listed in `signoff/pending`.
 
 Two commands do all the set-up and work on a fresh machine. The first builds
-the logic and runs the channel converting on its four strapped ranges at the
-typical corner. The second runs the tests, which is what CI calls.
+the logic and the core's layout and runs the channel converting on its four
+strapped ranges at the typical corner. The second runs the tests, which is
+what CI calls.
 
 ```
 make ranges
 make test
 ```
 
-CI (`.ci/run`) builds everything from source, runs `make test`, runs
-`signoff run signoff/tetrarange.toml` at every corner, and prints
-`signoff/pending`.
+CI (`.ci/run`) builds everything from source, runs `make test`, then
+`signoff run signoff/integrator_core.toml` (the drawn core's DRC, LVS,
+extraction and its own row) and `signoff run signoff/tetrarange.toml` (every
+row of the channel at every corner), and prints `signoff/pending`.
+
+Outside CI, `make layout` draws the core into `build/layout`, and
+`make crossings` runs each block's shortest bench at the crossings of process,
+supply and temperature, recorded in the document Tetrarange crossing runs.

@@ -977,3 +977,47 @@ class StartupTest(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+# ------------------------------------------------------------------------------
+# Results table
+# ------------------------------------------------------------------------------
+
+sys.path.insert(0, os.path.join(HERE, "..", "doc"))
+import results  # noqa: E402
+
+
+class ResultsTableTest(unittest.TestCase):
+
+    def test_margin_to_the_nearer_limit_in_both_orders(self):
+        self.assertAlmostEqual(results.margin(-1.5, -8, 8), 6.5)
+        self.assertAlmostEqual(results.margin(1.5, -8, 8), 6.5)
+        self.assertAlmostEqual(results.margin(62.8, None, 50), -12.8)
+        self.assertAlmostEqual(results.margin(93.2, 45, None), 48.2)
+
+    def test_worst_corner_and_netlist(self):
+        with tempfile.TemporaryDirectory() as folder:
+            config = os.path.join(folder, "a.toml")
+            with open(config, "w") as handle:
+                handle.write('[[spec]]\nname = "held"\nfigure = "held.error_mv"\nmin = -8\nmax = 8\nunit = "mV"\n')
+            os.makedirs(os.path.join(folder, "run", "spec"))
+            with open(os.path.join(folder, "run", "spec", "values.csv"), "w") as handle:
+                handle.write("row,where,value,unit,netlist\nheld,typical,-0.5,mV,extracted\n"
+                             "held,slow_cold,2.0,mV,extracted\nheld,fast_hot,-7.0,mV,extracted\n")
+            text = results.table(config, os.path.join(folder, "run"))
+        line = text.splitlines()[2]
+        self.assertIn("| fast_hot | 1 | extracted |", line)
+        self.assertIn("| -0.5 | 2 | -7 |", line)
+
+    def test_missing_or_garbled_values_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            config = os.path.join(folder, "a.toml")
+            with open(config, "w") as handle:
+                handle.write('[[spec]]\nname = "held"\nmax = 8\n')
+            with self.assertRaises(results.ResultsError):
+                results.table(config, folder)
+            os.makedirs(os.path.join(folder, "spec"))
+            with open(os.path.join(folder, "spec", "values.csv"), "w") as handle:
+                handle.write("row,where,value,unit,netlist\nheld,typical,lots,mV,extracted\n")
+            with self.assertRaises(results.ResultsError):
+                results.table(config, folder)

@@ -233,13 +233,16 @@ cause and the fix. All were met in schematic simulation.
        the shifter's sizes, loading the output pair or the decision differently
        each let the stopped run finish, so the exact mechanism was not found.
      - The cell keeps the comparator's former sizes (0.5 um devices, 1.5 um
-       pull-ups) for every use. abstol 1e-11 and a 50 ns delay on the decision
-       into the logic did not help.
+       pull-ups) for every use, and the runs solve with KLU, which finished
+       all four stopped decks where Sparse 1.3 had stopped (pivrel 1e-2 and
+       vntol 1e-5 did not). abstol 1e-11 and a 50 ns delay on the decision
+       into the logic did not help either.
    * - Mismatch samples of the comparator bench at fast_hot stopped with a
        time step too small at a strobe's edge, 4 of 8 seeds, named at nodes on
        the tap divider.
      - The strobe kicks the selected tap through the selector and the
        preamplifier's gate, and the 1.65 Mohm string holds the taps loosely.
-     - 0.5 pF of cap_cmim on each tap: 1 of 8 seeds still stops (listed as
-       ``comparator_fast_hot_edges``). rshunt, itl4 = 100 and method trap did
-       not help.
+     - 0.5 pF of cap_cmim on each tap: 1 of 8 seeds still stops with KLU,
+       and 2 of the 30 sign-off samples at typical (listed in the pending
+       list with ``comparator_offset``). rshunt, itl4 = 100 and method trap
+       did not help.

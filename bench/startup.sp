@@ -6,6 +6,8 @@ whole channel powered up from zero, then one range search at 5 uA
 * vddd (node dvdd) from 22 to 42 us with rst_n low. The cell current starts at 43 us and reset ends at 53 us. The
 * first conversion on range 1 holds near 57.6 us.
 .param cdl=1n
+* Sparse, because the run hung past 30 minutes under KLU at typical.
+.options sparse
 .include environment.inc
 .include logic.inc
 .include ../circuit/tetrarange.spice

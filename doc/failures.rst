@@ -237,6 +237,13 @@ cause and the fix. All were met in schematic simulation.
        all four stopped decks where Sparse 1.3 had stopped (pivrel 1e-2 and
        vntol 1e-5 did not). abstol 1e-11 and a 50 ns delay on the decision
        into the logic did not help either.
+   * - The start-up run had not finished after 30 minutes at any corner in
+       a CI run with KLU as the channel's solver.
+     - Not found; the same deck had taken under half a minute a corner
+       before the channel moved to KLU.
+     - The start-up deck selects Sparse: 39 s a corner alone on the drawn
+       core, all three start-up rows met at typical, slow_cold and fast_hot
+       (signoff sim).
    * - Mismatch samples of the comparator bench at fast_hot stopped with a
        time step too small at a strobe's edge, 4 of 8 seeds, named at nodes on
        the tap divider.
@@ -246,3 +253,18 @@ cause and the fix. All were met in schematic simulation.
        and 2 of the 30 sign-off samples at typical (listed in the pending
        list with ``comparator_offset``). rshunt, itl4 = 100 and method trap
        did not help.
+   * - The same stops, searched for in a set of 40 comparator runs (the 30
+       typical samples, 8 fast_hot samples, fast_hot nominal and at 3.0 V),
+       of which 4 stop with the sign-off options.
+     - Not found. Every stop falls within 8 ns after a strobe's rising edge,
+       many on the edge's breakpoint itself, with the circuit still at rest.
+       With trtol 1 every fast_hot run stops at the same strobe (31.5 cycles),
+       and that stop stays with the ideal divider resistors, an ideal strobe
+       level shifter, no OTA, no tap selector, no output latch and an ideal
+       preamplifier, down to the latch and its tail source alone.
+     - None yet. Counts of stopped runs out of 40: vntol 10 uV 3 of the
+       fast_hot runs alone, abstol 100 pA 1, newtrunc 4, trtol 100 7,
+       trtol 1 10, a 2 ns step limit 1, ideal divider resistors 4, 20 fF on
+       strobe, sel1 and sel0 4. On the tail source alone, 200 fF on its drain
+       or its well on the drain let the run finish, but not in the whole
+       comparator. ``comparator_offset`` stays open.

@@ -126,7 +126,9 @@ now.
      - With sigma of 1.7 to 1.8 mV, a fixed 30-sample set fails
        ``we_offset`` 8 to 18 % of the time.
      - OTA sigma at most 1.5 mV, comparator at most 2.5 mV.
-     - Rows ``we_offset`` and ``comparator_offset``.
+     - Rows ``we_offset`` (met, 30 samples) and ``comparator_offset``,
+       open: 2 of its 30 samples stop with a time step too small after a
+       strobe, so the row has no figure (the design's failures list).
    * - 12
      - F3 injection lands on the strobe and the ADC sample
      - minor

@@ -5,10 +5,13 @@
 """Prints the README's results table from the values that `signoff run` left in
 build/signoff/NAME/spec/values.csv, with each row's limits from the
 configuration. The margin is the distance from the worst figure to the nearer
-limit, so a negative margin is a miss."""
+limit, so a negative margin is a miss. The netlist column says whether the
+row's runs held the integrator core as drawn and extracted: the kit marks a
+device read from layout with pre_layout=0."""
 
 import argparse
 import csv
+import glob
 import os
 import sys
 import tomllib
@@ -33,7 +36,8 @@ def limits(config):
         include = data.get("include", [])
         pending += [include] if isinstance(include, str) else list(include)
         for row in data.get("spec", []):
-            rows[row["name"]] = (row.get("min"), row.get("max"), row.get("unit", ""), row.get("stretch", False))
+            rows[row["name"]] = (row.get("min"), row.get("max"), row.get("unit", ""), row.get("stretch", False),
+                                 row.get("figure", ""))
     return rows
 
 
@@ -55,6 +59,36 @@ def values(path):
                 raise ResultsError(f"{path}: {record['value']!r} is not a number") from None
             table.setdefault(record["row"], []).append((record["where"], value, record["netlist"]))
     return table
+
+
+CORE = "integrator_core"
+
+
+def core_label(folder, bench):
+    """How the runs of a bench held the integrator core: "extracted core",
+    "schematic" (core from its netlist, or no core in the bench at all).
+    A bench with no run netlist, or whose runs differ, is an error."""
+    paths = sorted(glob.glob(os.path.join(folder, "spec", bench, "*", "cells.spice")))
+    if not paths:
+        raise ResultsError(f"no run netlist of bench {bench} under {folder}")
+    labels = set()
+    for path in paths:
+        inside, drawn = False, False
+        with open(path) as handle:
+            for line in handle:
+                words = line.split()
+                if not words:
+                    continue
+                if words[0].lower() == ".subckt":
+                    inside = len(words) > 1 and words[1] == CORE
+                elif words[0].lower() == ".ends":
+                    inside = False
+                elif inside and "pre_layout=0" in words:
+                    drawn = True
+        labels.add("extracted core" if drawn else "schematic")
+    if len(labels) > 1:
+        raise ResultsError(f"the runs of bench {bench} differ in their core: {', '.join(sorted(labels))}")
+    return labels.pop()
 
 
 def margin(value, low, high):
@@ -82,7 +116,7 @@ def table(config, folder):
     found = values(os.path.join(folder, "spec", "values.csv"))
     lines = ["| Row | Limit | typical | slow_cold | fast_hot | Worst at | Margin | Netlist |",
              "|---|---|---|---|---|---|---|---|"]
-    for name, (low, high, unit, stretch) in rows.items():
+    for name, (low, high, unit, stretch, figure) in rows.items():
         if name not in found:
             continue
         entries = found[name]
@@ -92,7 +126,9 @@ def table(config, folder):
             at = [value for where, value, _ in entries if where.split(",")[0].split(" ")[0] == corner]
             cells.append(f"{min(at, key=lambda value: margin(value, low, high)):.4g}" if at else "")
         label = f"`{name}` (stretch)" if stretch else f"`{name}`"
-        netlists = ", ".join(sorted({netlist for _, _, netlist in entries}))
+        if "." not in figure:
+            raise ResultsError(f"row {name} names no bench in its figure")
+        netlists = core_label(folder, figure.split(".")[0])
         distance = margin(worst[1], low, high)
         if unit == "" and distance == 0:
             shown = "met"

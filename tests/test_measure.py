@@ -995,19 +995,49 @@ class ResultsTableTest(unittest.TestCase):
         self.assertAlmostEqual(results.margin(62.8, None, 50), -12.8)
         self.assertAlmostEqual(results.margin(93.2, 45, None), 48.2)
 
+    CORE_DRAWN = (".subckt integrator_core a b\nX0 a b a b sg13_hv_nmos w=1u l=1u pre_layout=0\n"
+                  "C0 a b 1f\n.ends integrator_core\n")
+    CORE_SCHEMATIC = (".subckt integrator_core a b\nXm1 a b a b sg13_hv_nmos w=1u l=1u\n"
+                      ".ends integrator_core\n.subckt other a b\nX0 a b a b sg13_hv_nmos w=1u l=1u pre_layout=0\n"
+                      ".ends other\n")
+
+    def run_folder(self, folder, cells):
+        """A run folder of the held bench at three corners with the given netlists."""
+        for corner, text in zip(("typical", "slow_cold", "fast_hot"), cells):
+            os.makedirs(os.path.join(folder, "run", "spec", "held", corner))
+            if text is not None:
+                with open(os.path.join(folder, "run", "spec", "held", corner, "cells.spice"), "w") as handle:
+                    handle.write(text)
+        config = os.path.join(folder, "a.toml")
+        with open(config, "w") as handle:
+            handle.write('[[spec]]\nname = "held"\nfigure = "held.error_mv"\nmin = -8\nmax = 8\nunit = "mV"\n')
+        with open(os.path.join(folder, "run", "spec", "values.csv"), "w") as handle:
+            handle.write("row,where,value,unit,netlist\nheld,typical,-0.5,mV,schematic\n"
+                         "held,slow_cold,2.0,mV,schematic\nheld,fast_hot,-7.0,mV,schematic\n")
+        return config
+
     def test_worst_corner_and_netlist(self):
         with tempfile.TemporaryDirectory() as folder:
-            config = os.path.join(folder, "a.toml")
-            with open(config, "w") as handle:
-                handle.write('[[spec]]\nname = "held"\nfigure = "held.error_mv"\nmin = -8\nmax = 8\nunit = "mV"\n')
-            os.makedirs(os.path.join(folder, "run", "spec"))
-            with open(os.path.join(folder, "run", "spec", "values.csv"), "w") as handle:
-                handle.write("row,where,value,unit,netlist\nheld,typical,-0.5,mV,extracted\n"
-                             "held,slow_cold,2.0,mV,extracted\nheld,fast_hot,-7.0,mV,extracted\n")
+            config = self.run_folder(folder, [self.CORE_DRAWN] * 3)
             text = results.table(config, os.path.join(folder, "run"))
         line = text.splitlines()[2]
-        self.assertIn("| fast_hot | 1 | extracted |", line)
+        self.assertIn("| fast_hot | 1 | extracted core |", line)
         self.assertIn("| -0.5 | 2 | -7 |", line)
+
+    def test_core_from_its_netlist_or_absent_is_schematic(self):
+        for cells in (self.CORE_SCHEMATIC, ".subckt ota a b\n.ends ota\n"):
+            with tempfile.TemporaryDirectory() as folder:
+                config = self.run_folder(folder, [cells] * 3)
+                line = results.table(config, os.path.join(folder, "run")).splitlines()[2]
+            self.assertIn("| fast_hot | 1 | schematic |", line)
+
+    def test_missing_or_mixed_run_netlists_fail(self):
+        for cells in ([None] * 3, [self.CORE_DRAWN, self.CORE_SCHEMATIC, self.CORE_DRAWN],
+                      [self.CORE_SCHEMATIC, self.CORE_SCHEMATIC, self.CORE_DRAWN]):
+            with tempfile.TemporaryDirectory() as folder:
+                config = self.run_folder(folder, cells)
+                with self.assertRaises(results.ResultsError):
+                    results.table(config, os.path.join(folder, "run"))
 
     def test_missing_or_garbled_values_fail(self):
         with tempfile.TemporaryDirectory() as folder:

@@ -244,6 +244,13 @@ cause and the fix. All were met in schematic simulation.
      - The start-up deck selects Sparse: 39 s a corner alone on the drawn
        core, all three start-up rows met at typical, slow_cold and fast_hot
        (signoff sim).
+   * - The CI run on the drawn core took 46 minutes (commit c649571), over
+       the 30 aimed for.
+     - The sign-off run starts the over-range runs only once the runs of the
+       locked rows have all been started, 14 minutes in, and each then takes
+       25 to 30 minutes, most of it the search from 10 nA down to range 4.
+       Putting the over-range bench first among the benches did not move it.
+     - None yet.
    * - Mismatch samples of the comparator bench at fast_hot stopped with a
        time step too small at a strobe's edge, 4 of 8 seeds, named at nodes on
        the tap divider.

@@ -73,79 +73,104 @@ trip, which leaves at most 6.6 pC on a 1 nF double layer.
 
 ## 2 Results
 
-The figures below come from `.ci/run` on commit 9b5bcef in a clean clone,
-on 2026-12-23. Every figure is schematic: no layout is drawn yet, so the leaves
-are simulated from their SPICE netlists with estimated wire loads. The margin
-is the distance to the nearer limit at the worst corner. The offset rows give
-the larger end of the mean plus or minus three sigma over 30 fixed-seed
-mismatch samples at typical.
+The figures below come from `.ci/run` on commit c649571 in a clean clone with
+an empty HOME, on 2026-12-23: `signoff run signoff/integrator_core.toml` ended
+SIGNOFF PASS and `signoff run signoff/tetrarange.toml` SIGNOFF OPEN, with
+every open item in `signoff/pending`. The tables are printed by
+`python3 doc/results.py CONFIG build/signoff/NAME` from that run's values.
+"extracted core" marks a row whose runs held the integrator core as drawn
+and extracted (capacitance only) with the rest of the channel from its SPICE
+netlists; "schematic" marks a row whose bench holds no core (the comparator
+bench, biased through the OTA). The margin is the distance from the worst
+figure to the nearer limit. `we_offset` is the larger end of the mean plus or
+minus three sigma over 30 fixed-seed mismatch samples at typical.
 
-| Row | Limit | typical | slow_cold | fast_hot | Margin |
-|---|---|---|---|---|---|
-| `ranges_typical` | at most 3 % FS | 0.98 | | | 2.02 |
-| `transfer` | at most 3 % FS | 1.16 | 1.05 | 1.37 | 1.63 |
-| `held_error_10u` | -8 to 8 mV | -0.56 | 0.10 | -1.51 | 6.49 |
-| `inl_range1` | at most 0.5 % FS | 0.149 | 0.121 | 0.170 | 0.330 |
-| `we_offset` | at most 6 mV | 3.66 | | | 2.34 |
-| `comparator_offset` | at most 10 mV | 6.99 | | | 3.01 |
-| `ota_pm_10n` | at least 55 deg | 138.0 | 135.8 | 137.3 | 80.8 |
-| `loop_stability` | at least 45 deg | 93.2 | 93.1 | 93.2 | 48.1 |
-| `search_3u` | range 1 | 1 | 1 | 1 | met |
-| `search_400n` | range 2 | 2 | 2 | 2 | met |
-| `power` | at most 600 uW | 454.8 | | | 145.2 |
-| `noise_range4` (stretch) | at most 50 pA | 62.8 | 61.0 | 66.0 | missed by 16.0 |
+| Row | Limit | typical | slow_cold | fast_hot | Worst at | Margin | Netlist |
+|---|---|---|---|---|---|---|---|
+| `comparator_threshold` | -110 to -90 mV | -97.54 | -97.54 | -97.54 | slow_cold | 7.539 | schematic |
+| `comparator_low_tap` | -1250 to -1150 mV | -1191 | -1191 | -1191 | fast_hot | 40.74 | schematic |
+| `comparator_high_tap` | 50 to 150 mV | 109.3 | 89.25 | 129.3 | fast_hot | 20.75 | schematic |
+| `loop_operating_point` | at most 50 mV | 0.001693 | 0.001003 | 0.002234 | fast_hot | 50 | extracted core |
+| `overrange_step_we` | at most 50 mV | 1.282 | 1.148 | 2.402 | fast_hot | 47.6 | extracted core |
+| `overrange_step_flag` | at least 1 | 1 | 1 | 1 | typical | met | extracted core |
+| `overrange_step_range` | exactly 2 | 2 | 2 | 2 | typical | met | extracted core |
+| `reversed_we` | at most 50 mV | 2.378 | 2.489 | 2.306 | slow_cold | 47.51 | extracted core |
+| `reversed_range` | at most 2 | 2 | 1 | 2 | typical | met | extracted core |
+| `reversed15_we` | at most 50 mV | 3.552 | 3.701 | 3.49 | slow_cold | 46.3 | extracted core |
+| `reversed15_flag` | at least 1 | 1 | 1 | 1 | typical | met | extracted core |
+| `reversed15_range` | at most 1 | 1 | 1 | 1 | typical | met | extracted core |
+| `startup_f1_closed` | at most 100 mV | 0.03077 | 0.0337 | 0.03063 | slow_cold | 99.97 | extracted core |
+| `startup_latch` | at most 0 | 0 | 0 | 0 | typical | met | extracted core |
+| `startup_first_conversion` | at most 3 % FS | 1.329 | 1.176 | 1.589 | fast_hot | 1.411 | extracted core |
+| `ranges_typical` | at most 3 % FS | 1.115 |  |  | typical | 1.885 | extracted core |
+| `transfer` | at most 3 % FS | 1.289 | 1.15 | 1.524 | fast_hot | 1.476 | extracted core |
+| `held_error_10u` | -8 to 8 mV | -0.5203 | 0.1334 | -1.442 | fast_hot | 6.558 | extracted core |
+| `inl_range1` | at most 0.5 % FS | 0.1294 | 0.1077 | 0.1422 | fast_hot | 0.3578 | extracted core |
+| `we_offset` | at most 6 mV | 2.195 |  |  | typical, 3sigma of 30 samples | 3.805 | extracted core |
+| `ota_pm_10n` | at least 55 deg | 138.3 | 136.4 | 137.7 | slow_cold | 81.42 | extracted core |
+| `loop_stability` | at least 45 deg | 92.54 | 92.4 | 92.52 | slow_cold | 47.4 | extracted core |
+| `search_3u` | exactly 1 | 1 | 1 | 1 | typical | met | extracted core |
+| `search_400n` | exactly 2 | 2 | 2 | 2 | typical | met | extracted core |
+| `power` | at most 600 uW | 454.8 |  |  | typical | 145.2 | extracted core |
+| `noise_range4` (stretch) | at most 50 pA | 45.27 | 44.13 | 47.49 | fast_hot | 2.514 | extracted core |
 
-The rows below are the project's own. The comparator's trip points are given
-relative to `vref`, and the over-range rows judge the double layer's potential,
-v(dl) - v(ref0), with the pin's peak printed beside it.
+Two rows have no figure in this run. `comparator_offset`: samples 9 and 19 of
+its 30 stop with a time step too small within 8 ns after a strobe's rising
+edge; the 28 that finished and the nominal runs put the threshold near
+-97.5 mV. `comparator_threshold_crossing` (ff, 70 C, vdda 3.0 V) stops the same
+way. Both stay in `signoff/pending`, and the search for the cause is recorded
+in the document Tetrarange design failures. The model's rows, the logic's
+command benches and its flow are not built yet, and are open as well.
 
-| Row | Limit | typical | slow_cold | fast_hot | Margin |
-|---|---|---|---|---|---|
-| `comparator_threshold` | -110 to -90 mV | -97.54 | -96.54 | -98.54 | 6.54 |
-| `comparator_low_tap` | -1250 to -1150 mV | -1190.8 | -1190.8 | -1190.8 | 40.8 |
-| `comparator_high_tap` | 50 to 150 mV | 109.3 | 89.2 | 129.3 | 20.7 |
-| `loop_operating_point` | at most 50 mV | 0.001 | 0.000 | 0.004 | 50.0 |
-| `overrange_step_we` | at most 50 mV | 1.46 | 1.38 | 1.64 | 48.4 |
-| `overrange_step_flag` | flag set | 1 | 1 | 1 | met |
-| `overrange_step_range` | range 2 | 2 | 2 | 2 | met |
-| `reversed_we` | at most 50 mV | 2.39 | 2.55 | 2.28 | 47.5 |
-| `reversed_range` | range 2 at most | 2 | 1 | 2 | met |
-| `reversed15_we` | at most 50 mV | 3.58 | 3.77 | 3.48 | 46.2 |
-| `reversed15_flag` | flag set | 1 | 1 | 1 | met |
-| `reversed15_range` | range 1 at most | 1 | 1 | 1 | met |
+The held value at 10 uA on range 1 (`held`, extracted core, same run), with
+re-referencing and without it, and the charge left on the 1 nF double layer:
 
-The peak of `we` at the pin in the 0.4 uA step case is 153.9 mV at typical
-(129.2 at slow_cold, 178.0 at fast_hot). It is a spike of about a nanosecond,
-while F1 closes and `we` shares charge with `out`, and it moves the double
-layer by less than 2 mV.
+| Corner | Error, re-referenced (mV) | Error, not re-referenced (mV) | Double-layer charge (pC) |
+|---|---|---|---|
+| typical | -0.52 | 1.22 | 0.583 |
+| slow_cold | 0.13 | 10.23 | 0.592 |
+| fast_hot | -1.44 | -10.31 | 0.619 |
 
-The model, the logic's command benches and its flow are not built yet, so
-their rows are open. `signoff/pending` lists them with every other open item.
+The ideal is vref less the charge that flowed through C1 and C2 in the same
+run over their capacitance, read from the two capacitors' own voltages, so it
+follows each corner's capacitors.
 
-Each bench's run time in the same CI run, from the start of its simulation to
-the end of its post step, is given in the following table. Eight runs shared
-the eight cores, which made each run up to about 1.5 times slower than alone.
-The four-range run took 26 minutes alone on one thread (`signoff sim` of
-`ranges` at typical, schematic, on the same circuits).
+The drawn core's own row, on its extraction alone (`signoff/integrator_core.toml`,
+same run; DRC 0, LVS match, 54,808 um2):
+
+| Row | Limit | typical | slow_cold | fast_hot | Worst at | Margin | Netlist |
+|---|---|---|---|---|---|---|---|
+| `core_f2_step` | -8.3 to 4.7 mV | -2.97 | -1.692 | -5.745 | fast_hot | 2.555 | extracted core |
+
+The peak of `we` at the pin in the 0.4 uA step case is 143.3 mV at typical
+(116.3 at slow_cold, 164.1 at fast_hot, extracted core, same run). It is a
+spike of about a nanosecond while F1 closes and `we` shares charge with `out`;
+the double layer moves by the `overrange_step_we` figures above.
+
+Each bench's run time in the same run, from its deck being written to the end
+of its log, is given below. Eight runs shared the eight cores.
 
 | Bench | Runs | Longest run (min) | Sum of runs (min) |
 |---|---|---|---|
-| `ranges` | 1 | 31.3 | 31.3 |
-| `overrange` | 3 | 27.4 | 81.0 |
-| `search` | 3 | 10.6 | 31.0 |
-| `transfer` | 3 | 6.4 | 18.4 |
-| `inl` | 3 | 4.2 | 12.3 |
-| `power` | 1 | 2.0 | 2.0 |
-| `held` | 3 | 1.4 | 4.2 |
-| `loop` | 3 | 1.1 | 2.8 |
-| `comparator` | 33 | 1.0 | 24.7 |
-| `offset` | 30 | 0.6 | 12.6 |
-| `noise` | 3 | 0.1 | 0.4 |
+| `ranges` | 1 | 31.9 | 31.9 |
+| `overrange` | 3 | 30.4 | 89.4 |
+| `search` | 3 | 9.6 | 28.1 |
+| `inl` | 3 | 6.2 | 17.9 |
+| `transfer` | 3 | 6.2 | 17.3 |
+| `power` | 1 | 2.7 | 2.7 |
+| `held` | 3 | 1.9 | 5.7 |
+| `loop` | 3 | 1.6 | 4.2 |
+| `comparator` | 34 | 1.0 | 29.7 |
+| `startup` | 3 | 0.8 | 2.3 |
+| `offset` | 30 | 0.6 | 14.7 |
+| `noise` | 3 | 0.2 | 0.5 |
 
-The whole of `.ci/run` took 40 minutes. The four-range run still exceeds the
-15 minutes alone that are aimed for. Its range-4 conversions cost about 100 time points a
-microsecond, 40 of them from the time points at the clock edges and the rest
-from the over-range checks, and a point costs about 6 ms.
+The whole of `.ci/run` took 46 minutes, over the 30 minutes aimed for. The
+sign-off run started the over-range runs 14 minutes in, once the runs of the
+locked rows had all been started, and they then took 25 to 30 minutes each:
+the search from 10 nA spends 616 us of simulated time before the current step
+on range 4. The order of the benches in the configuration did not change the
+order in which the runs started.
 
 ## 3 Use
 

@@ -5,7 +5,8 @@ Tetrarange design failures
 ---------------
 
 Each design failure met while the channel was built is listed below with its
-cause and the fix. All were met in schematic simulation.
+cause and the fix. They were met in schematic simulation, except the rows
+that name the drawn core, its layout or a CI run on it.
 
 .. list-table::
    :header-rows: 1
@@ -239,8 +240,8 @@ cause and the fix. All were met in schematic simulation.
        into the logic did not help either.
    * - The start-up run had not finished after 30 minutes at any corner in
        a CI run with KLU as the channel's solver.
-     - Not found; the same deck had taken under half a minute a corner
-       before the channel moved to KLU.
+     - Not found. The configuration had recorded 23 to 26 s a corner for
+       the same deck on the schematic.
      - The start-up deck selects Sparse: 39 s a corner alone on the drawn
        core, all three start-up rows met at typical, slow_cold and fast_hot
        (signoff sim).
@@ -272,6 +273,7 @@ cause and the fix. All were met in schematic simulation.
      - None yet. Counts of stopped runs out of 40: vntol 10 uV 3 of the
        fast_hot runs alone, abstol 100 pA 1, newtrunc 4, trtol 100 7,
        trtol 1 10, a 2 ns step limit 1, ideal divider resistors 4, 20 fF on
-       strobe, sel1 and sel0 4. On the tail source alone, 200 fF on its drain
-       or its well on the drain let the run finish, but not in the whole
-       comparator. ``comparator_offset`` stays open.
+       strobe, sel1 and sel0 4. In the trtol 1 case cut down to the latch and
+       its tail source, 200 fF on the source's drain, or its well on the
+       drain, let the run finish; 200 fF on the drain in the whole
+       comparator did not. ``comparator_offset`` stays open.

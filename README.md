@@ -116,8 +116,8 @@ minus three sigma over 30 fixed-seed mismatch samples at typical.
 
 Two rows have no figure in this run. `comparator_offset`: samples 9 and 19 of
 its 30 stop with a time step too small within 8 ns after a strobe's rising
-edge; the 28 that finished and the nominal runs put the threshold near
--97.5 mV. `comparator_threshold_crossing` (ff, 70 C, vdda 3.0 V) stops the same
+edge, so no offset figure is formed (the nominal runs give the threshold,
+-97.54 mV at each corner, above). `comparator_threshold_crossing` (ff, 70 C, vdda 3.0 V) stops the same
 way. Both stay in `signoff/pending`, and the search for the cause is recorded
 in the document Tetrarange design failures. The model's rows, the logic's
 command benches and its flow are not built yet, and are open as well.

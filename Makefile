@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# Makefile  builds, layout, tests and the crossing runs
+# Makefile  builds, layout, flow, tests and the crossing runs
 # ------------------------------------------------------------------------------
 
 IVERILOG ?= iverilog
@@ -73,6 +73,15 @@ $(CORE_GDS): layout/integrator_core.tcl
 	rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/integrator_core.tcl </dev/null >$(@D)/magic.log 2>&1
 	test -s $@
+
+# ------------------------------------------------------------------------------
+# Sequencer through the stock flow
+# ------------------------------------------------------------------------------
+
+.PHONY: flow
+
+flow:
+	bash flow/run.sh build/flow
 
 # ------------------------------------------------------------------------------
 # Crossing runs, outside CI

@@ -119,8 +119,9 @@ its 30 stop with a time step too small within 8 ns after a strobe's rising
 edge, so no offset figure is formed (the nominal runs give the threshold,
 -97.54 mV at each corner, above). `comparator_threshold_crossing` (ff, 70 C, vdda 3.0 V) stops the same
 way. Both stay in `signoff/pending`, and the search for the cause is recorded
-in the document Tetrarange design failures. The model's rows, the logic's
-command benches and its flow are not built yet, and are open as well.
+in the document Tetrarange design failures. In that run the model's rows, the
+logic's command benches and its flow were not built yet, and were open as
+well. The flow has been built since (section 3.1).
 
 The held value at 10 uA on range 1 (`held`, extracted core, same run), with
 re-referencing and without it, and the charge left on the 1 nF double layer:
@@ -175,8 +176,9 @@ order in which the runs started.
 ## 3 Use
 
 The project needs ngspice 45 with its d_cosim and ivlng support, Icarus
-Verilog, Magic, Netgen, KLayout, Python 3, the IHP SG13G2 kit under
-`$PDK_ROOT`, and the sign-off command `signoff`, which judges every row of the
+Verilog, Magic, Netgen, KLayout, Yosys, OpenROAD with OpenROAD-flow-scripts
+under `$FLOW_HOME`, Python 3, the IHP SG13G2 kit under `$PDK_ROOT`, and the
+sign-off command `signoff`, which judges every row of the
 specification. Only a run whose last line reads SIGNOFF PASS is signed off.
 Open items are listed in `signoff/pending`.
 
@@ -198,3 +200,52 @@ row of the channel at every corner), and prints `signoff/pending`.
 Outside CI, `make layout` draws the core into `build/layout`, and
 `make crossings` runs each block's shortest bench at the crossings of process,
 supply and temperature, recorded in the document Tetrarange crossing runs.
+
+### 3.1 Sequencer flow
+
+`make flow` takes `rtl/tetrarange_ctrl.sv` through the stock
+OpenROAD-flow-scripts flow in `$FLOW_HOME` on the ihp-sg13g2 platform with
+its SG13G2 standard cells, from synthesis (Yosys with `read_slang`) to a
+routed and extracted layout in `build/flow`. The script is `flow/run.sh`,
+with `flow/config.mk` and the constraints in `flow/tetrarange_ctrl.sdc`. It
+starts from an empty work folder, uses two cores (`NUM_CORES`), and prints
+the figures as `name = number` lines. The `flow` command bench of
+`signoff/tetrarange.toml` runs the same script in its own run folder, and
+the rows `flow_violations`, `flow_setup_slack` and `flow_hold_slack` judge
+its `violations`, `setup_slack_ns` and `hold_slack_ns`. The bench fails if
+the flow fails or if a report is missing or cannot be read.
+
+The clock is 4 MHz (250 ns) with 0.5 ns of setup and 0.1 ns of hold
+uncertainty. Timing is taken at the slow (1.08 V, 125 C) and fast (1.32 V,
+-40 C) corners of the cell library, with a 5 % derate, early and late, on
+cells and nets, after extraction with the flow's own OpenRCX rules (one set,
+used at both corners). The ports are constrained as given in the following
+table. Every input is driven by an sg13g2_buf_4 and every output carries
+50 fF.
+
+| Port | Constraint | Reason |
+|---|---|---|
+| `rst_n`, `auto_range`, `range_strap` | at most 25 ns from the port, no hold or removal check | asynchronous, each enters through a two-flop synchroniser |
+| `decision` | 0 to 40 ns after the falling clock edge | the strobe rises on the falling edge, and the comparator's set-reset pair holds `decision` between strobes |
+| every output | settled within 4 ns of the edge that launches it | `f2` must lag `f1_n` by less than the 5 ns by which F1's driver delays its closing edge |
+
+The figures below come from `signoff sim signoff/tetrarange.toml flow
+--corner typical` on commit 5aeea56, on two cores. They are from the routed
+and extracted layout.
+
+| Figure | slow | fast |
+|---|---|---|
+| setup slack (ns) | 2.182 | 2.962 |
+| hold slack (ns) | 0.371 | 0.091 |
+
+The worst setup path is `strobe` against its 4 ns bound (1.32 ns after the
+clock edge at slow), and the worst hold path runs from `conversion_settled`
+to `search_done` at fast. Detailed routing left no violation and the antenna
+check found none. The block has 373 cells (59 flip-flops, 18 clock buffers
+and 37 buffers added by repair, without fill and tap cells) with 5,997 um2 of
+cell area (52 % of the core). The die is 150 um square with a core of 109 um
+by 106 um, far more than the cells need, because the platform's power ring
+needs a core of at least 100 um. The run took 97 s.
+
+The flow's `make lvs` fails with the kit as installed, so it is left out, and
+no KLayout DRC is run on the flow's GDS.

@@ -52,6 +52,19 @@ Rsel0 sel0s sel0 2k
 Vstb  strobes 0 pulse(0 {vddd} {tc/2} 3n 3n {tc/2-3n} {tc})
 Rstb  strobes strobe 2k
 
+* time points through each decision
+* A time step across the latch's regeneration can throw the first Newton
+* iterate tens of volts away, and ngspice retries the shorter step from that
+* iterate, because PSP does no voltage limiting. Some mismatch samples stopped
+* so, most at fast_hot. A vertex every 0.5 ns for 12 ns after each rising
+* strobe keeps the steps short through the latch's and the output pair's
+* flips (1 ns apart did not).
+Vstep step 0 pwl(0 0 {tc/2} 0 {tc/2+0.5n} 1 {tc/2+1n} 0 {tc/2+1.5n} 1 {tc/2+2n} 0
++              {tc/2+2.5n} 1 {tc/2+3n} 0 {tc/2+3.5n} 1 {tc/2+4n} 0 {tc/2+4.5n} 1
++              {tc/2+5n} 0 {tc/2+5.5n} 1 {tc/2+6n} 0 {tc/2+6.5n} 1 {tc/2+7n} 0
++              {tc/2+7.5n} 1 {tc/2+8n} 0 {tc/2+8.5n} 1 {tc/2+9n} 0 {tc/2+9.5n} 1
++              {tc/2+10n} 0 {tc/2+10.5n} 1 {tc/2+11n} 0 {tc/2+11.5n} 1 {tc/2+12n} 0 {tc} 0) r=0
+
 .tran 1n {61*tc+20n} 0 20n
 
 * waveforms for the post step

@@ -139,4 +139,47 @@ Xqn2n   qn       q       vssa vssa sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps
 Xop     decision qn      vddd vddd sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xon     decision qn      vssa vssa sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
+* About 0.1 fF per um of Metal1 (35 aF/um2 over the area, 40 aF/um on each
+* edge and 29 aF/um to a neighbour in the kit's extraction rules), over each
+* net's estimated route in a block of about 200 by 150 um with the strips
+* meandered beside the latch. The taps carry 0.5 pF and get none.
+
+* selector lines from the shifters, 40 um
+Xw_s1     s1       vssa cparasitic c=4f
+Xw_s1n    s1n      vssa cparasitic c=4f
+Xw_s0     s0       vssa cparasitic c=4f
+Xw_s0n    s0n      vssa cparasitic c=4f
+Xw_st     st       vssa cparasitic c=1f
+Xw_stn    stn      vssa cparasitic c=1f
+
+* selector tree and bias, 20 to 30 um
+Xw_x0     x0       vssa cparasitic c=2f
+Xw_x1     x1       vssa cparasitic c=2f
+Xw_ref    ref      vssa cparasitic c=2f
+Xw_pbias  pbias    vssa cparasitic c=3f
+Xw_tail   tail     vssa cparasitic c=2f
+
+* preamplifier to latch, 30 um
+Xw_prein  pre_in   vssa cparasitic c=3f
+Xw_preref pre_ref  vssa cparasitic c=3f
+
+* latch and its clock, 5 to 20 um
+Xw_stb1   stb1     vssa cparasitic c=1f
+Xw_clkn   clkn     vssa cparasitic c=2f
+Xw_lsw    lsw      vssa cparasitic c=1f
+Xw_ltail  ltail    vssa cparasitic c=1f
+Xw_xp     xp       vssa cparasitic c=1f
+Xw_xn     xn       vssa cparasitic c=1f
+Xw_latp   latp     vssa cparasitic c=2f
+Xw_latn   latn     vssa cparasitic c=2f
+
+* output latch, 5 to 20 um
+Xw_q1     q1       vssa cparasitic c=0.5f
+Xw_qn1    qn1      vssa cparasitic c=0.5f
+Xw_q      q        vssa cparasitic c=2f
+Xw_qn     qn       vssa cparasitic c=2f
+
 .ends comparator

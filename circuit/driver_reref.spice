@@ -30,4 +30,16 @@ XMgpp     gp     close  vdda  vdda  sg13_hv_pmos w=2u  l=0.45u as=0.68p ad=0.68p
 XMgnn     gn     gp     vssa  vssa  sg13_hv_nmos w=1u  l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMgnp     gn     gp     vdda  vdda  sg13_hv_pmos w=2u  l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
+* About 0.1 fF per um of Metal1 (35 aF/um2 over the area, 40 aF/um on each
+* edge and 29 aF/um to a neighbour in the kit's extraction rules), about
+* 10 um a net inside a driver of 30 by 20 um, 20 um where a net spans it.
+Xw_lsb     lsb     vssa  cparasitic c=1f
+Xw_ls      ls      vssa  cparasitic c=2f
+Xw_or_mid  or_mid  vssa  cparasitic c=0.5f
+Xw_closeb  closeb  vssa  cparasitic c=1f
+Xw_close   close   vssa  cparasitic c=2f
+
 .ends driver_reref

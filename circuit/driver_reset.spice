@@ -47,4 +47,20 @@ XMgpp     gp     close  vdda  vdda  sg13_hv_pmos w=12u l=0.45u as=4.08p ad=4.08p
 XMgnn     gn     gp     vssa  vssa  sg13_hv_nmos w=6u  l=0.45u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMgnp     gn     gp     vdda  vdda  sg13_hv_pmos w=12u l=0.45u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
+* About 0.1 fF per um of Metal1 (35 aF/um2 over the area, 40 aF/um on each
+* edge and 29 aF/um to a neighbour in the kit's extraction rules), about
+* 10 um a net inside a driver of 30 by 20 um, 20 um where a net spans it.
+Xw_lsb     lsb     vssa  cparasitic c=2f
+Xw_ls      ls      vssa  cparasitic c=1f
+Xw_dly     dly     vssa  cparasitic c=1f
+Xw_sb      sb      vssa  cparasitic c=1f
+Xw_both    both    vssa  cparasitic c=1f
+Xw_or1_mid or1_mid vssa  cparasitic c=0.5f
+Xw_closeb  closeb  vssa  cparasitic c=1f
+Xw_or2_mid or2_mid vssa  cparasitic c=0.5f
+Xw_close   close   vssa  cparasitic c=2f
+
 .ends driver_reset

@@ -28,4 +28,15 @@ XMgpp     gp     close  vdda  vdda  sg13_hv_pmos w=16u l=0.45u as=5.44p ad=5.44p
 XMgnn     gn     gp     vssa  vssa  sg13_hv_nmos w=8u  l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMgnp     gn     gp     vdda  vdda  sg13_hv_pmos w=16u l=0.45u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
+* About 0.1 fF per um of Metal1 (35 aF/um2 over the area, 40 aF/um on each
+* edge and 29 aF/um to a neighbour in the kit's extraction rules), about
+* 10 um a net inside a driver of 30 by 20 um, 20 um where a net spans it.
+Xw_ls      ls      vssa  cparasitic c=1f
+Xw_lsb     lsb     vssa  cparasitic c=2f
+Xw_and_mid and_mid vssa  cparasitic c=0.5f
+Xw_close   close   vssa  cparasitic c=2f
+
 .ends driver_transfer

@@ -23,4 +23,13 @@ XMup      out    outb   vdda  vdda  sg13_hv_pmos w=0.5u l=1.5u  as=0.17p ad=0.17
 * low, the state of a low input, until then.
 XMpwr     out    absent vssa  vssa  sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* estimated wire loads
+* About 0.1 fF per um of Metal1 (35 aF/um2 over the area, 40 aF/um on each
+* edge and 29 aF/um to a neighbour in the kit's extraction rules), about
+* 10 um a net inside a cell of 15 by 10 um. The route from the outputs to
+* their loads belongs to the block that uses the cell.
+Xw_inb    inb    vssa  cparasitic c=1f
+Xw_out    out    vssa  cparasitic c=1f
+Xw_outb   outb   vssa  cparasitic c=1f
+
 .ends level_shifter

@@ -6,7 +6,7 @@
 
 module tetrarange_cosim (
     input  wire  [4:0]  in_vec,
-    output wire  [12:0] out_vec
+    output wire  [13:0] out_vec
 );
 
     localparam real HALF_PERIOD_NS = 125.0;
@@ -50,9 +50,26 @@ module tetrarange_cosim (
         .reversed    (reversed)
     );
 
+    // ------------------------------------------------------------------------------
+    // Falling-edge marker
+    // ------------------------------------------------------------------------------
+
+    // The strobe rises on a falling edge, and ngspice needs an analog time
+    // point there, or the output lands inside a step that it may still cut
+    // back behind Icarus. arm toggles just after each rising edge that enables
+    // a strobe, so that the deck can place time points on that falling edge
+    // alone rather than on every one.
+    logic arm = 1'b0;
+
+    always @(posedge clk) begin
+        #0.001;
+        if (ctrl.strobe_enable)
+            arm = ~arm;
+    end
+
     // ngspice maps the first node of a d_cosim port list to the MSB, so the
     // instance lists its nodes in the order of these concatenations.
     assign out_vec = {f1_n, f2, f3_n, f4_n, sel, strobe, range,
-                      hold_valid, search_done, overrange, reversed};
+                      hold_valid, search_done, overrange, reversed, arm};
 
 endmodule

@@ -59,14 +59,13 @@ module tetrarange_ctrl (
     // tap in its cycle 1 and the other in its cycle 3, and every other check takes
     // them in the other order, so sel changes once a check. Each strobe or tap
     // change costs the cosimulation a few hundred time points, so the period grows
-    // with the range: 8 cycles on range 2, 32 on range 3 and 64 on range 4. A
-    // 0.4 uA step on range 4 (20 mV/us on 20 pF) then passes the low tap at most
-    // 66 cycles (16.5 us) before the trip, which leaves at most 6.6 pC (6.6 mV)
-    // on a 1 nF double layer.
+    // with the range: 16 cycles on range 2 and 64 on ranges 3 and 4. A 0.4 uA step
+    // on range 3 or 4 (20 mV/us on 20 pF) then passes the low tap at most 66 cycles
+    // (16.5 us) before the trip, which leaves at most 6.6 pC (6.6 mV) on a 1 nF
+    // double layer.
     function automatic logic [11:0] check_mask(input logic [1:0] code);
         case (code)
-            2'd1:    check_mask = 12'd7;
-            2'd2:    check_mask = 12'd31;
+            2'd1:    check_mask = 12'd15;
             default: check_mask = 12'd63;
         endcase
     endfunction

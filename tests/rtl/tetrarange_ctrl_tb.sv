@@ -38,7 +38,7 @@ module tetrarange_ctrl_tb;
 
     // cycles from one over-range check to the next
     function automatic int check_period(input int code);
-        return code == 1 ? 8 : code == 2 ? 32 : 64;
+        return code == 1 ? 16 : 64;
     endfunction
 
     // ------------------------------------------------------------------------------

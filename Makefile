@@ -108,3 +108,16 @@ crossings: all $(CORE_GDS)
 	    --out $(CROSSINGS)/ota_gm || status=1; \
 	for table in $(CROSSINGS)/*/spec/table.md; do echo "$$table"; cat "$$table"; done; \
 	exit $$status
+
+# ------------------------------------------------------------------------------
+# Cosimulated runs with mismatch, outside CI
+# ------------------------------------------------------------------------------
+# The search and over-range benches at fast_hot with eight fixed mismatch
+# samples each. A run that stops fails its rows, and the target fails.
+
+MISMATCH := build/mismatch
+
+.PHONY: mismatch
+
+mismatch: all
+	signoff sim crossings/mismatch.toml search overrange --corner fast_hot -j 4 --out $(MISMATCH)

@@ -257,23 +257,32 @@ that name the drawn core, its layout or a CI run on it.
        the tap divider.
      - The strobe kicks the selected tap through the selector and the
        preamplifier's gate, and the 1.65 Mohm string holds the taps loosely.
-     - 0.5 pF of cap_cmim on each tap: 1 of 8 seeds still stops with KLU,
-       and 2 of the 30 sign-off samples at typical (listed in the pending
-       list with ``comparator_offset``). rshunt, itl4 = 100 and method trap
-       did not help.
+       This load changed where the stops fell, not whether they happened (see
+       the next row).
+     - 0.5 pF of cap_cmim on each tap, kept because it holds the taps against
+       the kick.
    * - The same stops, searched for in a set of 40 comparator runs (the 30
        typical samples, 8 fast_hot samples, fast_hot nominal and at 3.0 V),
-       of which 4 stop with the sign-off options.
-     - Not found. Every stop falls within 8 ns after a strobe's rising edge,
-       many on the edge's breakpoint itself, with the circuit still at rest.
-       With trtol 1 every fast_hot run stops at the same strobe (31.5 cycles),
-       and that stop stays with the ideal divider resistors, an ideal strobe
-       level shifter, no OTA, no tap selector, no output latch and an ideal
-       preamplifier, down to the latch and its tail source alone.
-     - None yet. Counts of stopped runs out of 40: vntol 10 uV 3 of the
-       fast_hot runs alone, abstol 100 pA 1, newtrunc 4, trtol 100 7,
-       trtol 1 10, a 2 ns step limit 1, ideal divider resistors 4, 20 fF on
-       strobe, sel1 and sel0 4. In the trtol 1 case cut down to the latch and
-       its tail source, 200 fF on the source's drain, or its well on the
-       drain, let the run finish; 200 fF on the drain in the whole
-       comparator did not. ``comparator_offset`` stays open.
+       of which 4 stopped with the sign-off options. Every stop fell within
+       8 ns after a strobe's rising edge, many on the edge's breakpoint itself,
+       and none of solver options, wire loads and ideal stand-ins for each
+       part of the comparator cleared them.
+     - A solver trap, not a fault of the circuit. A time step that starts on
+       the strobe's breakpoint or spans the latch's or the output pair's
+       regeneration throws the first Newton iterate tens of volts away
+       (finding 27 of the design review gives the nodes). ngspice retries
+       the shorter step from that iterate rather than from the last accepted
+       point, and PSP through OSDI does no voltage limiting, so the iterates
+       run to 1e10 V and NaN, and the node named is only the first free node.
+       Whether a run stops depends on where the iterate lands, which is why
+       options, loads and seeds moved the stops about.
+     - Short steps through each decision. The comparator bench puts a vertex
+       every 0.5 ns for 12 ns after each rising strobe. With the wire loads of
+       the comparator in place (``signoff sim`` of ``comparator``, schematic):
+       as landed 7 of 26 runs stopped at fast_hot (24 samples, nominal, and
+       3.0 V); vertices 1 ns apart stopped 1 of 22; 0.5 ns apart 0 of 26 at
+       fast_hot and 0 of 32 at typical (30 samples, nominal, 3.0 V), about
+       30 s a run. A 1 ns step limit over the whole run with trtol = 1 also
+       stopped 0 of 26 at fast_hot, at 50 s a run. An RC of 4 ns driven from
+       the strobe, which limits the step only through its truncation error,
+       stopped 4 of 15, because the step off the edge's breakpoint stayed long.

@@ -7,11 +7,12 @@ VVP      ?= vvp
 YOSYS    ?= yosys
 
 RTL      := rtl/tetrarange_ctrl.sv
+MODEL    := model/tetrarange_rnm.sv
 COSIM    := build/cosim/tetrarange_cosim.vvp
 TB       := build/rtl/tetrarange_ctrl_tb.vvp
 CORE_GDS := build/layout/integrator_core.gds
 
-.PHONY: all test-rtl synth-check clean
+.PHONY: all test-rtl rtl-bench synth-check clean
 
 all: $(COSIM) $(CORE_GDS)
 
@@ -27,12 +28,18 @@ $(COSIM): rtl/tetrarange_cosim.sv $(RTL)
 # RTL testbench
 # ------------------------------------------------------------------------------
 
-$(TB): tests/rtl/tetrarange_ctrl_tb.sv $(RTL)
+$(TB): tests/rtl/tetrarange_ctrl_tb.sv $(MODEL) $(RTL)
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -o $@ -s tetrarange_ctrl_tb $^
 
 test-rtl: $(TB)
 	$(VVP) -N $(TB) </dev/null
+
+# The sign-off's rtl bench: the counts are its figures, so a run that reaches
+# its summary exits 0 here, and one that stops before it fails.
+rtl-bench: $(TB)
+	@$(VVP) -N $(TB) </dev/null >build/rtl/bench.log; cat build/rtl/bench.log; \
+	grep -q '^failures = [0-9]' build/rtl/bench.log && grep -q '^reset_unknowns = [0-9]' build/rtl/bench.log
 
 synth-check:
 	$(YOSYS) -q -p "read_slang $(RTL); synth -top tetrarange_ctrl; check -assert"
@@ -73,6 +80,21 @@ $(CORE_GDS): layout/integrator_core.tcl
 	rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/integrator_core.tcl </dev/null >$(@D)/magic.log 2>&1
 	test -s $@
+
+# ------------------------------------------------------------------------------
+# Model ramp, outside CI
+# ------------------------------------------------------------------------------
+# The model bench fits the model at typical, then doc/ramp.py steps the cell
+# current up each strapped range and redraws doc/model_ramp.png.
+
+RAMP := build/ramp
+
+.PHONY: ramp
+
+ramp: all
+	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install -r requirements.txt
+	signoff sim signoff/tetrarange.toml model --corner typical --out $(RAMP)/fit
+	python3 doc/ramp.py $(RAMP)/fit/spec/model/typical/parameters.txt --out $(RAMP) --plot doc/model_ramp.png
 
 # ------------------------------------------------------------------------------
 # Crossing runs, outside CI

@@ -455,14 +455,15 @@ def capacitance(table, current, voltage):
     return charge / change
 
 
-SUFFIXES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "meg": 1e6}
+SUFFIXES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
+            "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 PLATES = ({"out", "we"}, {"hold", "x"})   # C1's and C2's nets in the core
 
 
 def spice_number(text):
-    """A SPICE value such as 1.5f, 2e-15 or 3meg."""
+    """A SPICE value such as 1.5f, 2e-15, 1k or 3meg."""
     lowered = text.lower()
-    for suffix in ("meg", "a", "f", "p", "n", "u", "m"):
+    for suffix in ("meg", "a", "f", "p", "n", "u", "m", "k", "g", "t"):
         if lowered.endswith(suffix):
             try:
                 return float(lowered[: -len(suffix)]) * SUFFIXES[suffix]
@@ -474,12 +475,13 @@ def spice_number(text):
         raise MeasureError(f"{text!r} is not a SPICE value") from None
 
 
-def plate_wiring(path, cell="integrator_core"):
+def plate_wiring(path, cell="integrator_core", plates=PLATES):
     """Wiring capacitance in parallel with C1 and C2 in the netlist that ran.
 
     The drawn core's extraction adds capacitors between each capacitor's own
     two nets, which the integrating capacitance must include. A schematic core
-    has none, so its figure is zero; a netlist without the core is an error."""
+    has none, so its figure is zero; a netlist without the core is an error.
+    plates narrows the sum to some of the pairs."""
     if not os.path.isfile(path):
         raise MeasureError(f"no netlist {path}")
     inside, found, total = False, False, 0.0
@@ -495,7 +497,7 @@ def plate_wiring(path, cell="integrator_core"):
             elif keyword == ".ends":
                 inside = False
             elif inside and keyword.startswith("c") and len(words) >= 4:
-                if {words[1], words[2]} in PLATES:
+                if {words[1], words[2]} in plates:
                     total += spice_number(words[3])
     if not found:
         raise MeasureError(f"no subcircuit {cell} in {path}")

@@ -277,3 +277,41 @@ that name the drawn core, its layout or a CI run on it.
        its tail source, 200 fF on the source's drain, or its well on the
        drain, let the run finish; 200 fF on the drain in the whole
        comparator did not. ``comparator_offset`` stays open.
+   * - The logic testbench around the real-number model kept the search on
+       range 1 after the vote patterns 1101 and 0111, which must move it on
+       to range 2. Around its former behavioural cell it had passed.
+     - The cases switch the current between 3 uA and 0.2 uA from one
+       conversion to the next. With 1 nF the charge that the double layer
+       keeps from 3 uA, about Cdl·(Rs + 1/gm)·2.8 uA, runs into the next
+       integration and pulls that hold below ``thr``.
+     - The vote cases run with a 100 pF double layer, the smallest that the
+       specification names. Every other case keeps 1 nF.
+   * - The planted fault with F4's gate lines swapped in the integrator
+       stopped the model bench's reference run at its operating point (time
+       step too small, named at node ``vref``), which is a crash and not a
+       caught fault.
+     - With the lines swapped F4 is open in reset while F2 is open too, so
+       the hold has no DC path at the operating point.
+     - The planted circuit fault swaps F2's gate lines instead. Its reference
+       run converges, and ``model_agreement`` reads -449 to -545 mV at the
+       three corners.
+   * - The model bench rejected the OTA sweep's record (scale does not
+       ascend).
+     - A nested DC sweep repeats its inner scale for each outer value.
+     - The deck writes the rows against their index and the input as a
+       column of its own.
+   * - The model bench stopped on the Randles cell's ``rs=1k``.
+     - The project's SPICE number reader knew no k, g or t suffix.
+     - The suffixes were added, with a test.
+   * - The fitted switch charges came out near 1e-29 C.
+     - The unit charge was divided out twice in the least-squares matrix.
+     - Fixed, and a known-answer test recovers six charges exactly.
+   * - Overrides given to the model after its parameter file changed nothing.
+     - Icarus returns the first of two plusargs with the same name.
+     - Overrides go first, as the model's document says, and the bench
+       passes each parameter once.
+   * - The model's run bench did not compile and then stopped in Icarus 13.
+     - ``solve`` is a reserved word of SystemVerilog, and Icarus 13 cannot
+       switch a ``case`` on a string or drive a wire from a string compare.
+     - The task is named ``substitute``, and the run mode is chosen by
+       ``if`` on a string variable.

@@ -703,8 +703,18 @@ class PlateWiringTest(unittest.TestCase):
                 measure.plate_wiring(os.path.join(folder, "cells.spice"))
 
     def test_suffixes(self):
-        for text, value in (("1.5f", 1.5e-15), ("2e-15", 2e-15), ("3p", 3e-12), ("4meg", 4e6), ("5", 5.0)):
+        for text, value in (("1.5f", 1.5e-15), ("2e-15", 2e-15), ("3p", 3e-12), ("4meg", 4e6), ("5", 5.0),
+                            ("1k", 1e3), ("10MEG", 10e6), ("2g", 2e9)):
             self.assertAlmostEqual(measure.spice_number(text), value, delta=abs(value) * 1e-12)
+
+    def test_one_pair_of_plates(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_netlist(folder)
+            path = os.path.join(folder, "cells.spice")
+            c1 = measure.plate_wiring(path, plates=({"out", "we"},))
+            c2 = measure.plate_wiring(path, plates=({"hold", "x"},))
+        self.assertAlmostEqual(c1 * 1e15, 79.1, delta=1e-6)
+        self.assertAlmostEqual(c2 * 1e15, 26.3, delta=1e-6)
 
 
 def case_record(events, resets=((50e-6, 51e-6),), extra=None, stop=100e-6):

@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------------------
-// tetrarange_ctrl_tb.sv  self-checking testbench of the sequencer
+// tetrarange_ctrl_tb.sv  self-checking testbench of the sequencer and model
 // ------------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
@@ -11,12 +11,6 @@ module tetrarange_ctrl_tb;
     // ------------------------------------------------------------------------------
 
     localparam real PERIOD    = 250.0;
-    localparam real VREF      = 1.65;
-    localparam real TAP_THR   = 1.55;
-    localparam real TAP_LOW   = 0.45;
-    localparam real TAP_HIGH  = 1.75;
-    localparam real OUT_FLOOR = 0.45;
-    localparam real C_INT     = 20e-12;
 
     localparam logic [1:0] SEL_THR  = 2'b00;
     localparam logic [1:0] SEL_LOW  = 2'b01;
@@ -51,7 +45,7 @@ module tetrarange_ctrl_tb;
     logic       rst_n;
     logic       auto_range  = 1'b0;
     logic [1:0] range_strap = 2'd0;
-    logic       decision    = 1'b0;
+    logic       decision;
 
     logic       f1_n, f2, f3_n, f4_n, strobe, hold_valid, search_done, overrange, reversed;
     logic [1:0] sel, range;
@@ -113,76 +107,50 @@ module tetrarange_ctrl_tb;
     endtask
 
     // ------------------------------------------------------------------------------
-    // Behavioural cell, integrator and comparator
+    // Channel model
     // ------------------------------------------------------------------------------
+    // The real-number model runs with its default parameters, the typical fit.
 
-    // The running output is kept as a value at a time mark and a slope, so that a
-    // current step or a range-4 integration costs no simulation events.
     real cell_current = 0.0;
-    real out_mark     = VREF;
-    real time_mark    = 0.0;
-    real hold_frozen  = VREF;
-    bit  integrating  = 1'b0;
-    real integrate_end = 0.0;
+    real hold, out, we, x, double_layer;
 
-    function automatic real out_now();
-        real value;
-        if (!integrating)
-            return VREF;
-        value = out_mark - cell_current * ($realtime - time_mark) * 1e-9 / C_INT;
-        if (value < OUT_FLOOR)
-            value = OUT_FLOOR;
-        if (value > 3.3)
-            value = 3.3;
-        return value;
-    endfunction
-
-    function automatic real hold_now();
-        if (f2 === 1'b1)
-            return out_now();
-        return hold_frozen;
-    endfunction
-
-    function automatic real tap_now();
-        case (sel)
-            SEL_THR:  return TAP_THR;
-            SEL_LOW:  return TAP_LOW;
-            SEL_HIGH: return TAP_HIGH;
-            default:  return 0.0;
-        endcase
-    endfunction
+    tetrarange_rnm channel (
+        .f1_n         (f1_n),
+        .f2           (f2),
+        .f3_n         (f3_n),
+        .f4_n         (f4_n),
+        .sel          (sel),
+        .strobe       (strobe),
+        .decision     (decision),
+        .cell_current (cell_current),
+        .hold         (hold),
+        .out          (out),
+        .we           (we),
+        .x            (x),
+        .double_layer (double_layer)
+    );
 
     task automatic set_current(input real amperes);
-        out_mark     = out_now();
-        time_mark    = $realtime;
         cell_current = amperes;
     endtask
 
-    // F1 closes on the edge that opens F2, so the held value is taken when F1
-    // closes. F4 returns the hold to vref.
-    always @(f1 or f2 or f4) begin
-        if (integrating && f1 !== 1'b0) begin
-            hold_frozen   = out_now();
-            integrating   = 1'b0;
-            integrate_end = $realtime;
-        end
-        if (!integrating && f1 === 1'b0) begin
-            out_mark    = VREF;
-            time_mark   = $realtime;
-            integrating = 1'b1;
-        end
-        if (f4 === 1'b1)
-            hold_frozen = VREF;
-    end
+    // end of the last integration, and the first time the hold passed the low
+    // tap once low_watch was set
+    real integrate_end = 0.0;
+    real low_reached   = -1.0;
+    bit  low_watch     = 1'b0;
 
-    // latched comparator, 5 ns after the strobe rises
-    always @(posedge strobe) begin : comparator
-        logic result;
+    always @(posedge f1_n or negedge f1_n)
+        if (f1_n === 1'b0)
+            integrate_end = $realtime;
+
+    always @(hold)
+        if (low_watch && low_reached < 0.0 && hold < channel.tap_low)
+            low_reached = $realtime;
+
+    always @(posedge strobe)
         if (sel === 2'b11 || (^sel) === 1'bx)
             fail("strobe with no valid tap selected");
-        result = hold_now() > tap_now();
-        #5 decision = result;
-    end
 
     // ------------------------------------------------------------------------------
     // Continuous checks
@@ -514,7 +482,10 @@ module tetrarange_ctrl_tb;
 
     // Four range-1 conversions, each small (0.2 uA) or not (3 uA) as the pattern
     // says, then the range of the fifth. The current is switched just after each
-    // integration starts, which leaves either case at least 45 mV from thr.
+    // integration starts. The cases run with a 100 pF double layer, the
+    // smallest that the specification names: with 1 nF the charge that a 3 uA
+    // step leaves on the double layer moves the next hold by more than the step
+    // itself does, and the decisions would follow the history of the current.
     task automatic vote_case(input logic [3:0] pattern, input int expected_code);
         auto_range = 1'b1;
         set_current(3e-6);
@@ -537,7 +508,7 @@ module tetrarange_ctrl_tb;
     initial begin
         int  code, taken;
         int  reversed_count, overrange_count, highest_code;
-        real tap_reached, unregulated;
+        real unregulated;
         int  step_cycles[4];
 
         // reset from time zero
@@ -579,9 +550,11 @@ module tetrarange_ctrl_tb;
 
         // vote count
         $display("test  three of four votes");
+        channel.cdl = 100e-12;
         vote_case(4'b1010, 0);
         vote_case(4'b1101, 1);
         vote_case(4'b0111, 1);
+        channel.cdl = 1e-9;
 
         // restart after 16 settled conversions
         $display("test  restart after 16 conversions");
@@ -604,15 +577,17 @@ module tetrarange_ctrl_tb;
             search_case("10 nA",   10e-9, 3);
             @(integrate_started);
             repeat (step_cycles[n]) @(posedge clk);
+            low_reached = -1.0;
+            low_watch   = 1'b1;
             set_current(0.4e-6);
-            tap_reached = $realtime + (out_now() - TAP_LOW) * C_INT / 0.4e-6 * 1e9;
             @(conversion_done);
-            unregulated = integrate_end - tap_reached;
+            low_watch   = 1'b0;
+            unregulated = integrate_end - low_reached;
             $display("      step after %0d cycles: tripped after %0d of 4096, %0.2f us after the low tap",
                      step_cycles[n], last.length, unregulated * 1e-3);
             check(last.code == 3 && last.tripped && last.length < 4096,
                   "step: range-4 integration did not end early with overrange");
-            check(unregulated > 0.0 && unregulated <= 67 * PERIOD,
+            check(low_reached > 0.0 && unregulated > 0.0 && unregulated <= 67 * PERIOD,
                   "step: integration ended more than one check period after the low tap");
         end
         @(conversion_done);

@@ -1,0 +1,203 @@
+// ------------------------------------------------------------------------------
+// tetrarange_rnm_bench.sv  model runs for the model bench and ramp
+// ------------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module tetrarange_rnm_bench;
+
+    localparam real PERIOD      = 250.0;
+    localparam real RESET_END   = 1000.0;   // ns, rst_n rises
+    localparam real CELL_START  = 500.0;    // ns, once the reset state holds
+    localparam real SETTLE      = 5.0;      // ns, a hold is read this early
+
+    // ------------------------------------------------------------------------------
+    // Run options
+    // ------------------------------------------------------------------------------
+    // +mode=search     auto_range from reset at +current, prints range
+    // +mode=strapped   range +strap, +conversions at +current, prints each hold
+    // +mode=ramp       range +strap, +levels steps of current up to +current,
+    //                  each held for +conversions, prints the last hold of each
+    // +mode=phases     the switch phases of the transistor decks, no logic, one
+    //                  row of node voltages a step
+
+    string mode        = "strapped";
+    real   current     = 0.0;
+    int    strap       = 0;
+    int    conversions = 10;
+    int    levels      = 12;
+    bit    phases      = 1'b0;
+
+    initial begin
+        void'($value$plusargs("mode=%s", mode));
+        void'($value$plusargs("current=%f", current));
+        void'($value$plusargs("strap=%d", strap));
+        void'($value$plusargs("conversions=%d", conversions));
+        void'($value$plusargs("levels=%d", levels));
+        phases = mode == "phases";
+    end
+
+    // ------------------------------------------------------------------------------
+    // Sequencer and model
+    // ------------------------------------------------------------------------------
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b0;
+    logic       auto_range = 1'b0;
+    logic [1:0] range_strap = 2'd0;
+    logic       decision;
+    real        cell_current = 0.0;
+
+    logic       f1_n, f2, f3_n, f4_n, strobe, hold_valid, search_done, overrange, reversed;
+    logic [1:0] sel, range;
+
+    logic       p1_n = 1'b0, p2 = 1'b0, p3_n = 1'b0, p4_n = 1'b0;
+
+    real hold, out, we, x, double_layer;
+
+    always #(PERIOD / 2) clk = ~clk;
+
+    tetrarange_ctrl ctrl (
+        .clk         (clk),
+        .rst_n       (rst_n),
+        .auto_range  (auto_range),
+        .range_strap (range_strap),
+        .decision    (decision),
+        .f1_n        (f1_n),
+        .f2          (f2),
+        .f3_n        (f3_n),
+        .f4_n        (f4_n),
+        .sel         (sel),
+        .strobe      (strobe),
+        .range       (range),
+        .hold_valid  (hold_valid),
+        .search_done (search_done),
+        .overrange   (overrange),
+        .reversed    (reversed)
+    );
+
+    tetrarange_rnm channel (
+        .f1_n         (phases ? p1_n : f1_n),
+        .f2           (phases ? p2 : f2),
+        .f3_n         (phases ? p3_n : f3_n),
+        .f4_n         (phases ? p4_n : f4_n),
+        .sel          (phases ? 2'b00 : sel),
+        .strobe       (phases ? 1'b0 : strobe),
+        .decision     (decision),
+        .cell_current (cell_current),
+        .hold         (hold),
+        .out          (out),
+        .we           (we),
+        .x            (x),
+        .double_layer (double_layer)
+    );
+
+    // ------------------------------------------------------------------------------
+    // Runs
+    // ------------------------------------------------------------------------------
+
+    task automatic start(input real amperes);
+        #(CELL_START);
+        cell_current = amperes;
+        #(RESET_END - CELL_START);
+        rst_n = 1'b1;
+    endtask
+
+    // hold of each conversion, read just before hold_valid falls
+    task automatic next_hold(output real value);
+        @(posedge hold_valid);
+        #(2 * PERIOD - SETTLE);
+        value = hold;
+    endtask
+
+    task automatic run_search();
+        auto_range = 1'b1;
+        start(current);
+        fork
+            begin
+                @(posedge search_done);
+                #(2 * PERIOD);
+                $display("range = %0d", range + 1);
+            end
+            begin
+                #(20_000_000);
+                $display("error: the search for %g A did not end within 20 ms", current);
+                $fatal(1);
+            end
+        join_any
+        disable fork;
+    endtask
+
+    task automatic run_strapped();
+        real value;
+        range_strap = 2'(strap);
+        start(current);
+        for (int n = 1; n <= conversions; n++) begin
+            next_hold(value);
+            $display("conversion %0d range %0d current %.6e held %.9f", n, range + 1, cell_current, value);
+            if (n == conversions)
+                $display("held = %.9f", value);
+        end
+    endtask
+
+    // A current level is set as an integration starts and held for
+    // +conversions, so that the double layer settles; the last hold of each
+    // level is printed.
+    task automatic run_ramp();
+        real value;
+        range_strap = 2'(strap);
+        start(0.0);
+        for (int level = 1; level <= levels; level++) begin
+            @(posedge f1_n);
+            cell_current = current * real'(level) / real'(levels);
+            repeat (conversions)
+                next_hold(value);
+            $display("conversion %0d range %0d current %.6e held %.9f", level, range + 1, cell_current, value);
+        end
+    endtask
+
+    // the phases of bench/phases.inc on range 1: release 0-1, reconnect 2-4 (F2
+    // from 3), integrate 5-12, isolate 13, re-reference 14-17
+    task automatic run_phases();
+        cell_current = current;
+        #(RESET_END);
+        for (int k = 0; k < conversions; k++) begin
+            #(2 * PERIOD)            {p3_n, p4_n} = 2'b11;
+            #(PERIOD)                p2 = 1'b1;
+            #(2 * PERIOD)            p1_n = 1'b1;
+            #(8 * PERIOD)            {p1_n, p2} = 2'b00;
+            #(PERIOD)                p3_n = 1'b0;
+            #(4 * PERIOD)            p4_n = 1'b0;
+        end
+        #(2 * PERIOD);
+    endtask
+
+    // one row a model step, just after it
+    initial begin
+        #(channel.step / 2.0 + 0.01);
+        forever begin
+            if (phases)
+                $display("%.6e %.9f %.9f %.9f %.9f %.9f", $realtime * 1e-9, we, out, hold, x, double_layer);
+            #(channel.step);
+        end
+    end
+
+    initial begin
+        #0.01;
+        if (mode == "search")
+            run_search();
+        else if (mode == "strapped")
+            run_strapped();
+        else if (mode == "ramp")
+            run_ramp();
+        else if (phases) begin
+            $display("time we out hold x dl");
+            run_phases();
+        end else begin
+            $display("error: unknown mode %s", mode);
+            $fatal(1);
+        end
+        $finish(0);
+    end
+
+endmodule

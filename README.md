@@ -51,6 +51,8 @@ and the comparator are simulated from their netlists.
 | channel (assembly) | `circuit/tetrarange.spice` | `vdda vssa vddd vref ibias we hold f1_n f2 f3_n f4_n sel1 sel0 strobe decision` |
 | sequencer and search | `rtl/tetrarange_ctrl.sv` | `clk rst_n auto_range range_strap[1:0] decision` in; `f1_n f2 f3_n f4_n sel[1:0] strobe` and status out |
 | d_cosim wrapper | `rtl/tetrarange_cosim.sv` | one input and one output vector |
+| real-number model | `model/tetrarange_rnm.sv` | `f1_n f2 f3_n f4_n sel[1:0] strobe`, real `cell_current` in; `decision`, real `hold out we x double_layer` out |
+| model runs with the sequencer | `model/tetrarange_rnm_bench.sv` | none (top of the model bench and the ramp) |
 
 One vddd detector serves the channel, and every switch driver and the
 comparator use the same level-shifter cell. Against a detector and a driver
@@ -198,3 +200,7 @@ row of the channel at every corner), and prints `signoff/pending`.
 Outside CI, `make layout` draws the core into `build/layout`, and
 `make crossings` runs each block's shortest bench at the crossings of process,
 supply and temperature, recorded in the document Tetrarange crossing runs.
+`make ramp` fits the real-number model at typical and records its held values
+over a current ramp on the four ranges, as described in the document
+Tetrarange real-number model. It installs matplotlib from `requirements.txt`
+when it is missing.

@@ -34,7 +34,10 @@ Vstr0  strap0     0 0
 * The pair has no reset. On silicon it powers up either way and the first
 * strobe sets it, because the logic reads no decision before it strobes.
 .ic v(xdut.xcmp.q)=0 v(xdut.xcmp.qn)={vdd}
-.tran 2n 905u 0 50n
+* Between the clock edges the integration is a slow ramp, so the step may
+* grow to 100 ns there. A limit of 50 ns cost 8 % more time in a range-3
+* conversion at fast_hot.
+.tran 2n 905u 0 100n
 
 * waveforms for the post step
 .save v(rst_n) v(we) v(dl) v(ref0) i(vicell) v(overrange) v(reversed) v(search_done)

@@ -42,7 +42,10 @@ Vmeas2 c2 0 pwl(0 0 0.1u 0 1.1u -1)
 * The pair has no reset. On silicon it powers up either way and the first
 * strobe sets it, because the logic reads no decision before it strobes.
 .ic v(xdut.xcmp.q)=0 v(xdut.xcmp.qn)={vdd}
-.tran 2n 2369u 0 50n
+* Between the clock edges the integration is a slow ramp, so the step may
+* grow to 100 ns there. A limit of 50 ns cost 8 % more time in a range-3
+* conversion at fast_hot.
+.tran 2n 2369u 0 100n
 
 * waveforms for the post step
 .save v(hold) v(hold_valid) v(range1) v(range0) i(vicell) v(vddd) v(rst_n) v(we) v(ref0)

@@ -235,14 +235,41 @@ of the 1 mS that gm·Rs below 1 allows with Rs = 1 kohm.
 --------
 
 The comparator bench at ff, 70 C, 3.0 V stopped with a time step too small
-at the strobe's edge at 15.125 us, with Newton failing at ``vref``. The same
-case is the channel's row ``comparator_threshold_crossing``, which stands in
-the pending list with the stop. Before the level-shifter cell kept its 1.5 um
-pull-ups, 10 pF on the bench's OTA follower let this case finish once with
-the threshold at -98.54 mV, and each small change to the matrix moved the
-stop, so its cause was not found.
+at the strobe's edge at 15.125 us, with Newton failing at ``vref``, and the
+start-up run stopped at ss, 0 C, 3.6 V with a time step too small at 20 us,
+the end of the vdda ramp, and at ff, 70 C, 3.0 V had not finished after
+30 minutes. Each small change to the matrix moved these stops.
 
-The start-up run stopped at ss, 0 C, 3.6 V with a time step too small at
-20 us, the end of the vdda ramp, and at ff, 70 C, 3.0 V it had not finished
-after 30 minutes. At the three sign-off corners the same deck meets its rows
-in under a minute. Both are listed as ``startup_crossings``.
+The comparator's stops were the solver trap recorded in the document
+Tetrarange design failures: a step off the strobe's breakpoint or across a
+regeneration throws the first Newton iterate far away, and ngspice retries
+from it. With time points every 0.5 ns for 12 ns after each rising strobe in
+the comparator bench and in the cosimulated decks, and with the estimated
+wire loads of the comparator, its level shifters and the drivers, the
+start-up crossings were run again (``signoff sim``, schematic comparator and
+drivers, drawn core, commit 4efe1c0, 2026-12-24). The results are given in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Row
+     - ss, 0 C, 3.6 V
+     - ff, 70 C, 3.0 V
+   * - ``comparator_threshold_crossing`` (-110 to -90 mV)
+     - not run again
+     - -97.54, in the test of the time points recorded in the document
+       Tetrarange design failures (26 runs at fast_hot, none stopped)
+   * - ``startup_f1_closed`` (at most 100 mV)
+     - 0.056
+     - 0.026
+   * - ``startup_latch`` (at most 0)
+     - 0
+     - 0
+   * - ``startup_first_conversion`` (at most 3 % FS)
+     - 1.10
+     - 1.70
+
+Each start-up run took 22 s. The cause that had stopped the start-up run was
+not isolated, because both changes came together.

@@ -324,3 +324,25 @@ that name the drawn core, its layout or a CI run on it.
        switch a ``case`` on a string or drive a wire from a string compare.
      - The task is named ``substitute``, and the run mode is chosen by
        ``if`` on a string variable.
+   * - A long cosimulated search at fast_hot stopped with a time step too
+       small 6.8 ns after a clock edge, during a range-3 integration
+       (finding 28 of the design review).
+     - The solver trap of the comparator bench (above), met at the strobes
+       of the cosimulated decks.
+     - The cosimulated decks put a time point every 0.5 ns for 13 ns after
+       each falling edge that carries a strobe (``bench/logic.inc``). The
+       cosimulation wrapper toggles a marker half a cycle ahead of each such
+       edge, and a chain of XSPICE delays and a bridge turn it into time
+       points, so quiet cycles get none. Cost at fast_hot (``signoff sim``,
+       drawn core, alone on the machine): ``transfer`` 2.05 to 2.21 minutes
+       (22,964 to 27,385 points), a range-3 conversion 68.5 to 74.5 s.
+       trtol = 1, the other cure known, costs 1.5 times the points (design
+       review, finding 28). The mismatch runs at fast_hot (``make mismatch``)
+       are recorded below.
+   * - After the time point at each falling clock edge was left out, the
+       cosimulated ``transfer`` deck printed 36 time reversals in Icarus.
+     - The cosimulation's clock rises at 125 ns and every 250 ns after, so
+       the remaining vertex, at multiples of 250 ns, fell on the falling
+       edges, and the rising edges, where most outputs change, had none.
+     - The vertex sits 10 ps after each rising edge (125.01 ns and every
+       250 ns after). ``transfer`` then ran without a reversal.

@@ -68,10 +68,10 @@ closed, F2 open), which the channel also takes before the logic has run and
 while `vddd` is absent.
 
 On ranges 2 to 4 the comparator checks the `low` and `high` taps during
-integration, every 8 cycles on range 2, 32 on range 3 and 64 on range 4, and
+integration, every 16 cycles on range 2 and every 64 on ranges 3 and 4, and
 swaps the tap order on every other check, so that `sel` changes once a check.
-A 0.4 uA step on range 4 then passes the low tap at most 16.5 us before the
-trip, which leaves at most 6.6 pC on a 1 nF double layer.
+A 0.4 uA step on range 3 or 4 then passes the low tap at most 16.5 us before
+the trip, which leaves at most 6.6 pC on a 1 nF double layer.
 
 ## 2 Results
 

@@ -31,7 +31,12 @@ SPICE on the kit's sg13_hv devices, cap_cmim and rhigh.
 The files are listed in the following table. The integrator core (OTA,
 switches and capacitors) is drawn by `layout/integrator_core.tcl`, and every
 channel bench simulates its extraction. The switch drivers, the vddd detector
-and the comparator are simulated from their netlists.
+and the comparator are simulated from their netlists, and the comparator, the
+level shifter and the drivers carry estimated wire loads on their inner nets
+(about 0.1 fF per um of Metal1, with the basis in each file). The loads moved
+no trip point of the comparator by the bench's 1 mV step (`comparator` at
+typical, schematic: -97.54 mV on `thr`, -1190.8 mV on `low` and 109.3 mV on
+`high`, with and without them).
 
 | Block | File | Ports |
 |---|---|---|

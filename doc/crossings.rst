@@ -273,3 +273,46 @@ the following table.
 
 Each start-up run took 22 s. The cause that had stopped the start-up run was
 not isolated, because both changes came together.
+
+7. Cosimulated runs with mismatch
+---------------------------------
+
+A time step across a decision of the comparator once stopped a long
+cosimulated search at fast_hot. ``make mismatch`` runs the ``search`` and
+``overrange`` benches at fast_hot with eight fixed mismatch samples each and
+the nominal run, from ``crossings/mismatch.toml``, with every sample held to
+the channel's rows. It was run on 2026-12-24 on commit 41186eb (decks with a
+time point every 0.5 ns for 13 ns after each strobe, drawn core, schematic
+comparator and drivers), four runs at a time beside other work. None of the
+18 runs stopped, and every row was met. The figures are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - nominal
+     - eight samples
+   * - ``search.range_3u``, ``range_400n``
+     - 1, 2
+     - 1, 2 in every sample
+   * - ``overrange.step_range``, ``step_overrange``
+     - 2, 1
+     - 2, 1 in every sample
+   * - ``overrange.step_we_peak_mv`` (at most 50)
+     - 2.40
+     - 1.43 to 3.16
+   * - ``overrange.reversed_we_peak_mv`` (at most 50)
+     - 2.34
+     - 1.53 to 3.32
+   * - ``overrange.reversed15_we_peak_mv`` (at most 50)
+     - 3.49
+     - 2.66 to 4.46
+   * - ``overrange.reversed15_range_max`` (at most 1)
+     - 1
+     - 1 in every sample
+
+Each ``search`` run took 172 to 205 s (36,000 time points) and each
+``overrange`` run 607 to 632 s (132,000 time points). The whole target took
+31 minutes.

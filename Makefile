@@ -99,3 +99,27 @@ crossings: all $(CORE_GDS)
 	    --out $(CROSSINGS)/ota_gm || status=1; \
 	for table in $(CROSSINGS)/*/spec/table.md; do echo "$$table"; cat "$$table"; done; \
 	exit $$status
+
+# ------------------------------------------------------------------------------
+# Long searches, outside CI
+# ------------------------------------------------------------------------------
+# The cost run counts the time points a microsecond of each range before the
+# two searches start. Each command's output and the run's date and commit go
+# to build/search_long/record.log.
+
+LONG := build/search_long
+
+.PHONY: search-long
+
+search-long: all
+	@mkdir -p $(LONG)
+	@status=0; \
+	{ date -u; git rev-parse --short HEAD; git status --short; } >$(LONG)/record.log; \
+	signoff sim datasheet/datasheet.toml search_cost --corner typical \
+	    --out $(LONG)/cost >>$(LONG)/record.log 2>&1 || status=1; \
+	date -u >>$(LONG)/record.log; \
+	signoff sim datasheet/datasheet.toml search_50n search_8n --corner typical -j 2 \
+	    --out $(LONG)/search >>$(LONG)/record.log 2>&1 || status=1; \
+	date -u >>$(LONG)/record.log; \
+	cat $(LONG)/record.log; \
+	exit $$status

@@ -123,3 +123,35 @@ search-long: all
 	date -u >>$(LONG)/record.log; \
 	cat $(LONG)/record.log; \
 	exit $$status
+
+# ------------------------------------------------------------------------------
+# Datasheet runs and plots, outside CI
+# ------------------------------------------------------------------------------
+# Extracted core at typical, the held-value sweep also at slow_cold and
+# fast_hot. Each run keeps going after a failed one, and the target fails at
+# the end if any did. The plots are made from the run folders that are there.
+
+DATASHEET := build/datasheet
+
+.PHONY: datasheet-runs datasheet-plots
+
+datasheet-runs: all
+	@mkdir -p $(DATASHEET)
+	@status=0; \
+	{ date -u; git rev-parse --short HEAD; git status --short; } >$(DATASHEET)/record.log; \
+	python3 datasheet/metered.py build/power/metered.inc >>$(DATASHEET)/record.log 2>&1 || status=1; \
+	signoff sim signoff/tetrarange.toml loop --corner typical \
+	    --out $(DATASHEET)/loop >>$(DATASHEET)/record.log 2>&1 || status=1; \
+	signoff sim datasheet/datasheet.toml power_blocks --corner typical \
+	    --out $(DATASHEET)/power >>$(DATASHEET)/record.log 2>&1 || status=1; \
+	signoff sim datasheet/datasheet.toml held_sweep --corner typical,slow_cold,fast_hot -j 2 \
+	    --out $(DATASHEET)/held_sweep >>$(DATASHEET)/record.log 2>&1 || status=1; \
+	signoff sim datasheet/datasheet.toml transfer_10n transfer_1n transfer_100p transfer_source \
+	    --corner typical -j 2 --out $(DATASHEET)/transfer >>$(DATASHEET)/record.log 2>&1 || status=1; \
+	date -u >>$(DATASHEET)/record.log; \
+	cat $(DATASHEET)/record.log; \
+	$(MAKE) --no-print-directory datasheet-plots || status=1; \
+	exit $$status
+
+datasheet-plots:
+	python3 doc/plots.py $(DATASHEET)

@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# results.py  results table of a sign-off run for the README
+# results.py  results tables of sign-off runs for README and datasheet
 # ------------------------------------------------------------------------------
 """Prints the README's results table from the values that `signoff run` left in
 build/signoff/NAME/spec/values.csv, with each row's limits from the
-configuration. The margin is the distance from the worst figure to the nearer
+configuration, or with --rst the datasheet's table of every row from one or
+more such folders (signoff sim leaves the same files). The margin is the distance from the worst figure to the nearer
 limit, so a negative margin is a miss. The netlist column says whether the
 row's runs held the integrator core as drawn and extracted: the kit marks a
 device read from layout with pre_layout=0."""
@@ -139,13 +140,114 @@ def table(config, folder):
     return "\n".join(lines)
 
 
+# ------------------------------------------------------------------------------
+# Datasheet table
+# ------------------------------------------------------------------------------
+
+LOGIC_BENCHES = {"model": "model", "rtl": "logic", "flow": "logic"}
+BEGIN, END = ".. results:begin", ".. results:end"
+
+
+def pending_reasons(path):
+    """{row: reason} of the spec rows in a pending list (NAME:spec:ROW reason)."""
+    if not os.path.isfile(path):
+        raise ResultsError(f"no pending list {path}")
+    reasons = {}
+    with open(path) as handle:
+        for line in handle:
+            words = line.split(None, 1)
+            if not words:
+                continue
+            parts = words[0].split(":")
+            if len(parts) == 3 and parts[1] == "spec":
+                reasons[parts[2]] = words[1].strip() if len(words) > 1 else ""
+    return reasons
+
+
+def gathered(folders):
+    """{row: [(where, value, folder)]} over several run folders. A row found in
+    two folders is an error, so that no figure silently hides another."""
+    table, source = {}, {}
+    for folder in folders:
+        for row, entries in values(os.path.join(folder, "spec", "values.csv")).items():
+            if row in source:
+                raise ResultsError(f"row {row} is in both {source[row]} and {folder}")
+            source[row] = folder
+            table[row] = [(where, value, folder) for where, value, _ in entries]
+    return table
+
+
+def figure_text(value, unit):
+    return f"{value:.4g} {unit}".strip()
+
+
+def rst_table(config, folders, pending_path):
+    """The datasheet's list-table of every row: worst figure, limit, margin,
+    where, netlist label and run folder. A row with no figure in the folders
+    says so, with its pending reason where it has one."""
+    rows = limits(config)
+    found = gathered(folders)
+    reasons = pending_reasons(pending_path)
+    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 22 15 12 12 15 12 12", "",
+             "   * - Row", "     - Limit", "     - Figure", "     - Margin", "     - Worst at", "     - Netlist",
+             "     - Run"]
+    for name, (low, high, unit, stretch, figure) in rows.items():
+        label = f"``{name}`` (stretch)" if stretch else f"``{name}``"
+        if "." not in figure:
+            raise ResultsError(f"row {name} names no bench in its figure")
+        bench = figure.split(".")[0]
+        if name not in found:
+            reason = reasons.get(name)
+            note = f"no figure; pending: {reason}" if reason is not None else "no figure in these runs"
+            lines += [f"   * - {label}", f"     - {limit_text(low, high, unit)}", "     - ", "     - ",
+                      f"     - {note}", "     - ", "     - "]
+            continue
+        entries = found[name]
+        where, value, folder = min(entries, key=lambda entry: margin(entry[1], low, high))
+        distance = margin(value, low, high)
+        if unit == "" and distance == 0:
+            shown = "met"
+        else:
+            shown = f"{distance:.4g}" if distance >= 0 else f"missed by {-distance:.4g}"
+        netlist = LOGIC_BENCHES.get(bench) or core_label(folder, bench)
+        lines += [f"   * - {label}", f"     - {limit_text(low, high, unit)}", f"     - {figure_text(value, unit)}",
+                  f"     - {shown}", f"     - {where}", f"     - {netlist}", f"     - ``{folder}``"]
+    return "\n".join(lines)
+
+
+def update(document, text):
+    """Replace what lies between the results markers of a document."""
+    if not os.path.isfile(document):
+        raise ResultsError(f"no document {document}")
+    with open(document) as handle:
+        content = handle.read()
+    if content.count(BEGIN) != 1 or content.count(END) != 1 or content.index(BEGIN) > content.index(END):
+        raise ResultsError(f"{document} needs one {BEGIN!r} line before one {END!r} line")
+    head, rest = content.split(BEGIN, 1)
+    _, tail = rest.split(END, 1)
+    with open(document, "w") as handle:
+        handle.write(head + BEGIN + "\n\n" + text + "\n\n" + END + tail)
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("config")
-    parser.add_argument("folder", help="the run's folder, build/signoff/NAME")
+    parser.add_argument("folder", nargs="+", help="the run's folder, build/signoff/NAME; for --rst one or more")
+    parser.add_argument("--rst", action="store_true", help="the datasheet's list-table of every row")
+    parser.add_argument("--pending", default="signoff/pending")
+    parser.add_argument("--update", metavar="DOCUMENT", help="write the list-table between the results markers")
     options = parser.parse_args(arguments)
     try:
-        print(table(options.config, options.folder))
+        if options.rst or options.update:
+            text = rst_table(options.config, options.folder, options.pending)
+            if options.update:
+                update(options.update, text)
+            else:
+                print(text)
+        else:
+            if len(options.folder) != 1:
+                raise ResultsError("the README's table is printed from one run folder")
+            print(table(options.config, options.folder[0]))
     except ResultsError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

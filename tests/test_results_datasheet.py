@@ -1,0 +1,127 @@
+# ------------------------------------------------------------------------------
+# test_results_datasheet.py  datasheet table from sign-off run folders
+# ------------------------------------------------------------------------------
+import os
+import sys
+import tempfile
+import unittest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "doc"))
+
+import results  # noqa: E402
+
+CORE_DRAWN = (".subckt integrator_core a b\nX0 a b a b sg13_hv_nmos w=1u l=1u pre_layout=0\n"
+              ".ends integrator_core\n")
+CONFIG = """[[spec]]
+name = "held"
+figure = "held.error_mv"
+min = -8
+max = 8
+unit = "mV"
+
+[[spec]]
+name = "pm"
+figure = "loop.pm_deg"
+min = 55
+unit = "deg"
+
+[[spec]]
+name = "model_search"
+figure = "model.range_8n"
+min = 4
+max = 4
+
+[[spec]]
+name = "offset"
+figure = "comparator.offset_mv"
+max = 10
+unit = "mV"
+"""
+
+
+def run_folder(root, name, rows, bench_cells):
+    folder = os.path.join(root, name)
+    os.makedirs(os.path.join(folder, "spec"))
+    with open(os.path.join(folder, "spec", "values.csv"), "w") as handle:
+        handle.write("row,where,value,unit,netlist\n")
+        for row, where, value in rows:
+            handle.write(f"{row},{where},{value},,schematic\n")
+    for bench, cells in bench_cells.items():
+        for corner in ("typical", "slow_cold"):
+            os.makedirs(os.path.join(folder, "spec", bench, corner))
+            with open(os.path.join(folder, "spec", bench, corner, "cells.spice"), "w") as handle:
+                handle.write(cells)
+    return folder
+
+
+class DatasheetTableTest(unittest.TestCase):
+
+    def setUp(self):
+        self.root = tempfile.TemporaryDirectory()
+        root = self.root.name
+        self.config = os.path.join(root, "a.toml")
+        with open(self.config, "w") as handle:
+            handle.write(CONFIG)
+        self.pending = os.path.join(root, "pending")
+        with open(self.pending, "w") as handle:
+            handle.write("tetrarange:spec:offset   samples stop\nflow   not written\n")
+        self.first = run_folder(root, "first", [("held", "typical", "-0.5"), ("held", "slow_cold", "7.5")],
+                                {"held": CORE_DRAWN})
+        self.second = run_folder(root, "second", [("pm", "typical", "92.5"), ("pm", "slow_cold", "138"),
+                                                  ("model_search", "typical", "4")],
+                                 {"loop": ".subckt ota a b\n.ends ota\n"})
+
+    def tearDown(self):
+        self.root.cleanup()
+
+    def rows(self, text):
+        """{row name: its seven cells} from the list-table."""
+        found, current = {}, None
+        for line in text.splitlines():
+            if line.startswith("   * - ``"):
+                current = line.split("``")[1]
+                found[current] = [line[7:]]
+            elif line.startswith("     - ") and current:
+                found[current].append(line[7:])
+        return found
+
+    def test_worst_figure_label_and_run_in_both_orders(self):
+        for folders in ([self.first, self.second], [self.second, self.first]):
+            rows = self.rows(results.rst_table(self.config, folders, self.pending))
+            self.assertEqual(rows["held"][2:7], ["7.5 mV", "0.5", "slow_cold", "extracted core", f"``{self.first}``"])
+            self.assertEqual(rows["pm"][2:6], ["92.5 deg", "37.5", "typical", "schematic"])
+            self.assertEqual(rows["model_search"][3:6], ["met", "typical", "model"])
+
+    def test_row_without_figure_gives_its_pending_reason(self):
+        rows = self.rows(results.rst_table(self.config, [self.first], self.pending))
+        self.assertEqual(rows["offset"][4], "no figure; pending: samples stop")
+        self.assertEqual(rows["pm"][4], "no figure in these runs")
+
+    def test_row_in_two_folders_fails(self):
+        again = run_folder(self.root.name, "again", [("held", "fast_hot", "1.0")], {"held": CORE_DRAWN})
+        with self.assertRaises(results.ResultsError):
+            results.rst_table(self.config, [self.first, again], self.pending)
+
+    def test_missing_pending_list_or_values_fail(self):
+        with self.assertRaises(results.ResultsError):
+            results.rst_table(self.config, [self.first], os.path.join(self.root.name, "none"))
+        with self.assertRaises(results.ResultsError):
+            results.rst_table(self.config, [os.path.join(self.root.name, "none")], self.pending)
+
+    def test_update_between_markers_only(self):
+        document = os.path.join(self.root.name, "sheet.rst")
+        with open(document, "w") as handle:
+            handle.write(f"Title\n\n{results.BEGIN}\n\nold table\n\n{results.END}\n\nAfter.\n")
+        results.update(document, "new table")
+        with open(document) as handle:
+            text = handle.read()
+        self.assertEqual(text, f"Title\n\n{results.BEGIN}\n\nnew table\n\n{results.END}\n\nAfter.\n")
+        with open(document, "w") as handle:
+            handle.write(f"{results.END}\n{results.BEGIN}\n")
+        with self.assertRaises(results.ResultsError):
+            results.update(document, "new table")
+
+
+if __name__ == "__main__":
+    unittest.main()

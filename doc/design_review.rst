@@ -288,3 +288,123 @@ each.
        gm·Rs below 1 allows.
      - ``make crossings``: gm 0.566 mS at ss, 70 C, 3.0 V, with ``held``,
        ``inl`` and ``transfer`` met there (row ``ota_gm_floor``).
+
+3. Review of the drawn core
+---------------------------
+
+The channel with its drawn core was run again in a fresh clone, where every
+figure of the README came out the same. Its waveforms and netlists were read,
+and runs outside CI searched between and beyond the specification's currents,
+changed modes at three corners and looked for the cause of the comparator's
+stopped mismatch samples. Every search ended on the expected range, and a
+reset in the middle of a range-3 integration restarted the search cleanly.
+The findings are listed in the table below. Where the fix is still being
+made, the last column gives the rows that it touches and says that no run
+shows the fix yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 7 30 25 16
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - 25
+     - Most of the transfer error is charge lent to the double layer, set by
+       the OTA's DC gain and its slewing step
+     - serious
+     - In the ``transfer`` run at typical, ``we`` steps by 0.19 mV as F1
+       opens and the OTA starts to slew, then rises 0.142 mV more while
+       ``out`` falls 0.485 V over a range-1 integration at 5 uA (about
+       70 dB of gain). Through Rs the double layer takes part of that charge
+       in every conversion. With the cell settled at 5 uA on range 1 the held
+       value is short by 0.12 % FS with 100 pF, 1.00 % with 1 nF and about
+       1.5 % with 10 nF. A large double layer pins ``we``, so the loss does
+       not grow tenfold with Cdl. A model without the gain, the step and the
+       double layer behind Rs cannot meet ``model_agreement``.
+     - The model must carry the OTA's DC gain, the slewing step and the
+       double layer behind Rs. More gain and a smaller step (more gm, less
+       capacitance on ``out``) are the first step beyond the specification.
+     - Rows ``transfer`` and ``model_agreement`` (the model is pending).
+       ``make datasheet-runs`` holds range 1 at 5 uA until the cell has
+       settled with 100 pF, 1 nF and 10 nF, and splits the 1 nF error into
+       its parts (the datasheet, section 6).
+   * - 26
+     - The held row did not name its drawn block
+     - minor
+     - Nothing tied ``held_error_10u`` to the extracted core, and the
+       sign-off table said "met on the schematic" because the drivers and
+       the comparator in the same bench are netlists.
+     - The locked row names ``cell = "integrator_core"``, and the lock is
+       copied.
+     - Row ``held_error_10u``, whose bench must now hold the core.
+   * - 27
+     - The comparator's mismatch stops are a solver trap, not a fault of the
+       circuit
+     - serious
+     - A time step spans a regenerative flip, either the NOR pair about 7 ns
+       after a strobe or the strobe's level shifter and the latch in the
+       2 ns first-order step after a breakpoint. The first Newton iterate
+       lands tens of volts away, ngspice retries from it, and the PSP models
+       through OSDI do no voltage limiting, so the iterates run to NaN. As
+       landed, 2 of 30 typical samples and 13 of 24 fast_hot seeds stop.
+     - A 1 ns step limit and ``trtol`` = 1 in the comparator bench, with
+       which no sample stopped and the trip points did not move beyond the
+       ramp's 1 mV step, at about 60 s a run instead of 40.
+     - Rows ``comparator_offset`` and ``comparator_threshold_crossing``.
+       No run shows the fix yet.
+   * - 28
+     - The same trap can stop a cosimulated run
+     - serious
+     - A long cosimulated search at fast_hot stopped 6.8 ns after a clock
+       edge during a range-3 integration. The sign-off's own cosimulated
+       decks pass only because of where their iterates land.
+     - A cure for the cosimulated decks, with its cost in time points
+       measured, and their benches run at fast_hot with a few fixed seeds
+       outside CI and recorded.
+     - The cosimulated rows at fast_hot. No run shows the fix yet.
+   * - 29
+     - The comparator and the switch drivers carry no wire loads
+     - minor
+     - Only the gate lines and the hold route have estimated loads. The
+       latch, the NOR pair, the level shifters and the drivers' inner nets
+       have none, against the rule for schematics.
+     - Estimated wire loads on those nets until the blocks are drawn.
+     - The comparator's rows and the channel's rows. No run shows the fix
+       yet.
+   * - 30
+     - Over-range on range 1 is never flagged
+     - minor
+     - At 20 uA the held value lies 1.41 to 1.66 V below ``vref``, past the
+       ``low`` tap, and nothing is flagged. The first hold after the search
+       ends reads 7 % FS high at typical (59 mV and 80 mV high at slow_cold
+       and fast_hot) while the double layer gives its charge back over
+       about 2.3 us. The double layer moves by 52 to 60 mV, of which 47 mV
+       is the steady I·(Rs + 1/gm). No row covers it.
+     - Beyond the specification: compare a range-1 held value with ``low``,
+       flag it and restart the search.
+     - Not built. It needs a row of the project's own.
+   * - 31
+     - CI time depends on the machine by two to one
+     - minor
+     - The same commit ran ``.ci/run`` in 25.4 minutes on one machine and in
+       46 minutes on another (``ranges`` 17.5 against 31.9 minutes).
+     - Fit the 30 minutes on the slower machine. The lever is the
+       ``overrange`` bench, whose step case spends 616 us searching down to
+       range 4 before the step.
+     - README run times and the open item ``ci_time``. No run shows the fix
+       yet.
+
+Checked and held: the transfer error with 100 pF (0.12 % FS on range 1 and
+0.31 % on range 2, typical), the reset state at the end of every reset, the
+core's matching structure as its script draws it (common-centroid input pair
+with dummies, interdigitated sinks, C1 and C2 in rows C1 C2 C2 C1 about one
+centroid) and the run time of every bench in the fresh clone (``ranges``
+1048 s, ``overrange`` 1017 to 1035 s a corner, ``search`` 287 to 306 s,
+``comparator`` 25 to 30 s a run). The ``transfer`` deck with 10 nF reads
+30 % FS on range 1 only because the cell's own Rs·Cdl of 10 us has not
+settled by the judged conversion, so that figure says nothing about the
+channel. The settled figures are those of finding 25.

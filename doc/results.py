@@ -145,7 +145,7 @@ def table(config, folder):
 # ------------------------------------------------------------------------------
 
 LOGIC_BENCHES = {"model": "model", "rtl": "logic", "flow": "logic"}
-BEGIN, END = ".. results:begin", ".. results:end"
+BEGIN, END = ".. results:begin", ".. results:end"     # markers of the default table
 
 
 def pending_reasons(path):
@@ -215,18 +215,55 @@ def rst_table(config, folders, pending_path):
     return "\n".join(lines)
 
 
-def update(document, text):
+HELD_FIGURES = ("error_mv", "error_noreref_mv", "dl_charge_pc")
+
+
+def post_figures(path, names):
+    """{name: value} of the named figures in a post step's output."""
+    if not os.path.isfile(path):
+        raise ResultsError(f"no post-step output {path}")
+    found = {}
+    with open(path) as handle:
+        for line in handle:
+            words = line.split("=")
+            if len(words) == 2 and words[0].strip() in names:
+                try:
+                    found[words[0].strip()] = float(words[1])
+                except ValueError:
+                    raise ResultsError(f"{path}: {line.strip()!r} is not a number") from None
+    if missing := [name for name in names if name not in found]:
+        raise ResultsError(f"{path} lacks {', '.join(missing)}")
+    return found
+
+
+def held_table(folder):
+    """The datasheet's list-table of the held bench's figures at each corner that ran."""
+    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 22 26 26 26", "",
+             "   * - Corner", "     - Error, re-referenced (mV)", "     - Error, not re-referenced (mV)",
+             "     - Double-layer charge (pC)"]
+    corners = [corner for corner in CORNERS if os.path.isdir(os.path.join(folder, "spec", "held", corner))]
+    if not corners:
+        raise ResultsError(f"no run of the held bench under {folder}")
+    for corner in corners:
+        figures = post_figures(os.path.join(folder, "spec", "held", corner, "post.log"), HELD_FIGURES)
+        lines += [f"   * - {corner}"] + [f"     - {figures[name]:.2f}" if name != "dl_charge_pc"
+                                         else f"     - {figures[name]:.3f}" for name in HELD_FIGURES]
+    return "\n".join(lines)
+
+
+def update(document, text, marker="results"):
     """Replace what lies between the results markers of a document."""
+    begin, end = f".. {marker}:begin", f".. {marker}:end"
     if not os.path.isfile(document):
         raise ResultsError(f"no document {document}")
     with open(document) as handle:
         content = handle.read()
-    if content.count(BEGIN) != 1 or content.count(END) != 1 or content.index(BEGIN) > content.index(END):
-        raise ResultsError(f"{document} needs one {BEGIN!r} line before one {END!r} line")
-    head, rest = content.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
+    if content.count(begin) != 1 or content.count(end) != 1 or content.index(begin) > content.index(end):
+        raise ResultsError(f"{document} needs one {begin!r} line before one {end!r} line")
+    head, rest = content.split(begin, 1)
+    _, tail = rest.split(end, 1)
     with open(document, "w") as handle:
-        handle.write(head + BEGIN + "\n\n" + text + "\n\n" + END + tail)
+        handle.write(head + begin + "\n\n" + text + "\n\n" + end + tail)
 
 
 def main(arguments=None):
@@ -236,9 +273,19 @@ def main(arguments=None):
     parser.add_argument("--rst", action="store_true", help="the datasheet's list-table of every row")
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--update", metavar="DOCUMENT", help="write the list-table between the results markers")
+    parser.add_argument("--held", action="store_true",
+                        help="the held bench's figures from one folder, between the held markers with --update")
     options = parser.parse_args(arguments)
     try:
-        if options.rst or options.update:
+        if options.held:
+            if len(options.folder) != 1:
+                raise ResultsError("the held table is printed from one run folder")
+            text = held_table(options.folder[0])
+            if options.update:
+                update(options.update, text, "held")
+            else:
+                print(text)
+        elif options.rst or options.update:
             text = rst_table(options.config, options.folder, options.pending)
             if options.update:
                 update(options.update, text)

@@ -125,3 +125,32 @@ class DatasheetTableTest(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class HeldTableTest(unittest.TestCase):
+
+    def write(self, root, corner, text):
+        folder = os.path.join(root, "spec", "held", corner)
+        os.makedirs(folder)
+        with open(os.path.join(folder, "post.log"), "w") as handle:
+            handle.write(text)
+
+    def test_figures_by_corner(self):
+        with tempfile.TemporaryDirectory() as root:
+            self.write(root, "typical", "error_mv = -0.52\nerror_noreref_mv = 1.22\ndl_charge_pc = 0.583\n")
+            self.write(root, "fast_hot", "error_mv = -1.44\nerror_noreref_mv = -10.31\ndl_charge_pc = 0.619\n")
+            text = results.held_table(root)
+        lines = text.splitlines()
+        self.assertEqual(lines[8:12], ["   * - typical", "     - -0.52", "     - 1.22", "     - 0.583"])
+        self.assertEqual(lines[12:16], ["   * - fast_hot", "     - -1.44", "     - -10.31", "     - 0.619"])
+
+    def test_missing_or_garbled_figure_fails(self):
+        for text in ("error_mv = -0.52\ndl_charge_pc = 0.583\n",
+                     "error_mv = -0.52\nerror_noreref_mv = lots\ndl_charge_pc = 0.583\n"):
+            with tempfile.TemporaryDirectory() as root:
+                self.write(root, "typical", text)
+                with self.assertRaises(results.ResultsError):
+                    results.held_table(root)
+        with tempfile.TemporaryDirectory() as root:
+            with self.assertRaises(results.ResultsError):
+                results.held_table(root)

@@ -128,30 +128,47 @@ search-long: all
 # Datasheet runs and plots, outside CI
 # ------------------------------------------------------------------------------
 # Extracted core at typical, the held-value sweep also at slow_cold and
-# fast_hot. Each run keeps going after a failed one, and the target fails at
-# the end if any did. The plots are made from the run folders that are there.
+# fast_hot. signoff sim empties its output folder, so each run's date, commit
+# and output go to build/datasheet/NAME.log beside the folder, where the plots
+# read them. The power deck includes a metered copy of the assemblies that
+# datasheet/metered.py writes first.
 
 DATASHEET := build/datasheet
+STAMP     = { date -u; git rev-parse --short HEAD; git status --short; }
 
-.PHONY: datasheet-runs datasheet-plots
+.PHONY: datasheet-runs datasheet-loop datasheet-power datasheet-held datasheet-transfer datasheet-plots
 
-datasheet-runs: all
+datasheet-runs: datasheet-loop datasheet-power datasheet-held datasheet-transfer
+	$(MAKE) --no-print-directory datasheet-plots
+
+datasheet-loop: all
 	@mkdir -p $(DATASHEET)
-	@status=0; \
-	{ date -u; git rev-parse --short HEAD; git status --short; } >$(DATASHEET)/record.log; \
-	python3 datasheet/metered.py build/power/metered.inc >>$(DATASHEET)/record.log 2>&1 || status=1; \
+	@$(STAMP) >$(DATASHEET)/loop.log
 	signoff sim signoff/tetrarange.toml loop --corner typical \
-	    --out $(DATASHEET)/loop >>$(DATASHEET)/record.log 2>&1 || status=1; \
+	    --out $(DATASHEET)/loop >>$(DATASHEET)/loop.log 2>&1; \
+	status=$$?; date -u >>$(DATASHEET)/loop.log; cat $(DATASHEET)/loop.log; exit $$status
+
+datasheet-power: all
+	@mkdir -p $(DATASHEET)
+	@$(STAMP) >$(DATASHEET)/power.log
+	python3 datasheet/metered.py build/power/metered.inc >>$(DATASHEET)/power.log 2>&1 && \
 	signoff sim datasheet/datasheet.toml power_blocks --corner typical \
-	    --out $(DATASHEET)/power >>$(DATASHEET)/record.log 2>&1 || status=1; \
+	    --out $(DATASHEET)/power >>$(DATASHEET)/power.log 2>&1; \
+	status=$$?; date -u >>$(DATASHEET)/power.log; cat $(DATASHEET)/power.log; exit $$status
+
+datasheet-held: all
+	@mkdir -p $(DATASHEET)
+	@$(STAMP) >$(DATASHEET)/held_sweep.log
 	signoff sim datasheet/datasheet.toml held_sweep --corner typical,slow_cold,fast_hot -j 2 \
-	    --out $(DATASHEET)/held_sweep >>$(DATASHEET)/record.log 2>&1 || status=1; \
+	    --out $(DATASHEET)/held_sweep >>$(DATASHEET)/held_sweep.log 2>&1; \
+	status=$$?; date -u >>$(DATASHEET)/held_sweep.log; cat $(DATASHEET)/held_sweep.log; exit $$status
+
+datasheet-transfer: all
+	@mkdir -p $(DATASHEET)
+	@$(STAMP) >$(DATASHEET)/transfer.log
 	signoff sim datasheet/datasheet.toml transfer_10n transfer_1n transfer_100p transfer_source \
-	    --corner typical -j 2 --out $(DATASHEET)/transfer >>$(DATASHEET)/record.log 2>&1 || status=1; \
-	date -u >>$(DATASHEET)/record.log; \
-	cat $(DATASHEET)/record.log; \
-	$(MAKE) --no-print-directory datasheet-plots || status=1; \
-	exit $$status
+	    --corner typical -j 2 --out $(DATASHEET)/transfer >>$(DATASHEET)/transfer.log 2>&1; \
+	status=$$?; date -u >>$(DATASHEET)/transfer.log; cat $(DATASHEET)/transfer.log; exit $$status
 
 datasheet-plots:
 	python3 doc/plots.py $(DATASHEET)

@@ -20,6 +20,11 @@ Vauto  auto_range 0 0
 Vstr1  strap1     0 0
 Vstr0  strap0     0 0
 
+* With KLU the operating point of this copy failed (gmin and source stepping
+* both), where the product's power deck converges, so this deck solves with
+* Sparse.
+.options sparse
+
 * comparator output pair, not small through the operating point
 * The pair has no reset. On silicon it powers up either way and the first
 * strobe sets it, because the logic reads no decision before it strobes.

@@ -5,7 +5,7 @@
 """Draws the datasheet's plots into doc/ from the run folders that
 `make datasheet-runs` leaves under build/datasheet, and prints the figures
 that the datasheet quotes. Each plot names its run folder, the commit and the
-date of the run (from record.log) and says that the core is extracted."""
+date of the run (from the log beside its folder) and says that the core is extracted."""
 
 import argparse
 import os
@@ -22,9 +22,9 @@ CORNERS = ("typical", "slow_cold", "fast_hot")
 LAYERS = (("100p", 100e-12), ("1n", 1e-9), ("10n", 10e-9))
 
 
-def stamp(folder):
-    """'commit C, DATE' from the record.log that the make target writes."""
-    path = os.path.join(folder, "record.log")
+def stamp(folder, name):
+    """'commit C, DATE' from the log that the make target writes beside a run folder."""
+    path = os.path.join(folder, f"{name}.log")
     if not os.path.isfile(path):
         raise MeasureError(f"no {path}")
     with open(path) as handle:
@@ -59,14 +59,13 @@ def held_plot(plt, folder, output, run):
         points = sorted((int(name.split("_")[1][:-2]) * 1e-3, value) for name, value in figures.items())
         axes.plot([current for current, _ in points], [value for _, value in points], marker="o", label=corner)
         print(f"  {corner:10s} " + "  ".join(f"{current:g} uA {value:+.2f}" for current, value in points))
-    axes.axhspan(-8, 8, color="0.93", zorder=0)
     axes.set_xlabel("cell current (uA)")
     axes.set_ylabel("held value less ideal (mV)")
     axes.set_title("Held-value error, range 1, 1 nF, extracted core")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8)
-    caption(figure, f"held_sweep run, build/datasheet/held_sweep, {run}; shaded: the 8 mV limit at 10 uA")
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    caption(figure, f"held_sweep run (build/datasheet/held_sweep), {run}\nThe row's limit at 10 uA is 8 mV either way.")
+    figure.tight_layout(rect=(0, 0.07, 1, 1))
     figure.savefig(output, dpi=110)
     plt.close(figure)
 
@@ -95,8 +94,8 @@ def loop_plot(plt, folder, output, run):
     phase_axes.set_xlabel("frequency (Hz)")
     for axes in (gain_axes, phase_axes):
         axes.grid(True, which="both", alpha=0.3)
-    caption(figure, f"loop run, build/datasheet/loop, {run}; integrate phase at out 1.15 V")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    caption(figure, f"loop run (build/datasheet/loop), {run}\nintegrate phase at out 1.15 V")
+    figure.tight_layout(rect=(0, 0.05, 1, 1))
     figure.savefig(output, dpi=110)
     plt.close(figure)
 
@@ -152,7 +151,7 @@ def transfer_plot(plt, folder, output, run):
     series_axes.set_title("Transfer error, range 1 at 5 uA, typical, extracted core", fontsize=9)
     series_axes.grid(True, alpha=0.3)
     series_axes.legend(fontsize=7)
-    caption(figure, f"transfer_* runs, build/datasheet/transfer, {run}")
+    caption(figure, f"transfer_100p, _1n, _10n and _source runs (build/datasheet/transfer), {run}")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(output, dpi=110)
     plt.close(figure)
@@ -193,8 +192,8 @@ def power_plot(plt, folder, output, run):
     axes.set_xlabel("uW")
     axes.set_title(f"Power by block, typical, extracted core (total {rows[-1][1]:.0f} uW)", fontsize=9)
     axes.grid(True, axis="x", alpha=0.3)
-    caption(figure, f"power_blocks run, build/datasheet/power, {run}")
-    figure.tight_layout(rect=(0, 0.05, 1, 1))
+    caption(figure, f"power_blocks run (build/datasheet/power), {run}")
+    figure.tight_layout(rect=(0, 0.06, 1, 1))
     figure.savefig(output, dpi=110)
     plt.close(figure)
 
@@ -211,15 +210,12 @@ def main(arguments=None):
     plots = {"held": (held_plot, "datasheet_held_error.png"), "loop": (loop_plot, "datasheet_loop_gain.png"),
              "transfer": (transfer_plot, "datasheet_transfer_error.png"),
              "power": (power_plot, "datasheet_power.png")}
+    logs = {"held": "held_sweep", "loop": "loop", "transfer": "transfer", "power": "power"}
     status = 0
-    try:
-        run = stamp(options.folder)
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
     for name in options.only or plots:
         draw, file_name = plots[name]
         try:
+            run = stamp(options.folder, logs[name])
             draw(plt, options.folder, os.path.join(options.out, file_name), run)
         except MeasureError as error:
             print(f"error: {name}: {error}", file=sys.stderr)

@@ -1,0 +1,365 @@
+Tetrarange current-input channel datasheet
+==========================================
+
+1. Description
+--------------
+
+Tetrarange is a chronoamperometric current-input channel for a
+continuous glucose-monitor chip on IHP SG13G2. It holds the working electrode
+of a three-electrode cell at 1.65 V, integrates the electrode current on
+20 pF over one of four windows, and hands a held voltage and a two-bit range
+code to the chip's 8-bit ADC. The ranges span 10 uA down to about 20 nA full
+scale, each 1 V below the reference. A range-search sequencer in
+SystemVerilog picks the range automatically, or the range is set by straps.
+
+The channel contains a folded-cascode OTA with PMOS inputs, transmission-gate
+reset, transfer and re-reference switches (F1 to F4) with level-shifting
+drivers, the integrating capacitors C1 and C2 (10 pF each, cap_cmim), and a
+preamplified latch comparator with three taps on a resistor string from
+``vref``. The OTA, the switches and the capacitors form the integrator core,
+which is drawn and simulated from its extraction (section 10). Every analog
+block uses the kit's sg13_hv 3.3 V devices.
+
+While F1 is open the cell current flows into C1 + C2 and the OTA output ramps
+down. To sink that current the OTA needs an input error, so ``we`` sits
+I/gm above ``vref`` (17 mV at 10 uA), and the output excursion is short by
+that droop. After integration C2 is isolated, and its electrode-side plate is
+switched from ``we`` to ``vref``, which moves the hold plate down and adds the
+lost step back to the held value. This re-referencing is the channel's
+distinguishing technique.
+
+2. Pins
+-------
+
+The pins of the channel with its sequencer are given in the following table.
+The sequencer's phase and comparator outputs (``f1_n``, ``f2``, ``f3_n``,
+``f4_n``, ``sel[1:0]``, ``strobe``) and the comparator's ``decision`` run
+between the analog channel and the sequencer and are not brought out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 12 60
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - ``vdda``
+     - supply
+     - 3.3 V
+     - Analog supply, 3.0 to 3.6 V
+   * - ``vddd``
+     - supply
+     - 1.2 V
+     - Logic supply, 1.08 to 1.32 V. While it is absent the switches are
+       held in the reset state.
+   * - ``vssa``
+     - supply
+     -
+     - Common ground
+   * - ``vref``
+     - input
+     - analog
+     - 1.65 V reference from the chip
+   * - ``ibias``
+     - input
+     - analog
+     - 5 uA sunk into the channel from the chip's reference, ±10 %
+   * - ``we``
+     - input
+     - analog
+     - Working electrode, held at ``vref`` by the OTA
+   * - ``hold``
+     - output
+     - analog
+     - Held value, below ``vref`` by the integrated charge over C1 + C2. It
+       drives the ADC's buffered input (0.5 pF).
+   * - ``clk``
+     - input
+     - 1.2 V
+     - 4 MHz sequencer clock
+   * - ``rst_n``
+     - input
+     - 1.2 V
+     - Reset, active low. It puts the channel into the reset state and
+       restarts the search.
+   * - ``auto_range``
+     - input
+     - 1.2 V
+     - Automatic range search when high, strapped range when low
+   * - ``range_strap[1:0]``
+     - input
+     - 1.2 V
+     - Range when ``auto_range`` is low (0 to 3 for ranges 1 to 4), taken at
+       the next conversion boundary
+   * - ``range[1:0]``
+     - output
+     - 1.2 V
+     - Range of the conversion whose hold is valid
+   * - ``hold_valid``
+     - output
+     - 1.2 V
+     - High while ``hold`` may be sampled by the ADC
+   * - ``search_done``
+     - output
+     - 1.2 V
+     - High once the search has ended on a range
+   * - ``overrange``
+     - output
+     - 1.2 V
+     - An integration tripped the ``low`` or ``high`` tap and was cut short
+   * - ``reversed``
+     - output
+     - 1.2 V
+     - The held value lay above the ``high`` tap (current out of ``we``)
+
+3. Operating conditions
+-----------------------
+
+Every specification row holds over the conditions in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Condition
+     - Value
+     - Sign-off corners
+   * - ``vdda``
+     - 3.0 to 3.6 V
+     - 3.3, 3.0, 3.6 V
+   * - ``vddd``
+     - 1.08 to 1.32 V
+     - 1.2, 1.08, 1.32 V
+   * - Temperature
+     - 0 to 70 C
+     - 27, 0, 70 C
+   * - ``ibias``
+     - 4.5 to 5.5 uA
+     - 5.0, 4.5, 5.5 uA
+   * - Process
+     - tt, ss, ff with the kit's res, cap and hbt corners
+     - typical, slow_cold, fast_hot
+   * - Cell (Randles)
+     - Rs 1 kohm, Cdl 100 pF to 10 nF, Rct 10 Mohm
+     - Cdl 1 nF for accuracy rows
+   * - ``hold`` load
+     - 0.5 pF
+     -
+
+The sign-off corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V,
+0 C, wcs) and fast_hot (ff, 3.6 V, 70 C, bcs). The ranges are given in the
+following table. A conversion on a range of N integrate cycles lasts N + 10
+cycles of the 4 MHz clock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 20 22 22
+
+   * - Range
+     - Integrate cycles
+     - Window (us)
+     - Full scale (1 V)
+     - Conversion (us)
+   * - 1
+     - 8
+     - 2
+     - 10 uA
+     - 4.5
+   * - 2
+     - 64
+     - 16
+     - 1.25 uA
+     - 18.5
+   * - 3
+     - 512
+     - 128
+     - 156 nA
+     - 130.5
+   * - 4
+     - 4096
+     - 1024
+     - 19.5 nA
+     - 1026.5
+
+4. Specification rows
+---------------------
+
+ROWS_INTRO
+
+.. results:begin
+
+.. results:end
+
+5. Held value
+-------------
+
+HELD_INTRO
+
+.. held:begin
+
+.. held:end
+
+HELD_SWEEP
+
+6. Transfer error
+-----------------
+
+TRANSFER
+
+7. Loop stability
+-----------------
+
+LOOP
+
+8. Power
+--------
+
+POWER
+
+9. Range search
+---------------
+
+SEARCH
+
+10. Layout
+----------
+
+LAYOUT
+
+11. Changes from the published design
+-------------------------------------
+
+The channel revisits the automatic-gain-control circuit of the MSc thesis "An
+Automatic-Gain-Control (AGC) Circuit for Electrochemical Sensors" (C. Bournas,
+Imperial College London, 2017), designed in a 0.35 um CMOS process. The
+principle is kept: a folded-cascode integrator holds the electrode at
+1.65 V, a second capacitor re-references the held value to remove the droop,
+and a digital block lengthens the integration until the held value is large
+enough. The changes and their reasons are listed in the following table,
+each against the section of the thesis that describes the original.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - Subject (thesis section)
+     - Published design
+     - Tetrarange, and why
+   * - Process (Abstract)
+     - 0.35 um standard CMOS
+     - IHP SG13G2 with sg13_hv 3.3 V devices, so that the channel runs from
+       the 3.3 V analog supply of the glucose-monitor chip beside 1.2 V
+       logic.
+   * - Amplifier (3.4, 4.1, Table 4.1)
+     - One-stage folded cascode chosen over a two-stage amplifier for
+       stability with large loads. 80.2 dB of gain, 67 degrees of phase
+       margin with 10 nF, 3.12 mW.
+     - The same one-stage folded cascode, with PMOS inputs and about
+       110 uA, so that the whole channel stays under 600 uW. About 70 dB of
+       gain. The gain and the slewing step are now the main source of the
+       transfer error (section 6), and more gain is the first step beyond
+       the specification.
+   * - Re-referencing (3.5, 4.3, 4.4)
+     - C2 is isolated and its left plate switched to 1.65 V in five phases:
+       integration, separation, correction and hold, correction settling,
+       reconnection.
+     - The same principle, with a release phase added in which F4 returns
+       ``hold`` to ``vref`` and F3 empties C2. Reconnecting C2 then draws
+       only droop-sized charge from the electrode. Without it, the hold
+       node's swing is pulled back through ``we`` at every reconnection, and
+       the double layer lends that charge (design-review finding 1).
+   * - Correction after layout (6.5, 6.6)
+     - The post-layout correction fell short: 61 mV added against an 86 mV
+       droop at 100 uA, attributed to parasitic capacitance.
+     - The OTA, F1 to F4, C1, C2 and their wiring are drawn as one core
+       and every channel bench simulates its extraction. The held-value row
+       is judged on that extraction at every corner, so wiring between
+       ``out`` and ``hold`` (10.1 fF drawn) counts against the row. The
+       correction is reported with re-referencing in and out (section 5).
+   * - Switches (4.2)
+     - Complementary switches sized for equal NMOS and PMOS conductance.
+     - Transmission gates with level-shifting drivers from 1.2 V logic,
+       break-before-make on F1's closing edge, half-size dummies on F2b's
+       hold side, and F3 and F4 in a cell of their own so that their
+       injection misses the comparator's strobe.
+   * - Ranges (6.1, Table 6.1)
+     - Four modes from 100 uA down to 86 pA at integration frequencies of
+       83 kHz, 23 kHz, 815 Hz and 24 Hz.
+     - Four ranges from 10 uA to 19.5 nA full scale with windows of 2, 16,
+       128 and 1024 us, a factor of 8 apart, each spanning 1 V below
+       ``vref`` for the ADC.
+   * - Range decision (5.2, 5.4)
+     - A comparator threshold at 1.68 V. Ten decisions a frequency, a change
+       when more than six ask for it, ten readout conversions, then a
+       restart.
+     - A threshold 100 mV below ``vref``. Four conversions a range and a
+       move when at least three of the four are small, as the specification
+       asks, which keeps the search down to about 615 us before range 4.
+       Sixteen conversions on the chosen range, then a restart.
+   * - Over-range and reversed current (no counterpart)
+     - None.
+     - Two more comparator taps, ``low`` (``vref`` - 1.2 V) and ``high``
+       (``vref`` + 100 mV), checked during integration on ranges 2 to 4. A
+       current step would otherwise saturate the output and leave the
+       electrode unregulated on a long range, and reversed current would
+       drive the search to range 4.
+   * - Digital block (5.6)
+     - VHDL, simulated apart from the analog part.
+     - SystemVerilog, cosimulated with the transistors through d_cosim in
+       every channel bench.
+   * - Mismatch (6.3)
+     - Monte Carlo found the NMOS pair of the amplifier near triode in about
+       a third of the samples.
+     - Offsets are rows of their own over 30 fixed-seed samples (3 sigma of
+       the electrode offset at most 6 mV, of the comparator at most 10 mV),
+       with the devices sized from the kit's matching constants.
+
+12. Not met
+-----------
+
+The items below were open in the sign-off's pending list when this datasheet
+was written. No release is cut while one stands. The reasons are those
+recorded with each item.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Reason
+   * - ``comparator_offset``
+     - Two of the 30 mismatch samples at typical stop with a time step too
+       small within 8 ns after a strobe's rising edge, so the row has no
+       figure. The nominal threshold is -97.54 mV at every corner. The stop
+       is a solver trap of ngspice with the PSP models (a step across the
+       latch's regenerative flip, design-review finding 27), and its
+       repair is being made.
+   * - ``comparator_threshold_crossing``
+     - The comparator bench at ff, 70 C and 3.0 V stops the same way at a
+       strobe's edge.
+   * - ``comparator_fast_hot_edges``
+     - With mismatch at fast_hot one of eight seeds stops the same way. No
+       sign-off row runs mismatch there.
+   * - ``model_search_3u``, ``model_search_400n``, ``model_search_50n``,
+       ``model_search_8n``, ``model_agreement``, ``model``
+     - The real-number model and its command bench are not built yet.
+   * - ``logic_bench``, ``logic_reset``
+     - The self-checking bench around the model is not built yet. The reset
+       test runs in ``make test-rtl`` but is not yet a command bench of the
+       sign-off.
+   * - ``flow_violations``, ``flow_setup_slack``, ``flow_hold_slack``,
+       ``flow``
+     - The logic's OpenROAD flow script is not written yet.
+   * - ``faults``
+     - The circuit fault that moves a figure of the model and the logic
+       fault are not built yet.
+   * - ``startup_crossings``
+     - The start-up run stopped at ss, 0 C, 3.6 V and ran past its time-out
+       at ff, 70 C, 3.0 V. It meets its rows at the three sign-off corners.
+   * - ``ci_time``
+     - CI took 46 minutes on the slower machine, over the 30 aimed for.
+
+Over-range on range 1 is not flagged: at 20 uA the held value lies past the
+``low`` tap and the first hold after the search reads 7 % FS high at typical
+(design-review finding 30). The specification has no row for it.

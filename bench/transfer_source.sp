@@ -6,5 +6,5 @@ range 1 at 5 uA from the cell current alone
 * so that no charge can be lent to a double layer.
 .include transfer_settled.inc
 Rs     we dl 1k
-.tran 1n 40u 0 20n
+.tran 1n 60u 0 20n
 .end

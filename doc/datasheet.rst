@@ -210,12 +210,50 @@ TRANSFER
 7. Loop stability
 -----------------
 
-LOOP
+The loop is the OTA driving C1 + C2 into the cell while it integrates, and
+driving the cell through F1 while it is reset. Its crossover lies near
+gm/(2π·Cdl), so the 100 pF cell is the fastest case. The loop gain is found
+by injection at the OTA's input in the ``loop`` bench, whose integrate phase
+takes its operating point from a bench-only 10 Mohm across C1 + C2 with
+``out`` set to 1.6, 1.15 and 0.6 V, and Rct left out. The curves below come
+from the ``loop`` run of ``make datasheet-loop`` (signoff sim, typical,
+extracted core) with Rs = 1 kohm. The phase margin rows are in section 4.
+
+.. figure:: datasheet_loop_gain.png
+
+   Loop gain and phase with 100 pF, 1 nF and 10 nF double layers, both
+   phases, typical, extracted core (``loop`` run in build/datasheet/loop).
+
+LOOP_FIGURES
 
 8. Power
 --------
 
-POWER
+The power at typical is split by supply branch in the ``power_blocks`` run
+of ``make datasheet-power`` (signoff sim, typical, extracted core, commit
+POWER_COMMIT). The run uses a copy of the channel's assemblies, written by
+``datasheet/metered.py`` at run time, in which each block draws from its own
+supply port through a zero-volt source. The phases, the window (four
+range-1 conversions after two) and the cell with no current are those of the
+``power`` bench, whose total the run reproduces. The bias input is the 5 uA
+of ``ibias`` with its 10 Mohm source, fed from ``vdda``, and the logic's own
+supply is not counted. The figures are given in the following table with
+the budget of the channel plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Block
+     - ``vdda`` (uW)
+     - ``vddd`` (uW)
+     - Budget (uW)
+POWER_ROWS
+
+.. figure:: datasheet_power.png
+
+   Power by block at typical, extracted core (``power_blocks`` run in
+   build/datasheet/power).
 
 9. Range search
 ---------------
@@ -225,7 +263,24 @@ SEARCH
 10. Layout
 ----------
 
-LAYOUT
+The integrator core (OTA, F1 to F4, C1 and C2 with their wiring) is drawn by
+``layout/integrator_core.tcl`` from the kit's device generators and
+extracted for capacitance only. The input pair is common-centroid with
+dummies, the folding sinks are interdigitated, each pair and switch has its
+own guard ring, and C1 and C2 lie in rows C1 C2 C2 C1 about one centroid.
+The switch drivers, the vddd detector and the comparator are not drawn yet
+and are simulated from their netlists with estimated wire loads.
+
+In the CI run on commit c649571 the core had zero DRC errors, matched in LVS,
+and measured 54,808 um². Its own row on its extraction alone,
+``core_f2_step`` (the step of F2b's opening on ``hold``), read -2.97 mV at
+typical, -1.69 mV at slow_cold and -5.75 mV at fast_hot against -8.3 to
+4.7 mV (extracted, same run).
+
+.. figure:: layout_integrator_core.png
+
+   The drawn integrator core (``layout/plot_layout.py``), with the array of
+   C1 and C2 on the left and the OTA and switches on the right.
 
 11. Changes from the published design
 -------------------------------------

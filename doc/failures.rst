@@ -277,3 +277,16 @@ that name the drawn core, its layout or a CI run on it.
        its tail source, 200 fF on the source's drain, or its well on the
        drain, let the run finish; 200 fF on the drain in the whole
        comparator did not. ``comparator_offset`` stays open.
+   * - The power-by-block run, on a copy of the assemblies with a zero-volt
+       source in each block's supply, found no operating point at typical
+       (dynamic gmin, true gmin and source stepping all failed, then the
+       transient operating point stopped with a time step too small).
+     - Not found. The same copy converged at once with Sparse, and the
+       product's power deck converges with KLU.
+     - The power-by-block deck selects Sparse. Its total, 454.79 uW, equals
+       the power deck's 454.8 uW at typical.
+   * - The settled-transfer runs with 100 pF and with the cell current alone
+       gave no figure.
+     - Their 40 us held eight range-1 conversions, and the post step judges
+       settling over the last eight after the first.
+     - Both runs last 60 us (twelve conversions), as the 1 nF run does.

@@ -172,3 +172,13 @@ datasheet-transfer: all
 
 datasheet-plots:
 	python3 doc/plots.py $(DATASHEET)
+
+# The datasheet's row and held tables, from a sign-off run folder or from
+# several signoff sim folders (RUNS="build/a build/b"), each row in one only.
+RUNS ?= build/signoff/tetrarange
+
+.PHONY: datasheet-table
+
+datasheet-table:
+	python3 doc/results.py signoff/tetrarange.toml $(RUNS) --update doc/datasheet.rst
+	python3 doc/results.py signoff/tetrarange.toml $(RUNS) --held --update doc/datasheet.rst

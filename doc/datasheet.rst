@@ -258,7 +258,38 @@ POWER_ROWS
 9. Range search
 ---------------
 
-SEARCH
+After reset the search starts on range 1, gives each range four conversions,
+and moves to the next longer range when at least three of the four held
+values lie above the threshold (``vref`` - 100 mV). It stops on range 4 in
+any case. The sign-off rows ``search_3u`` and ``search_400n`` run the 3 uA
+and 0.4 uA searches on transistors with the logic at every corner (section
+4). The 50 nA and 8 nA searches take 0.75 ms and 1.65 ms of simulated time
+and run outside CI in ``make search-long``, at typical, with the results in
+the following table (extracted core, commit c1d2301, 2026-12-23). The
+document Tetrarange long searches gives their cost in time points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Current
+     - Range reached
+     - Expected
+     - ``search_done`` (us)
+     - Run time (s)
+   * - 50 nA
+     - 3
+     - 3
+     - 744.6
+     - 493
+   * - 8 nA
+     - 4
+     - 4
+     - 1640.6
+     - 742
+
+With the model the same four currents are rows of the sign-off
+(``model_search_3u`` to ``model_search_8n``), which wait for the model.
 
 10. Layout
 ----------

@@ -236,8 +236,13 @@ def post_figures(path, names):
     return found
 
 
-def held_table(folder):
-    """The datasheet's list-table of the held bench's figures at each corner that ran."""
+def held_table(folders):
+    """The datasheet's list-table of the held bench's figures at each corner
+    that ran, from the one folder of those given that holds the held bench."""
+    holding = [folder for folder in folders if os.path.isdir(os.path.join(folder, "spec", "held"))]
+    if len(holding) != 1:
+        raise ResultsError(f"{len(holding)} of the folders hold runs of the held bench; the table needs one")
+    folder = holding[0]
     lines = [".. list-table::", "   :header-rows: 1", "   :widths: 22 26 26 26", "",
              "   * - Corner", "     - Error, re-referenced (mV)", "     - Error, not re-referenced (mV)",
              "     - Double-layer charge (pC)"]
@@ -278,9 +283,7 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
     try:
         if options.held:
-            if len(options.folder) != 1:
-                raise ResultsError("the held table is printed from one run folder")
-            text = held_table(options.folder[0])
+            text = held_table(options.folder)
             if options.update:
                 update(options.update, text, "held")
             else:

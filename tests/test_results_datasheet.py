@@ -139,7 +139,7 @@ class HeldTableTest(unittest.TestCase):
         with tempfile.TemporaryDirectory() as root:
             self.write(root, "typical", "error_mv = -0.52\nerror_noreref_mv = 1.22\ndl_charge_pc = 0.583\n")
             self.write(root, "fast_hot", "error_mv = -1.44\nerror_noreref_mv = -10.31\ndl_charge_pc = 0.619\n")
-            text = results.held_table(root)
+            text = results.held_table([root, os.path.join(root, 'other')])
         lines = text.splitlines()
         self.assertEqual(lines[8:12], ["   * - typical", "     - -0.52", "     - 1.22", "     - 0.583"])
         self.assertEqual(lines[12:16], ["   * - fast_hot", "     - -1.44", "     - -10.31", "     - 0.619"])
@@ -150,7 +150,15 @@ class HeldTableTest(unittest.TestCase):
             with tempfile.TemporaryDirectory() as root:
                 self.write(root, "typical", text)
                 with self.assertRaises(results.ResultsError):
-                    results.held_table(root)
+                    results.held_table([root])
         with tempfile.TemporaryDirectory() as root:
             with self.assertRaises(results.ResultsError):
-                results.held_table(root)
+                results.held_table([root])
+
+    def test_two_folders_with_held_runs_fail(self):
+        with tempfile.TemporaryDirectory() as root:
+            first, second = os.path.join(root, "a"), os.path.join(root, "b")
+            for folder in (first, second):
+                self.write(folder, "typical", "error_mv = 1\nerror_noreref_mv = 2\ndl_charge_pc = 0.5\n")
+            with self.assertRaises(results.ResultsError):
+                results.held_table([first, second])

@@ -198,3 +198,9 @@ row of the channel at every corner), and prints `signoff/pending`.
 Outside CI, `make layout` draws the core into `build/layout`, and
 `make crossings` runs each block's shortest bench at the crossings of process,
 supply and temperature, recorded in the document Tetrarange crossing runs.
+`make search-long` runs the 50 nA and 8 nA searches on transistors at typical,
+recorded in the document Tetrarange long searches. `make datasheet-runs` makes
+the datasheet's runs (held-value sweep, loop curves, settled transfer error
+and power by block) and its plots, and `doc/datasheet.rst` is the datasheet.
+Both use `datasheet/datasheet.toml`, which CI does not run. matplotlib, which
+the plots need, comes from PyPI (`python3 -m pip install matplotlib`).

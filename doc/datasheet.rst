@@ -205,7 +205,60 @@ HELD_SWEEP
 6. Transfer error
 -----------------
 
-TRANSFER
+The transfer error is the held value less ``vref`` - I·T/C, with C the
+corner's integrating capacitance (the capacitor pair measured in the same run
+plus the drawn wiring in parallel with it), in % of the 1 V full scale. The
+sign-off rows judge it on the third conversion after reset (``transfer``)
+and the second on each range (``ranges_typical``), section 4. In periodic
+operation the double layer lends charge in every conversion and takes time
+to settle, so the runs below hold range 1 at 5 uA (half scale) until the
+cell has settled and judge the last conversion. They come from
+``make datasheet-transfer`` (signoff sim, typical, extracted core, commit
+858c095). The change of the error over the last eight conversions shows
+that each run had settled.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 18 20 20
+
+   * - Cell
+     - Run length (us)
+     - Transfer error (% FS)
+     - Change over the last 8 conversions (% FS)
+     - Double layer's share (% FS)
+TRANSFER_ROWS
+
+The loss does not grow tenfold with Cdl, because a large double layer holds
+the electrode and the loss is then set by the OTA's input error between the
+phases. The double layer's share is its charge over the integration window,
+read from the cell's own voltage in the run.
+
+At 1 nF the error is split into its parts in the following table. The run
+with the cell current alone, which has no double layer, gives the channel's
+own error. The double layer's share is then split by the electrode's motion
+in the 1 nF run: its ``we`` - ``vref`` over the last conversion drives the
+cell's linear network (Rs, Cdl, Rct) in periodic steady state in three parts
+that add up to the whole. The step is ``we``'s jump as F1 opens and the OTA
+starts to slew the capacitance on ``out``. The DC-gain part is ``we``'s
+further rise over the integration while ``out`` falls. The reset part is
+``we``'s excursion from F2b's opening to the next F1 opening, which holds
+F1's charge sharing as it closes. The replay of the whole drive agrees with
+the cell's own charge in the run within TRANSFER_AGREE % FS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 32
+
+   * - Part at 1 nF
+     - % FS
+     - From
+PARTS_ROWS
+
+.. figure:: datasheet_transfer_error.png
+
+   Transfer error of every conversion on range 1 at 5 uA with each double
+   layer and with the cell current alone, and the parts at 1 nF, typical,
+   extracted core (``transfer_*`` runs in build/datasheet/transfer).
 
 7. Loop stability
 -----------------

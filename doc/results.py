@@ -182,10 +182,13 @@ def figure_text(value, unit):
 
 
 def rst_table(config, folders, pending_path):
-    """The datasheet's list-table of every row: worst figure, limit, margin,
-    where, netlist label and run folder. A row with no figure in the folders
-    says so, with its pending reason where it has one."""
+    """The datasheet's list-table of every row, the included (locked) rows
+    first: worst figure, limit, margin, where, netlist label and run folder.
+    A row with no figure in the folders says so, and whether it is pending."""
     rows = limits(config)
+    with open(config, "rb") as handle:
+        own = {row["name"] for row in tomllib.load(handle).get("spec", [])}
+    rows = {name: rows[name] for name in sorted(rows, key=lambda name: name in own)}
     found = gathered(folders)
     reasons = pending_reasons(pending_path)
     lines = [".. list-table::", "   :header-rows: 1", "   :widths: 22 15 12 12 15 12 12", "",
@@ -197,10 +200,9 @@ def rst_table(config, folders, pending_path):
             raise ResultsError(f"row {name} names no bench in its figure")
         bench = figure.split(".")[0]
         if name not in found:
-            reason = reasons.get(name)
-            note = f"no figure; pending: {reason}" if reason is not None else "no figure in these runs"
-            lines += [f"   * - {label}", f"     - {limit_text(low, high, unit)}", "     - ", "     - ",
-                      f"     - {note}", "     - ", "     - "]
+            note = "no figure, pending" if name in reasons else "no figure in these runs"
+            lines += [f"   * - {label}", f"     - {limit_text(low, high, unit)}", "     -", "     -",
+                      f"     - {note}", "     -", "     -"]
             continue
         entries = found[name]
         where, value, folder = min(entries, key=lambda entry: margin(entry[1], low, high))

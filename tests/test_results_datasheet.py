@@ -82,7 +82,7 @@ class DatasheetTableTest(unittest.TestCase):
             if line.startswith("   * - ``"):
                 current = line.split("``")[1]
                 found[current] = [line[7:]]
-            elif line.startswith("     - ") and current:
+            elif line.startswith("     -") and current:
                 found[current].append(line[7:])
         return found
 
@@ -95,8 +95,18 @@ class DatasheetTableTest(unittest.TestCase):
 
     def test_row_without_figure_gives_its_pending_reason(self):
         rows = self.rows(results.rst_table(self.config, [self.first], self.pending))
-        self.assertEqual(rows["offset"][4], "no figure; pending: samples stop")
+        self.assertEqual(rows["offset"][4], "no figure, pending")
         self.assertEqual(rows["pm"][4], "no figure in these runs")
+
+    def test_included_rows_come_first(self):
+        locked = os.path.join(self.root.name, "lock.toml")
+        with open(locked, "w") as handle:
+            handle.write('[[spec]]\nname = "pm"\nfigure = "loop.pm_deg"\nmin = 55\n')
+        config = os.path.join(self.root.name, "own.toml")
+        with open(config, "w") as handle:
+            handle.write(f'include = "{locked}"\n[[spec]]\nname = "held"\nfigure = "held.error_mv"\nmax = 8\n')
+        names = list(self.rows(results.rst_table(config, [self.first, self.second], self.pending)))
+        self.assertEqual(names, ["pm", "held"])
 
     def test_row_in_two_folders_fails(self):
         again = run_folder(self.root.name, "again", [("held", "fast_hot", "1.0")], {"held": CORE_DRAWN})

@@ -146,13 +146,15 @@ def transfer_plot(plt, folder, output, run):
     parts_axes.set_ylabel("% FS")
     parts_axes.tick_params(axis="x", labelsize=7)
     parts_axes.grid(True, axis="y", alpha=0.3)
+    series_axes.set_ylim(-0.5, 3.0)
     series_axes.set_xlabel("time (us)")
     series_axes.set_ylabel("held value less ideal (% FS)")
     series_axes.set_title("Transfer error, range 1 at 5 uA, typical, extracted core", fontsize=9)
     series_axes.grid(True, alpha=0.3)
     series_axes.legend(fontsize=7)
-    caption(figure, f"transfer_100p, _1n, _10n and _source runs (build/datasheet/transfer), {run}")
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    caption(figure, f"transfer_100p, _1n, _10n and _source runs (build/datasheet/transfer), {run}\n"
+                    "The first conversions, before the cell settles, lie above the plotted range.")
+    figure.tight_layout(rect=(0, 0.07, 1, 1))
     figure.savefig(output, dpi=110)
     plt.close(figure)
 

@@ -13,10 +13,12 @@ from unittest import mock
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "bench"))
 sys.path.insert(0, os.path.join(HERE, "..", "datasheet"))
+sys.path.insert(0, os.path.join(HERE, "..", "doc"))
 
 import long_runs  # noqa: E402
 import measure  # noqa: E402
 import metered  # noqa: E402
+import plots  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 TC = measure.CYCLE
@@ -295,6 +297,32 @@ class BlockPowerTest(unittest.TestCase):
             del table[name]
         with self.assertRaises(MeasureError):
             long_runs.block_power(table)
+
+
+class BlockGroupsTest(unittest.TestCase):
+
+    def record(self, ports):
+        starts = [(2e-6 + index * 18 * TC, 2e-6 + index * 18 * TC + 8 * TC) for index in range(8)]
+        times = [index * 5e-9 for index in range(int(40e-6 / 5e-9))]
+        functions = {"vdda": lambda t: 3.3, "vddd": lambda t: 1.2, "i(vdda)": lambda t: -(len(ports) * 1e-6 + 5e-6),
+                     "i(vddd)": lambda t: 0.0, "f1n": pulses(starts)}
+        for number, port in enumerate(ports):
+            functions[port] = (lambda value: lambda t: value)((number + 1) * 1e-6)
+        return table_of(times, functions)
+
+    def test_blocks_sum_their_ports(self):
+        ports = [port for _, group in plots.BLOCKS for port in group]
+        rows = dict(plots.power_by_block(self.record(ports)))
+        supply = lambda port: 3.3 if port.startswith("vdda") else 1.2
+        self.assertAlmostEqual(rows["integrator core"], 3.3 * (ports.index("vdda_xcore") + 1), places=3)
+        expected = sum(supply(port) * (ports.index(port) + 1) for port in ("vdda_xcmp", "vddd_xcmp"))
+        self.assertAlmostEqual(rows["comparator"], expected, places=3)
+
+    def test_unknown_or_missing_port_fails(self):
+        ports = [port for _, group in plots.BLOCKS for port in group]
+        for changed in (ports[:-1], ports + ["vdda_xnew"]):
+            with self.assertRaises(MeasureError):
+                plots.power_by_block(self.record(changed))
 
 
 # ------------------------------------------------------------------------------

@@ -143,3 +143,86 @@ MISMATCH := build/mismatch
 
 mismatch: all
 	signoff sim crossings/mismatch.toml search overrange --corner fast_hot -j 4 --out $(MISMATCH)
+
+# ------------------------------------------------------------------------------
+# Long searches, outside CI
+# ------------------------------------------------------------------------------
+# The cost run counts the time points a microsecond of each range before the
+# two searches start. Each command's output and the run's date and commit go
+# to build/search_long/record.log.
+
+LONG := build/search_long
+
+.PHONY: search-long
+
+search-long: all
+	@mkdir -p $(LONG)
+	@status=0; \
+	{ date -u; git rev-parse --short HEAD; git status --short; } >$(LONG)/record.log; \
+	signoff sim datasheet/datasheet.toml search_cost --corner typical \
+	    --out $(LONG)/cost >>$(LONG)/record.log 2>&1 || status=1; \
+	date -u >>$(LONG)/record.log; \
+	signoff sim datasheet/datasheet.toml search_50n search_8n --corner typical -j 2 \
+	    --out $(LONG)/search >>$(LONG)/record.log 2>&1 || status=1; \
+	date -u >>$(LONG)/record.log; \
+	cat $(LONG)/record.log; \
+	exit $$status
+
+# ------------------------------------------------------------------------------
+# Datasheet runs and plots, outside CI
+# ------------------------------------------------------------------------------
+# Extracted core at typical, the held-value sweep also at slow_cold and
+# fast_hot. signoff sim empties its output folder, so each run's date, commit
+# and output go to build/datasheet/NAME.log beside the folder, where the plots
+# read them. The power deck includes a metered copy of the assemblies that
+# datasheet/metered.py writes first.
+
+DATASHEET := build/datasheet
+STAMP     = { date -u; git rev-parse --short HEAD; git status --short; }
+
+.PHONY: datasheet-runs datasheet-loop datasheet-power datasheet-held datasheet-transfer datasheet-plots
+
+datasheet-runs: datasheet-loop datasheet-power datasheet-held datasheet-transfer
+	$(MAKE) --no-print-directory datasheet-plots
+
+datasheet-loop: all
+	@mkdir -p $(DATASHEET)
+	@$(STAMP) >$(DATASHEET)/loop.log
+	signoff sim signoff/tetrarange.toml loop --corner typical \
+	    --out $(DATASHEET)/loop >>$(DATASHEET)/loop.log 2>&1; \
+	status=$$?; date -u >>$(DATASHEET)/loop.log; cat $(DATASHEET)/loop.log; exit $$status
+
+datasheet-power: all
+	@mkdir -p $(DATASHEET)
+	@$(STAMP) >$(DATASHEET)/power.log
+	python3 datasheet/metered.py build/power/metered.inc >>$(DATASHEET)/power.log 2>&1 && \
+	signoff sim datasheet/datasheet.toml power_blocks --corner typical \
+	    --out $(DATASHEET)/power >>$(DATASHEET)/power.log 2>&1; \
+	status=$$?; date -u >>$(DATASHEET)/power.log; cat $(DATASHEET)/power.log; exit $$status
+
+datasheet-held: all
+	@mkdir -p $(DATASHEET)
+	@$(STAMP) >$(DATASHEET)/held_sweep.log
+	signoff sim datasheet/datasheet.toml held_sweep --corner typical,slow_cold,fast_hot -j 2 \
+	    --out $(DATASHEET)/held_sweep >>$(DATASHEET)/held_sweep.log 2>&1; \
+	status=$$?; date -u >>$(DATASHEET)/held_sweep.log; cat $(DATASHEET)/held_sweep.log; exit $$status
+
+datasheet-transfer: all
+	@mkdir -p $(DATASHEET)
+	@$(STAMP) >$(DATASHEET)/transfer.log
+	signoff sim datasheet/datasheet.toml transfer_10n transfer_1n transfer_100p transfer_source \
+	    --corner typical -j 2 --out $(DATASHEET)/transfer >>$(DATASHEET)/transfer.log 2>&1; \
+	status=$$?; date -u >>$(DATASHEET)/transfer.log; cat $(DATASHEET)/transfer.log; exit $$status
+
+datasheet-plots:
+	python3 doc/plots.py $(DATASHEET)
+
+# The datasheet's row and held tables, from a sign-off run folder or from
+# several signoff sim folders (RUNS="build/a build/b"), each row in one only.
+RUNS ?= build/signoff/tetrarange
+
+.PHONY: datasheet-table
+
+datasheet-table:
+	python3 doc/results.py signoff/tetrarange.toml $(RUNS) --update doc/datasheet.rst
+	python3 doc/results.py signoff/tetrarange.toml $(RUNS) --held --update doc/datasheet.rst

@@ -1,0 +1,707 @@
+Tetrarange current-input channel datasheet
+==========================================
+
+1. Description
+--------------
+
+Tetrarange is a chronoamperometric current-input channel for a
+continuous glucose-monitor chip on IHP SG13G2. It holds the working electrode
+of a three-electrode cell at 1.65 V, integrates the electrode current on
+20 pF over one of four windows, and hands a held voltage and a two-bit range
+code to the chip's 8-bit ADC. The ranges span 10 uA down to about 20 nA full
+scale, each 1 V below the reference. A range-search sequencer in
+SystemVerilog picks the range automatically, or the range is set by straps.
+
+The channel contains a folded-cascode OTA with PMOS inputs, transmission-gate
+reset, transfer and re-reference switches (F1 to F4) with level-shifting
+drivers, the integrating capacitors C1 and C2 (10 pF each, cap_cmim), and a
+preamplified latch comparator with three taps on a resistor string from
+``vref``. The OTA, the switches and the capacitors form the integrator core,
+which is drawn and simulated from its extraction (section 10). Every analog
+block uses the kit's sg13_hv 3.3 V devices.
+
+While F1 is open the cell current flows into C1 + C2 and the OTA output ramps
+down. To sink that current the OTA needs an input error, so ``we`` sits
+I/gm above ``vref`` (17 mV at 10 uA), and the output excursion is short by
+that droop. After integration C2 is isolated, and its electrode-side plate is
+switched from ``we`` to ``vref``, which moves the hold plate down and adds the
+lost step back to the held value. This re-referencing is the channel's
+distinguishing technique.
+
+2. Pins
+-------
+
+The pins of the channel with its sequencer are given in the following table.
+The sequencer's phase and comparator outputs (``f1_n``, ``f2``, ``f3_n``,
+``f4_n``, ``sel[1:0]``, ``strobe``) and the comparator's ``decision`` run
+between the analog channel and the sequencer and are not brought out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 12 60
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - ``vdda``
+     - supply
+     - 3.3 V
+     - Analog supply, 3.0 to 3.6 V
+   * - ``vddd``
+     - supply
+     - 1.2 V
+     - Logic supply, 1.08 to 1.32 V. While it is absent the switches are
+       held in the reset state.
+   * - ``vssa``
+     - supply
+     -
+     - Common ground
+   * - ``vref``
+     - input
+     - analog
+     - 1.65 V reference from the chip
+   * - ``ibias``
+     - input
+     - analog
+     - 5 uA sunk into the channel from the chip's reference, ±10 %
+   * - ``we``
+     - input
+     - analog
+     - Working electrode, held at ``vref`` by the OTA
+   * - ``hold``
+     - output
+     - analog
+     - Held value, below ``vref`` by the integrated charge over C1 + C2. It
+       drives the ADC's buffered input (0.5 pF).
+   * - ``clk``
+     - input
+     - 1.2 V
+     - 4 MHz sequencer clock
+   * - ``rst_n``
+     - input
+     - 1.2 V
+     - Reset, active low. It puts the channel into the reset state and
+       restarts the search.
+   * - ``auto_range``
+     - input
+     - 1.2 V
+     - Automatic range search when high, strapped range when low
+   * - ``range_strap[1:0]``
+     - input
+     - 1.2 V
+     - Range when ``auto_range`` is low (0 to 3 for ranges 1 to 4), taken at
+       the next conversion boundary
+   * - ``range[1:0]``
+     - output
+     - 1.2 V
+     - Range of the conversion whose hold is valid
+   * - ``hold_valid``
+     - output
+     - 1.2 V
+     - High while ``hold`` may be sampled by the ADC
+   * - ``search_done``
+     - output
+     - 1.2 V
+     - High once the search has ended on a range
+   * - ``overrange``
+     - output
+     - 1.2 V
+     - An integration tripped the ``low`` or ``high`` tap and was cut short
+   * - ``reversed``
+     - output
+     - 1.2 V
+     - The held value lay above the ``high`` tap (current out of ``we``)
+
+3. Operating conditions
+-----------------------
+
+Every specification row holds over the conditions in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Condition
+     - Value
+     - Sign-off corners
+   * - ``vdda``
+     - 3.0 to 3.6 V
+     - 3.3, 3.0, 3.6 V
+   * - ``vddd``
+     - 1.08 to 1.32 V
+     - 1.2, 1.08, 1.32 V
+   * - Temperature
+     - 0 to 70 C
+     - 27, 0, 70 C
+   * - ``ibias``
+     - 4.5 to 5.5 uA
+     - 5.0, 4.5, 5.5 uA
+   * - Process
+     - tt, ss, ff with the kit's res, cap and hbt corners
+     - typical, slow_cold, fast_hot
+   * - Cell (Randles)
+     - Rs 1 kohm, Cdl 100 pF to 10 nF, Rct 10 Mohm
+     - Cdl 1 nF for accuracy rows
+   * - ``hold`` load
+     - 0.5 pF
+     -
+
+The sign-off corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V,
+0 C, wcs) and fast_hot (ff, 3.6 V, 70 C, bcs). The ranges are given in the
+following table. A conversion on a range of N integrate cycles lasts N + 10
+cycles of the 4 MHz clock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 20 22 22
+
+   * - Range
+     - Integrate cycles
+     - Window (us)
+     - Full scale (1 V)
+     - Conversion (us)
+   * - 1
+     - 8
+     - 2
+     - 10 uA
+     - 4.5
+   * - 2
+     - 64
+     - 16
+     - 1.25 uA
+     - 18.5
+   * - 3
+     - 512
+     - 128
+     - 156 nA
+     - 130.5
+   * - 4
+     - 4096
+     - 1024
+     - 19.5 nA
+     - 1026.5
+
+4. Specification rows
+---------------------
+
+Every row of the sign-off configuration ``signoff/tetrarange.toml`` is given
+in the table below, the specification's locked rows first and the project's
+own rows after them. The worst figure over the corners that a row names is
+shown with its margin to the nearer limit, the corner where it lies, and
+whether the row's runs held the integrator core as drawn and extracted
+("extracted core") or hold no core ("schematic", the comparator bench). The
+switch drivers, the vddd detector and the comparator are simulated from
+their netlists in every bench. A model row would be labelled "model".
+
+No final sign-off run of this release exists yet. The table was therefore
+generated by ``make datasheet-table RUNS="..."`` from four folders of
+``signoff sim`` runs of the sign-off configuration, listed in the following
+table, on the circuits and decks of commit 1473869 (later commits add only
+files outside the sign-off). Once the final sign-off run exists, the same
+target with its folder (the default, build/signoff/tetrarange) replaces the
+table and the held table of section 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 44 30
+
+   * - Folder
+     - Command (``signoff sim signoff/tetrarange.toml ...``)
+     - Date (UTC)
+   * - build/signoff_sim/short
+     - ``loop noise startup held power``
+     - 2026-12-24, 00:16 to 00:22
+   * - build/signoff_sim/comparator
+     - ``comparator --samples 0``
+     - 2026-12-24, 00:29 to 00:31
+   * - build/signoff_sim/accuracy
+     - ``inl transfer search offset -j 2``
+     - 2026-12-24, 00:33 to 00:50
+   * - build/signoff_sim/long
+     - ``ranges overrange -j 2``
+     - LONG_DATE
+
+Rows are held to their own corners (``power`` and ``ranges_typical`` at
+typical only), and ``we_offset`` to 30 fixed-seed samples at typical.
+``--samples 0`` leaves out the comparator's 30 mismatch samples, so
+``comparator_offset`` has no figure here. Its samples stop with a time step
+too small (section 12). The rows and their figures are given in the
+following table.
+
+.. results:begin
+
+.. results:end
+
+5. Held value
+-------------
+
+The held value at 10 uA on range 1 with the 1 nF cell is given in the
+following table for each sign-off corner, with re-referencing and without
+it (the hold just before F3 closes), together with the charge that the
+double layer took over the integration window. The ideal is ``vref`` less the
+charge through C1 and C2 over their capacitance, read from the two
+capacitors' own voltages in the same run, so it follows each corner's
+capacitors. The table is generated by ``make datasheet-table`` from the
+``held`` runs of section 4 (build/signoff_sim/short, extracted core). Re-referencing brings
+the error from about 10 mV at the slow and fast corners to within 1.5 mV.
+
+.. held:begin
+
+.. held:end
+
+The held-value error over the range-1 currents of the INL row, 0.5 to 10 uA,
+was taken from the ``held_sweep`` run of ``make datasheet-held`` (signoff
+sim, extracted core, commit 8ff7a8c, 2026-12-23). Its deck holds the phases
+and currents of the ``inl`` deck, three conversions at each current, and
+judges the last conversion at each current as the ``held`` bench does. The
+figures are given in the following table and plotted below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - Corner
+     - 0.5 uA
+     - 1 uA
+     - 2 uA
+     - 4 uA
+     - 6 uA
+     - 8 uA
+     - 10 uA
+   * - typical
+     - -0.47
+     - -0.43
+     - -0.39
+     - -0.39
+     - -0.44
+     - -0.52
+     - -0.52
+   * - slow_cold
+     - -0.14
+     - -0.12
+     - -0.09
+     - -0.05
+     - -0.02
+     - -0.04
+     - 0.14
+   * - fast_hot
+     - -0.83
+     - -0.83
+     - -0.86
+     - -1.02
+     - -1.17
+     - -1.31
+     - -1.45
+
+The error is given in mV. At 10 uA the sweep agrees with the ``held`` bench
+within 0.02 mV, although the double layer arrives there from 8 uA rather
+than from rest.
+
+.. figure:: datasheet_held_error.png
+
+   Held-value error against cell current on range 1 with 1 nF at the three
+   sign-off corners, extracted core (``held_sweep`` run in
+   build/datasheet/held_sweep).
+
+6. Transfer error
+-----------------
+
+The transfer error is the held value less ``vref`` - I·T/C, with C the
+corner's integrating capacitance (the capacitor pair measured in the same run
+plus the drawn wiring in parallel with it), in % of the 1 V full scale. The
+sign-off rows judge it on the third conversion after reset (``transfer``)
+and the second on each range (``ranges_typical``), section 4. In periodic
+operation the double layer lends charge in every conversion and takes time
+to settle, so the runs below hold range 1 at 5 uA (half scale) until the
+cell has settled and judge the last conversion. They come from
+``make datasheet-transfer`` (signoff sim, typical, extracted core, commit
+858c095). The change of the error over the last eight conversions shows
+that each run had settled.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 18 20 20
+
+   * - Cell
+     - Run length (us)
+     - Transfer error (% FS)
+     - Change over the last 8 conversions (% FS)
+     - Double layer's share (% FS)
+   * - 100 pF
+     - 60
+     - 0.122
+     - 0.000
+     - 0.207
+   * - 1 nF
+     - 60
+     - 1.004
+     - -0.006
+     - 1.092
+   * - 10 nF
+     - 320
+     - 1.180
+     - 0.000
+     - 1.268
+   * - cell current alone, no double layer
+     - 60
+     - -0.049
+     - 0.000
+     -
+
+The loss does not grow tenfold with Cdl, because a large double layer holds
+the electrode and the loss is then set by the OTA's input error between the
+phases. The transfer rows' limit is 3 % FS, so at 10 nF the settled channel
+keeps a margin of 1.8 % FS. Only the double layer's share depends on the
+cell, and more OTA gain and a smaller slewing step (more gm, less
+capacitance on ``out``) would reduce it. The double layer's share is its charge over the integration window,
+read from the cell's own voltage in the run.
+
+At 1 nF the error is split into its parts in the following table. The run
+with the cell current alone, which has no double layer, gives the channel's
+own error. The double layer's share is then split by the electrode's motion
+in the 1 nF run: its ``we`` - ``vref`` over the last conversion drives the
+cell's linear network (Rs, Cdl, Rct) in periodic steady state in three parts
+that add up to the whole. The step is ``we``'s jump as F1 opens and the OTA
+starts to slew the capacitance on ``out``. The DC-gain part is ``we``'s
+further rise over the integration while ``out`` falls. The reset part is
+``we``'s excursion from F2b's opening to the next F1 opening, which holds
+F1's charge sharing as it closes. The replay of the whole drive agrees with
+the cell's own charge in the run within 0.012 % FS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 32
+
+   * - Part at 1 nF
+     - % FS
+     - From
+   * - Slewing step as F1 opens (``we`` steps 0.21 mV)
+     - 0.820
+     - replay of the ``transfer_1n`` run
+   * - OTA's finite DC gain (``we`` rises 0.09 mV over the integration)
+     - 0.298
+     - replay of the ``transfer_1n`` run
+   * - F1's charge sharing as it closes, and the reset phases
+     - -0.038
+     - replay of the ``transfer_1n`` run
+   * - Sum of the three parts
+     - 1.080
+     - replay of the ``transfer_1n`` run
+   * - Double layer's share, from the cell's own voltage
+     - 1.092
+     - ``transfer_1n`` run
+   * - Channel's own error (transfer error less the double layer's share)
+     - -0.087
+     - ``transfer_1n`` run
+   * - Channel's own error with the cell current alone
+     - -0.049
+     - ``transfer_source`` run
+   * - Transfer error at 1 nF
+     - 1.004
+     - ``transfer_1n`` run
+
+.. figure:: datasheet_transfer_error.png
+
+   Transfer error of every conversion on range 1 at 5 uA with each double
+   layer and with the cell current alone, and the parts at 1 nF, typical,
+   extracted core (``transfer_*`` runs in build/datasheet/transfer).
+
+7. Loop stability
+-----------------
+
+The loop is the OTA driving C1 + C2 into the cell while it integrates, and
+driving the cell through F1 while it is reset. Its crossover lies near
+gm/(2π·Cdl), so the 100 pF cell is the fastest case. The loop gain is found
+by injection at the OTA's input in the ``loop`` bench, whose integrate phase
+takes its operating point from a bench-only 10 Mohm across C1 + C2 with
+``out`` set to 1.6, 1.15 and 0.6 V, and Rct left out. The curves below come
+from the ``loop`` run of ``make datasheet-loop`` (signoff sim, typical,
+extracted core) with Rs = 1 kohm. The phase margin rows are in section 4.
+
+.. figure:: datasheet_loop_gain.png
+
+   Loop gain and phase with 100 pF, 1 nF and 10 nF double layers, both
+   phases, typical, extracted core (``loop`` run in build/datasheet/loop).
+
+The margins with Rs = 1 kohm at typical, with the integrate phase at ``out``
+= 1.15 V, are given in the following table. The worst case of the bench is
+100 pF with Rs = 100 ohm in the integrate phase (92.5 degrees at typical,
+1.1 MHz), which the row ``loop_stability`` judges at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Cdl
+     - Integrate, margin (deg)
+     - Integrate, crossover (Hz)
+     - Reset, margin (deg)
+     - Reset, crossover (Hz)
+   * - 100 pF
+     - 132.1
+     - 1.59 M
+     - 135.3
+     - 1.78 M
+   * - 1 nF
+     - 135.9
+     - 164 k
+     - 138.5
+     - 182 k
+   * - 10 nF
+     - 138.8
+     - 16.3 k
+     - 138.8
+     - 18.2 k
+
+8. Power
+--------
+
+The power at typical is split by supply branch in the ``power_blocks`` run
+of ``make datasheet-power`` (signoff sim, typical, extracted core, commit
+c71a515). The run uses a copy of the channel's assemblies, written by
+``datasheet/metered.py`` at run time, in which each block draws from its own
+supply port through a zero-volt source. The phases, the window (four
+range-1 conversions after two) and the cell with no current are those of the
+``power`` bench, whose total the run reproduces. The bias input is the 5 uA
+of ``ibias`` with its 10 Mohm source, fed from ``vdda``, and the logic's own
+supply is not counted. The figures are given in the following table with
+the budget of the channel plan, which counts the bias input mirror (40 uW)
+with the OTA. The total equals the ``power`` row's figure, 454.8 uW.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Block
+     - ``vdda`` (uW)
+     - ``vddd`` (uW)
+     - Budget (uW)
+   * - Integrator core (OTA with its bias, switches)
+     - 389.6
+     -
+     - 420
+   * - Comparator with its taps and level shifters
+     - 41.2
+     - 0.03
+     - 60
+   * - Switch drivers with their level shifters (F1, F2, F3, F4)
+     - 5.8
+     - 0.02
+     - 40
+   * - vddd detector
+     - 0.8
+     - 0.00
+     -
+   * - Bias input (``ibias`` and its source)
+     - 17.3
+     -
+     -
+   * - Margin
+     -
+     -
+     - 80
+   * - Total
+     - 454.8
+     -
+     - 600
+
+.. figure:: datasheet_power.png
+
+   Power by block at typical, extracted core (``power_blocks`` run in
+   build/datasheet/power).
+
+9. Range search
+---------------
+
+After reset the search starts on range 1, gives each range four conversions,
+and moves to the next longer range when at least three of the four held
+values lie above the threshold (``vref`` - 100 mV). It stops on range 4 in
+any case. The sign-off rows ``search_3u`` and ``search_400n`` run the 3 uA
+and 0.4 uA searches on transistors with the logic at every corner (section
+4). The 50 nA and 8 nA searches take 0.75 ms and 1.65 ms of simulated time
+and run outside CI in ``make search-long``, at typical, with the results in
+the following table (extracted core, commit c1d2301, 2026-12-23). The
+document Tetrarange long searches gives their cost in time points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Current
+     - Range reached
+     - Expected
+     - ``search_done`` (us)
+     - Run time (s)
+   * - 50 nA
+     - 3
+     - 3
+     - 744.6
+     - 493
+   * - 8 nA
+     - 4
+     - 4
+     - 1640.6
+     - 742
+
+With the model the same four currents are rows of the sign-off
+(``model_search_3u`` to ``model_search_8n``), which wait for the model.
+
+10. Layout
+----------
+
+The integrator core (OTA, F1 to F4, C1 and C2 with their wiring) is drawn by
+``layout/integrator_core.tcl`` from the kit's device generators and
+extracted for capacitance only. The input pair is common-centroid with
+dummies, the folding sinks are interdigitated, each pair and switch has its
+own guard ring, and C1 and C2 lie in rows C1 C2 C2 C1 about one centroid.
+The switch drivers, the vddd detector and the comparator are not drawn yet
+and are simulated from their netlists with estimated wire loads.
+
+In the CI run on commit c649571 the core had zero DRC errors, matched in LVS,
+and measured 54,808 um². Its own row on its extraction alone,
+``core_f2_step`` (the step of F2b's opening on ``hold``), read -2.97 mV at
+typical, -1.69 mV at slow_cold and -5.75 mV at fast_hot against -8.3 to
+4.7 mV (extracted, same run).
+
+.. figure:: layout_integrator_core.png
+
+   The drawn integrator core (``layout/plot_layout.py``), with the array of
+   C1 and C2 on the left and the OTA and switches on the right.
+
+11. Changes from the published design
+-------------------------------------
+
+The channel revisits the automatic-gain-control circuit of the MSc thesis "An
+Automatic-Gain-Control (AGC) Circuit for Electrochemical Sensors" (C. Bournas,
+Imperial College London, 2017), designed in a 0.35 um CMOS process. The
+principle is kept: a folded-cascode integrator holds the electrode at
+1.65 V, a second capacitor re-references the held value to remove the droop,
+and a digital block lengthens the integration until the held value is large
+enough. The changes and their reasons are listed in the following table,
+each against the section of the thesis that describes the original.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - Subject (thesis section)
+     - Published design
+     - Tetrarange, and why
+   * - Process (Abstract)
+     - 0.35 um standard CMOS
+     - IHP SG13G2 with sg13_hv 3.3 V devices, so that the channel runs from
+       the 3.3 V analog supply of the glucose-monitor chip beside 1.2 V
+       logic.
+   * - Amplifier (3.4, 4.1, Table 4.1)
+     - One-stage folded cascode chosen over a two-stage amplifier for
+       stability with large loads. 80.2 dB of gain, 67 degrees of phase
+       margin with 10 nF, 3.12 mW.
+     - The same one-stage folded cascode, with PMOS inputs and about
+       110 uA, so that the whole channel stays under 600 uW. About 70 dB of
+       gain. The gain and the slewing step are now the main source of the
+       transfer error (section 6), and more gain is the first step beyond
+       the specification.
+   * - Re-referencing (3.5, 4.3, 4.4)
+     - C2 is isolated and its left plate switched to 1.65 V in five phases:
+       integration, separation, correction and hold, correction settling,
+       reconnection.
+     - The same principle, with a release phase added in which F4 returns
+       ``hold`` to ``vref`` and F3 empties C2. Reconnecting C2 then draws
+       only droop-sized charge from the electrode. Without it, the hold
+       node's swing is pulled back through ``we`` at every reconnection, and
+       the double layer lends that charge (design-review finding 1).
+   * - Correction after layout (6.5, 6.6)
+     - The post-layout correction fell short: 61 mV added against an 86 mV
+       droop at 100 uA, attributed to parasitic capacitance.
+     - The OTA, F1 to F4, C1, C2 and their wiring are drawn as one core
+       and every channel bench simulates its extraction. The held-value row
+       is judged on that extraction at every corner, so wiring between
+       ``out`` and ``hold`` (10.1 fF drawn) counts against the row. The
+       correction is reported with re-referencing in and out (section 5).
+   * - Switches (4.2)
+     - Complementary switches sized for equal NMOS and PMOS conductance.
+     - Transmission gates with level-shifting drivers from 1.2 V logic,
+       break-before-make on F1's closing edge, half-size dummies on F2b's
+       hold side, and F3 and F4 in a cell of their own so that their
+       injection misses the comparator's strobe.
+   * - Ranges (6.1, Table 6.1)
+     - Four modes from 100 uA down to 86 pA at integration frequencies of
+       83 kHz, 23 kHz, 815 Hz and 24 Hz.
+     - Four ranges from 10 uA to 19.5 nA full scale with windows of 2, 16,
+       128 and 1024 us, a factor of 8 apart, each spanning 1 V below
+       ``vref`` for the ADC.
+   * - Range decision (5.2, 5.4)
+     - A comparator threshold at 1.68 V. Ten decisions a frequency, a change
+       when more than six ask for it, ten readout conversions, then a
+       restart.
+     - A threshold 100 mV below ``vref``. Four conversions a range and a
+       move when at least three of the four are small, as the specification
+       asks, which keeps the search down to about 615 us before range 4.
+       Sixteen conversions on the chosen range, then a restart.
+   * - Over-range and reversed current (no counterpart)
+     - None.
+     - Two more comparator taps, ``low`` (``vref`` - 1.2 V) and ``high``
+       (``vref`` + 100 mV), checked during integration on ranges 2 to 4. A
+       current step would otherwise saturate the output and leave the
+       electrode unregulated on a long range, and reversed current would
+       drive the search to range 4.
+   * - Digital block (5.6)
+     - VHDL, simulated apart from the analog part.
+     - SystemVerilog, cosimulated with the transistors through d_cosim in
+       every channel bench.
+   * - Mismatch (6.3)
+     - Monte Carlo found the NMOS pair of the amplifier near triode in about
+       a third of the samples.
+     - Offsets are rows of their own over 30 fixed-seed samples (3 sigma of
+       the electrode offset at most 6 mV, of the comparator at most 10 mV),
+       with the devices sized from the kit's matching constants.
+
+12. Not met
+-----------
+
+The items below were open in the sign-off's pending list when this datasheet
+was written. No release is cut while one stands. The reasons are those
+recorded with each item.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Reason
+   * - ``comparator_offset``
+     - Two of the 30 mismatch samples at typical stop with a time step too
+       small within 8 ns after a strobe's rising edge, so the row has no
+       figure. The nominal threshold is -97.54 mV at every corner. The stop
+       is a solver trap of ngspice with the PSP models (a step across the
+       latch's regenerative flip, design-review finding 27), and its
+       repair is being made.
+   * - ``comparator_threshold_crossing``
+     - The comparator bench at ff, 70 C and 3.0 V stops the same way at a
+       strobe's edge.
+   * - ``comparator_fast_hot_edges``
+     - With mismatch at fast_hot one of eight seeds stops the same way. No
+       sign-off row runs mismatch there.
+   * - ``model_search_3u``, ``model_search_400n``, ``model_search_50n``,
+       ``model_search_8n``, ``model_agreement``, ``model``
+     - The real-number model and its command bench are not built yet.
+   * - ``logic_bench``, ``logic_reset``
+     - The self-checking bench around the model is not built yet. The reset
+       test runs in ``make test-rtl`` but is not yet a command bench of the
+       sign-off.
+   * - ``flow_violations``, ``flow_setup_slack``, ``flow_hold_slack``,
+       ``flow``
+     - The logic's OpenROAD flow script is not written yet.
+   * - ``faults``
+     - The circuit fault that moves a figure of the model and the logic
+       fault are not built yet.
+   * - ``startup_crossings``
+     - The start-up run stopped at ss, 0 C, 3.6 V and ran past its time-out
+       at ff, 70 C, 3.0 V. It meets its rows at the three sign-off corners.
+   * - ``ci_time``
+     - CI took 46 minutes on the slower machine, over the 30 aimed for.
+
+Over-range on range 1 is not flagged: at 20 uA the held value lies past the
+``low`` tap and the first hold after the search reads 7 % FS high at typical
+(design-review finding 30). The specification has no row for it.

@@ -261,3 +261,10 @@ no KLayout DRC is run on the flow's GDS.
 over a current ramp on the four ranges, as described in the document
 Tetrarange real-number model. It installs matplotlib from `requirements.txt`
 when it is missing.
+
+`make search-long` runs the 50 nA and 8 nA searches on transistors at typical,
+recorded in the document Tetrarange long searches. `make datasheet-runs` makes
+the datasheet's runs (held-value sweep, loop curves, settled transfer error
+and power by block) and its plots, and `doc/datasheet.rst` is the datasheet.
+Both use `datasheet/datasheet.toml`, which CI does not run. matplotlib, which
+the plots need, comes from PyPI (`python3 -m pip install matplotlib`).

@@ -220,16 +220,295 @@ table and the held table of section 5.
      - 2026-12-24, 00:33 to 00:50
    * - build/signoff_sim/long
      - ``ranges overrange -j 2``
-     - LONG_DATE
+     - 2026-12-24, 00:53 to 01:21
 
 Rows are held to their own corners (``power`` and ``ranges_typical`` at
 typical only), and ``we_offset`` to 30 fixed-seed samples at typical.
 ``--samples 0`` leaves out the comparator's 30 mismatch samples, so
 ``comparator_offset`` has no figure here. Its samples stop with a time step
-too small (section 12). The rows and their figures are given in the
-following table.
+too small (section 12). Every figure came out equal to that of the CI run
+on commit c649571 that the README reports. The rows and their figures are
+given in the following table.
 
 .. results:begin
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 15 12 12 15 12 12
+
+   * - Row
+     - Limit
+     - Figure
+     - Margin
+     - Worst at
+     - Netlist
+     - Run
+   * - ``ranges_typical``
+     - at most 3 % FS
+     - 1.115 % FS
+     - 1.885
+     - typical
+     - extracted core
+     - ``build/signoff_sim/long``
+   * - ``transfer``
+     - at most 3 % FS
+     - 1.524 % FS
+     - 1.476
+     - fast_hot
+     - extracted core
+     - ``build/signoff_sim/accuracy``
+   * - ``held_error_10u``
+     - -8 to 8 mV
+     - -1.442 mV
+     - 6.558
+     - fast_hot
+     - extracted core
+     - ``build/signoff_sim/short``
+   * - ``inl_range1``
+     - at most 0.5 % FS
+     - 0.1422 % FS
+     - 0.3578
+     - fast_hot
+     - extracted core
+     - ``build/signoff_sim/accuracy``
+   * - ``we_offset``
+     - at most 6 mV
+     - 2.195 mV
+     - 3.805
+     - typical, 3sigma of 30 samples
+     - extracted core
+     - ``build/signoff_sim/accuracy``
+   * - ``comparator_offset``
+     - at most 10 mV
+     -
+     -
+     - no figure, pending
+     -
+     -
+   * - ``ota_pm_10n``
+     - at least 55 deg
+     - 136.4 deg
+     - 81.42
+     - slow_cold
+     - extracted core
+     - ``build/signoff_sim/short``
+   * - ``loop_stability``
+     - at least 45 deg
+     - 92.4 deg
+     - 47.4
+     - slow_cold
+     - extracted core
+     - ``build/signoff_sim/short``
+   * - ``search_3u``
+     - exactly 1
+     - 1
+     - met
+     - typical
+     - extracted core
+     - ``build/signoff_sim/accuracy``
+   * - ``search_400n``
+     - exactly 2
+     - 2
+     - met
+     - typical
+     - extracted core
+     - ``build/signoff_sim/accuracy``
+   * - ``model_search_3u``
+     - exactly 1
+     -
+     -
+     - no figure, pending
+     -
+     -
+   * - ``model_search_400n``
+     - exactly 2
+     -
+     -
+     - no figure, pending
+     -
+     -
+   * - ``model_search_50n``
+     - exactly 3
+     -
+     -
+     - no figure, pending
+     -
+     -
+   * - ``model_search_8n``
+     - exactly 4
+     -
+     -
+     - no figure, pending
+     -
+     -
+   * - ``model_agreement``
+     - -4 to 4 mV
+     -
+     -
+     - no figure, pending
+     -
+     -
+   * - ``power``
+     - at most 600 uW
+     - 454.8 uW
+     - 145.2
+     - typical
+     - extracted core
+     - ``build/signoff_sim/short``
+   * - ``noise_range4`` (stretch)
+     - at most 50 pA
+     - 47.49 pA
+     - 2.514
+     - fast_hot
+     - extracted core
+     - ``build/signoff_sim/short``
+   * - ``logic_bench``
+     - at most 0
+     -
+     -
+     - no figure, pending
+     -
+     -
+   * - ``logic_reset``
+     - at most 0
+     -
+     -
+     - no figure, pending
+     -
+     -
+   * - ``flow_violations``
+     - at most 0
+     -
+     -
+     - no figure, pending
+     -
+     -
+   * - ``flow_setup_slack``
+     - at least 0 ns
+     -
+     -
+     - no figure, pending
+     -
+     -
+   * - ``flow_hold_slack``
+     - at least 0 ns
+     -
+     -
+     - no figure, pending
+     -
+     -
+   * - ``comparator_threshold``
+     - -110 to -90 mV
+     - -97.54 mV
+     - 7.539
+     - slow_cold
+     - schematic
+     - ``build/signoff_sim/comparator``
+   * - ``comparator_threshold_crossing``
+     - -110 to -90 mV
+     -
+     -
+     - no figure, pending
+     -
+     -
+   * - ``comparator_low_tap``
+     - -1250 to -1150 mV
+     - -1191 mV
+     - 40.74
+     - fast_hot
+     - schematic
+     - ``build/signoff_sim/comparator``
+   * - ``comparator_high_tap``
+     - 50 to 150 mV
+     - 129.3 mV
+     - 20.75
+     - fast_hot
+     - schematic
+     - ``build/signoff_sim/comparator``
+   * - ``loop_operating_point``
+     - at most 50 mV
+     - 0.002234 mV
+     - 50
+     - fast_hot
+     - extracted core
+     - ``build/signoff_sim/short``
+   * - ``overrange_step_we``
+     - at most 50 mV
+     - 2.402 mV
+     - 47.6
+     - fast_hot
+     - extracted core
+     - ``build/signoff_sim/long``
+   * - ``overrange_step_flag``
+     - at least 1
+     - 1
+     - met
+     - typical
+     - extracted core
+     - ``build/signoff_sim/long``
+   * - ``overrange_step_range``
+     - exactly 2
+     - 2
+     - met
+     - typical
+     - extracted core
+     - ``build/signoff_sim/long``
+   * - ``reversed_we``
+     - at most 50 mV
+     - 2.489 mV
+     - 47.51
+     - slow_cold
+     - extracted core
+     - ``build/signoff_sim/long``
+   * - ``reversed_range``
+     - at most 2
+     - 2
+     - met
+     - typical
+     - extracted core
+     - ``build/signoff_sim/long``
+   * - ``reversed15_we``
+     - at most 50 mV
+     - 3.701 mV
+     - 46.3
+     - slow_cold
+     - extracted core
+     - ``build/signoff_sim/long``
+   * - ``reversed15_flag``
+     - at least 1
+     - 1
+     - met
+     - typical
+     - extracted core
+     - ``build/signoff_sim/long``
+   * - ``reversed15_range``
+     - at most 1
+     - 1
+     - met
+     - typical
+     - extracted core
+     - ``build/signoff_sim/long``
+   * - ``startup_f1_closed``
+     - at most 100 mV
+     - 0.0337 mV
+     - 99.97
+     - slow_cold
+     - extracted core
+     - ``build/signoff_sim/short``
+   * - ``startup_latch``
+     - at most 0
+     - 0
+     - met
+     - typical
+     - extracted core
+     - ``build/signoff_sim/short``
+   * - ``startup_first_conversion``
+     - at most 3 % FS
+     - 1.589 % FS
+     - 1.411
+     - fast_hot
+     - extracted core
+     - ``build/signoff_sim/short``
 
 .. results:end
 
@@ -247,6 +526,27 @@ capacitors. The table is generated by ``make datasheet-table`` from the
 the error from about 10 mV at the slow and fast corners to within 1.5 mV.
 
 .. held:begin
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Corner
+     - Error, re-referenced (mV)
+     - Error, not re-referenced (mV)
+     - Double-layer charge (pC)
+   * - typical
+     - -0.52
+     - 1.22
+     - 0.583
+   * - slow_cold
+     - 0.13
+     - 10.23
+     - 0.592
+   * - fast_hot
+     - -1.44
+     - -10.31
+     - 0.619
 
 .. held:end
 

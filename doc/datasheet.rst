@@ -610,8 +610,8 @@ than from rest.
 The transfer error is the held value less ``vref`` - I·T/C, with C the
 corner's integrating capacitance (the capacitor pair measured in the same run
 plus the drawn wiring in parallel with it), in % of the 1 V full scale. The
-sign-off rows judge it on the third conversion after reset (``transfer``)
-and the second on each range (``ranges_typical``), section 4. In periodic
+sign-off rows of section 4 judge the third conversion on ranges 1 and 2
+(``transfer``) and the second on each range (``ranges_typical``). In periodic
 operation the double layer lends charge in every conversion and takes time
 to settle, so the runs below hold range 1 at 5 uA (half scale) until the
 cell has settled and judge the last conversion. They come from
@@ -649,13 +649,13 @@ that each run had settled.
      - 0.000
      -
 
-The loss does not grow tenfold with Cdl, because a large double layer holds
-the electrode and the loss is then set by the OTA's input error between the
-phases. The transfer rows' limit is 3 % FS, so at 10 nF the settled channel
-keeps a margin of 1.8 % FS. Only the double layer's share depends on the
-cell, and more OTA gain and a smaller slewing step (more gm, less
-capacitance on ``out``) would reduce it. The double layer's share is its charge over the integration window,
-read from the cell's own voltage in the run.
+The double layer's share is its charge over the integration window, read
+from the cell's own voltage in the run. The loss does not grow tenfold with
+Cdl, because a large double layer holds the electrode and the loss is then
+set by the OTA's input error between the phases. Against the transfer rows'
+limit of 3 % FS the settled channel keeps 1.8 % FS of margin at 10 nF. More
+OTA gain and a smaller slewing step (more gm, less capacitance on ``out``)
+would reduce the double layer's share.
 
 At 1 nF the error is split into its parts in the following table. The run
 with the cell current alone, which has no double layer, gives the channel's
@@ -801,9 +801,9 @@ with the OTA. The total equals the ``power`` row's figure, 454.8 uW.
      -
      -
      - 80
-   * - Total
-     - 454.8
-     -
+   * - Total (454.8 uW)
+     - 454.7
+     - 0.05
      - 600
 
 .. figure:: datasheet_power.png

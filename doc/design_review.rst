@@ -328,8 +328,9 @@ shows the fix yet.
      - The model must carry the OTA's DC gain, the slewing step and the
        double layer behind Rs. More gain and a smaller step (more gm, less
        capacitance on ``out``) are the first step beyond the specification.
-     - Rows ``transfer`` and ``model_agreement`` (the model is pending).
-       ``make datasheet-runs`` holds range 1 at 5 uA until the cell has
+     - Rows ``transfer`` and ``model_agreement`` (the model carries the
+       gain, the step and the double layer; the document Tetrarange
+       real-number model gives each one's share). ``make datasheet-runs`` holds range 1 at 5 uA until the cell has
        settled with 100 pF, 1 nF and 10 nF, and splits the 1 nF error into
        its parts (the datasheet, section 6).
    * - 26
@@ -351,11 +352,14 @@ shows the fix yet.
        lands tens of volts away, ngspice retries from it, and the PSP models
        through OSDI do no voltage limiting, so the iterates run to NaN. As
        landed, 2 of 30 typical samples and 13 of 24 fast_hot seeds stop.
-     - A 1 ns step limit and ``trtol`` = 1 in the comparator bench, with
-       which no sample stopped and the trip points did not move beyond the
-       ramp's 1 mV step, at about 60 s a run instead of 40.
-     - Rows ``comparator_offset`` and ``comparator_threshold_crossing``.
-       No run shows the fix yet.
+     - A 1 ns step limit and ``trtol`` = 1 in the comparator bench. The
+       bench instead puts a vertex every 0.5 ns for 12 ns after each rising
+       strobe, which also stopped no run and costs about 30 s a run against
+       50 s for the step limit (the document Tetrarange design failures
+       gives the counts).
+     - Rows ``comparator_offset`` (30 samples at typical) and
+       ``comparator_threshold_crossing``, and 24 samples at fast_hot run
+       outside CI without a stop.
    * - 28
      - The same trap can stop a cosimulated run
      - serious
@@ -364,17 +368,22 @@ shows the fix yet.
        decks pass only because of where their iterates land.
      - A cure for the cosimulated decks, with its cost in time points
        measured, and their benches run at fast_hot with a few fixed seeds
-       outside CI and recorded.
-     - The cosimulated rows at fast_hot. No run shows the fix yet.
+       outside CI and recorded. The decks put a time point every 0.5 ns for
+       13 ns after each strobe (8 to 9 % more time at fast_hot).
+     - ``make mismatch``: ``search`` and ``overrange`` at fast_hot with eight
+       fixed samples each, none stopped (the document Tetrarange crossing
+       runs, section 7), and the cosimulated rows at every corner.
    * - 29
      - The comparator and the switch drivers carry no wire loads
      - minor
      - Only the gate lines and the hold route have estimated loads. The
        latch, the NOR pair, the level shifters and the drivers' inner nets
        have none, against the rule for schematics.
-     - Estimated wire loads on those nets until the blocks are drawn.
-     - The comparator's rows and the channel's rows. No run shows the fix
-       yet.
+     - Estimated wire loads on those nets until the blocks are drawn. They
+       are in the comparator, the level shifter and the three drivers, with
+       their basis in each file, and moved no trip point by the bench's 1 mV
+       step.
+     - The comparator's rows and the channel's rows.
    * - 30
      - Over-range on range 1 is never flagged
      - minor
@@ -386,7 +395,8 @@ shows the fix yet.
        is the steady I·(Rs + 1/gm). No row covers it.
      - Beyond the specification: compare a range-1 held value with ``low``,
        flag it and restart the search.
-     - Not built. It needs a row of the project's own.
+     - Not built, and listed as the open item ``overrange_range1``. It
+       needs the logic's change and a row of the project's own.
    * - 31
      - CI time depends on the machine by two to one
      - minor
@@ -394,9 +404,10 @@ shows the fix yet.
        46 minutes on another (``ranges`` 17.5 against 31.9 minutes).
      - Fit the 30 minutes on the slower machine. The lever is the
        ``overrange`` bench, whose step case spends 616 us searching down to
-       range 4 before the step.
-     - README run times and the open item ``ci_time``. No run shows the fix
-       yet.
+       range 4 before the step. Range 2 now checks for over-range every 16
+       cycles and range 3 every 64, the long decks step up to 100 ns between
+       clock edges, and the core's sign-off runs beside the channel's.
+     - README run times and the open item ``ci_time``.
 
 Checked and held: the transfer error with 100 pF (0.12 % FS on range 1 and
 0.31 % on range 2, typical), the reset state at the end of every reset, the

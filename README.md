@@ -201,12 +201,15 @@ make test
 
 CI (`.ci/run`) builds everything from source, runs `make test`, then
 `signoff run signoff/integrator_core.toml` (the drawn core's DRC, LVS,
-extraction and its own row) and `signoff run signoff/tetrarange.toml` (every
-row of the channel at every corner), and prints `signoff/pending`.
+extraction and its own row) beside `signoff run signoff/tetrarange.toml`
+(every row of the channel at every corner, the model, the logic's bench and
+its flow, and the planted faults), and prints `signoff/pending`.
 
-Outside CI, `make layout` draws the core into `build/layout`, and
+Outside CI, `make layout` draws the core into `build/layout`,
 `make crossings` runs each block's shortest bench at the crossings of process,
-supply and temperature, recorded in the document Tetrarange crossing runs.
+supply and temperature, and `make mismatch` runs the cosimulated search and
+over-range benches at fast_hot with eight mismatch samples each. Both are
+recorded in the document Tetrarange crossing runs.
 
 ### 3.1 Sequencer flow
 

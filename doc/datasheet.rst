@@ -949,7 +949,8 @@ each against the section of the thesis that describes the original.
    * - Digital block (5.6)
      - VHDL, simulated apart from the analog part.
      - SystemVerilog, cosimulated with the transistors through d_cosim in
-       every channel bench.
+       the channel benches that run the logic, and run around the
+       real-number model in its own testbench.
    * - Mismatch (6.3)
      - Monte Carlo found the NMOS pair of the amplifier near triode in about
        a third of the samples.

@@ -63,6 +63,7 @@ def values(path):
 
 
 CORE = "integrator_core"
+LOGIC_BENCHES = {"model": "model", "rtl": "logic", "flow": "logic"}   # labels of the command benches
 
 
 def core_label(folder, bench):
@@ -129,7 +130,8 @@ def table(config, folder):
         label = f"`{name}` (stretch)" if stretch else f"`{name}`"
         if "." not in figure:
             raise ResultsError(f"row {name} names no bench in its figure")
-        netlists = core_label(folder, figure.split(".")[0])
+        bench = figure.split(".")[0]
+        netlists = LOGIC_BENCHES.get(bench) or core_label(folder, bench)
         distance = margin(worst[1], low, high)
         if unit == "" and distance == 0:
             shown = "met"
@@ -144,7 +146,6 @@ def table(config, folder):
 # Datasheet table
 # ------------------------------------------------------------------------------
 
-LOGIC_BENCHES = {"model": "model", "rtl": "logic", "flow": "logic"}
 BEGIN, END = ".. results:begin", ".. results:end"     # markers of the default table
 
 

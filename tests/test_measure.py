@@ -1041,6 +1041,20 @@ class ResultsTableTest(unittest.TestCase):
                 line = results.table(config, os.path.join(folder, "run")).splitlines()[2]
             self.assertIn("| fast_hot | 1 | schematic |", line)
 
+    def test_command_benches_are_labelled_model_or_logic(self):
+        with tempfile.TemporaryDirectory() as folder:
+            config = os.path.join(folder, "a.toml")
+            with open(config, "w") as handle:
+                handle.write('[[spec]]\nname = "agree"\nfigure = "model.agreement_mv"\nmin = -4\nmax = 4\n'
+                             'unit = "mV"\n[[spec]]\nname = "bench"\nfigure = "rtl.failures"\nmax = 0\n')
+            os.makedirs(os.path.join(folder, "run", "spec"))
+            with open(os.path.join(folder, "run", "spec", "values.csv"), "w") as handle:
+                handle.write("row,where,value,unit,netlist\nagree,typical,-0.7,mV,schematic\n"
+                             "agree,fast_hot,-3.5,mV,schematic\nbench,typical,0,,schematic\n")
+            lines = results.table(config, os.path.join(folder, "run")).splitlines()
+        self.assertIn("| fast_hot | 0.5 | model |", lines[2])
+        self.assertIn("| typical | met | logic |", lines[3])
+
     def test_missing_or_mixed_run_netlists_fail(self):
         for cells in ([None] * 3, [self.CORE_DRAWN, self.CORE_SCHEMATIC, self.CORE_DRAWN],
                       [self.CORE_SCHEMATIC, self.CORE_SCHEMATIC, self.CORE_DRAWN]):

@@ -80,105 +80,117 @@ the trip, which leaves at most 6.6 pC on a 1 nF double layer.
 
 ## 2 Results
 
-The figures below come from `.ci/run` on commit c649571 in a clean clone with
-an empty HOME, on 2026-12-23: `signoff run signoff/integrator_core.toml` ended
-SIGNOFF PASS and `signoff run signoff/tetrarange.toml` SIGNOFF OPEN, with
-every open item in `signoff/pending`. The tables are printed by
+The figures below come from `.ci/run` on commit 383b42e in a clean clone with
+an empty HOME, on 2026-12-24. `signoff run signoff/integrator_core.toml` and
+`signoff run signoff/tetrarange.toml` both ended SIGNOFF PASS: every row of
+the channel met its limit at every corner, the noise stretch row too, and
+each of the four planted faults was caught. The tables are printed by
 `python3 doc/results.py CONFIG build/signoff/NAME` from that run's values.
-"extracted core" marks a row whose runs held the integrator core as drawn
-and extracted (capacitance only) with the rest of the channel from its SPICE
-netlists; "schematic" marks a row whose bench holds no core (the comparator
-bench, biased through the OTA). The margin is the distance from the worst
-figure to the nearer limit. `we_offset` is the larger end of the mean plus or
-minus three sigma over 30 fixed-seed mismatch samples at typical.
+"extracted core" marks a row whose runs held the integrator core as drawn and
+extracted (capacitance only), with the rest of the channel from its SPICE
+netlists. "schematic" marks a row whose bench holds no core (the comparator
+bench, biased through the OTA). "model" marks the rows of the real-number
+model, fitted in the same bench to runs of the extracted core at that corner
+(`model_agreement` is the model's held value less that of a transistor run
+made by the bench). "logic" marks the sequencer's testbench around the model
+and its routed flow. The margin is the distance from the worst figure to the
+nearer limit. `we_offset` and `comparator_offset` are the larger end of the
+mean plus or minus three sigma over 30 fixed-seed mismatch samples at
+typical.
 
 | Row | Limit | typical | slow_cold | fast_hot | Worst at | Margin | Netlist |
 |---|---|---|---|---|---|---|---|
 | `comparator_threshold` | -110 to -90 mV | -97.54 | -97.54 | -97.54 | slow_cold | 7.539 | schematic |
+| `comparator_threshold_crossing` | -110 to -90 mV |  |  | -97.54 | fast_hot vdd=3.0 | 7.539 | schematic |
 | `comparator_low_tap` | -1250 to -1150 mV | -1191 | -1191 | -1191 | fast_hot | 40.74 | schematic |
 | `comparator_high_tap` | 50 to 150 mV | 109.3 | 89.25 | 129.3 | fast_hot | 20.75 | schematic |
 | `loop_operating_point` | at most 50 mV | 0.001693 | 0.001003 | 0.002234 | fast_hot | 50 | extracted core |
-| `overrange_step_we` | at most 50 mV | 1.282 | 1.148 | 2.402 | fast_hot | 47.6 | extracted core |
+| `overrange_step_we` | at most 50 mV | 1.282 | 1.147 | 2.402 | fast_hot | 47.6 | extracted core |
 | `overrange_step_flag` | at least 1 | 1 | 1 | 1 | typical | met | extracted core |
 | `overrange_step_range` | exactly 2 | 2 | 2 | 2 | typical | met | extracted core |
-| `reversed_we` | at most 50 mV | 2.378 | 2.489 | 2.306 | slow_cold | 47.51 | extracted core |
+| `reversed_we` | at most 50 mV | 2.409 | 2.489 | 2.338 | slow_cold | 47.51 | extracted core |
 | `reversed_range` | at most 2 | 2 | 1 | 2 | typical | met | extracted core |
-| `reversed15_we` | at most 50 mV | 3.552 | 3.701 | 3.49 | slow_cold | 46.3 | extracted core |
+| `reversed15_we` | at most 50 mV | 3.551 | 3.701 | 3.49 | slow_cold | 46.3 | extracted core |
 | `reversed15_flag` | at least 1 | 1 | 1 | 1 | typical | met | extracted core |
 | `reversed15_range` | at most 1 | 1 | 1 | 1 | typical | met | extracted core |
-| `startup_f1_closed` | at most 100 mV | 0.03077 | 0.0337 | 0.03063 | slow_cold | 99.97 | extracted core |
+| `startup_f1_closed` | at most 100 mV | 0.03085 | 0.0337 | 0.0307 | slow_cold | 99.97 | extracted core |
 | `startup_latch` | at most 0 | 0 | 0 | 0 | typical | met | extracted core |
-| `startup_first_conversion` | at most 3 % FS | 1.329 | 1.176 | 1.589 | fast_hot | 1.411 | extracted core |
-| `ranges_typical` | at most 3 % FS | 1.115 |  |  | typical | 1.885 | extracted core |
-| `transfer` | at most 3 % FS | 1.289 | 1.15 | 1.524 | fast_hot | 1.476 | extracted core |
-| `held_error_10u` | -8 to 8 mV | -0.5203 | 0.1334 | -1.442 | fast_hot | 6.558 | extracted core |
-| `inl_range1` | at most 0.5 % FS | 0.1294 | 0.1077 | 0.1422 | fast_hot | 0.3578 | extracted core |
+| `startup_first_conversion` | at most 3 % FS | 1.329 | 1.173 | 1.589 | fast_hot | 1.411 | extracted core |
+| `ranges_typical` | at most 3 % FS | 1.114 |  |  | typical | 1.886 | extracted core |
+| `transfer` | at most 3 % FS | 1.288 | 1.147 | 1.524 | fast_hot | 1.476 | extracted core |
+| `held_error_10u` | -8 to 8 mV | -0.5168 | 0.1322 | -1.432 | fast_hot | 6.568 | extracted core |
+| `inl_range1` | at most 0.5 % FS | 0.1297 | 0.1076 | 0.1426 | fast_hot | 0.3574 | extracted core |
 | `we_offset` | at most 6 mV | 2.195 |  |  | typical, 3sigma of 30 samples | 3.805 | extracted core |
+| `comparator_offset` | at most 10 mV | 6.876 |  |  | typical, 3sigma of 30 samples | 3.124 | schematic |
 | `ota_pm_10n` | at least 55 deg | 138.3 | 136.4 | 137.7 | slow_cold | 81.42 | extracted core |
 | `loop_stability` | at least 45 deg | 92.54 | 92.4 | 92.52 | slow_cold | 47.4 | extracted core |
 | `search_3u` | exactly 1 | 1 | 1 | 1 | typical | met | extracted core |
 | `search_400n` | exactly 2 | 2 | 2 | 2 | typical | met | extracted core |
-| `power` | at most 600 uW | 454.8 |  |  | typical | 145.2 | extracted core |
+| `model_search_3u` | exactly 1 | 1 | 1 | 1 | typical | met | model |
+| `model_search_400n` | exactly 2 | 2 | 2 | 2 | typical | met | model |
+| `model_search_50n` | exactly 3 | 3 | 3 | 3 | typical | met | model |
+| `model_search_8n` | exactly 4 | 4 | 4 | 4 | typical | met | model |
+| `model_agreement` | -4 to 4 mV | -0.6951 | -0.7477 | -0.4442 | slow_cold | 3.252 | model |
+| `power` | at most 600 uW | 455.1 |  |  | typical | 144.9 | extracted core |
 | `noise_range4` (stretch) | at most 50 pA | 45.27 | 44.13 | 47.49 | fast_hot | 2.514 | extracted core |
-
-Two rows have no figure in this run. `comparator_offset`: samples 9 and 19 of
-its 30 stop with a time step too small within 8 ns after a strobe's rising
-edge, so no offset figure is formed (the nominal runs give the threshold,
--97.54 mV at each corner, above). `comparator_threshold_crossing` (ff, 70 C, vdda 3.0 V) stops the same
-way. Both stay in `signoff/pending`, and the search for the cause is recorded
-in the document Tetrarange design failures. In that run the model's rows, the
-logic's command benches and its flow were not built yet, and were open as
-well. The flow has been built since (section 3.1).
+| `logic_bench` | at most 0 | 0 |  |  | typical | met | logic |
+| `logic_reset` | at most 0 | 0 |  |  | typical | met | logic |
+| `flow_violations` | at most 0 | 0 |  |  | typical | met | logic |
+| `flow_setup_slack` | at least 0 ns | 2.182 |  |  | typical | 2.182 | logic |
+| `flow_hold_slack` | at least 0 ns | 0.0933 |  |  | typical | 0.0933 | logic |
 
 The held value at 10 uA on range 1 (`held`, extracted core, same run), with
-re-referencing and without it, and the charge left on the 1 nF double layer:
+re-referencing and without it, and the charge left on the 1 nF double layer
+are given in the following table.
 
 | Corner | Error, re-referenced (mV) | Error, not re-referenced (mV) | Double-layer charge (pC) |
 |---|---|---|---|
-| typical | -0.52 | 1.22 | 0.583 |
-| slow_cold | 0.13 | 10.23 | 0.592 |
-| fast_hot | -1.44 | -10.31 | 0.619 |
+| typical | -0.52 | 1.18 | 0.583 |
+| slow_cold | 0.13 | 10.15 | 0.592 |
+| fast_hot | -1.43 | -10.35 | 0.619 |
 
 The ideal is vref less the charge that flowed through C1 and C2 in the same
 run over their capacitance, read from the two capacitors' own voltages, so it
 follows each corner's capacitors.
 
 The drawn core's own row, on its extraction alone (`signoff/integrator_core.toml`,
-same run; DRC 0, LVS match, 54,808 um2):
+same run; DRC 0, LVS match, 54,808 um2), is given below.
 
 | Row | Limit | typical | slow_cold | fast_hot | Worst at | Margin | Netlist |
 |---|---|---|---|---|---|---|---|
 | `core_f2_step` | -8.3 to 4.7 mV | -2.97 | -1.692 | -5.745 | fast_hot | 2.555 | extracted core |
 
-The peak of `we` at the pin in the 0.4 uA step case is 143.3 mV at typical
-(116.3 at slow_cold, 164.1 at fast_hot, extracted core, same run). It is a
-spike of about a nanosecond while F1 closes and `we` shares charge with `out`;
-the double layer moves by the `overrange_step_we` figures above.
+The peak of `we` at the pin in the 0.4 uA step case is 143.6 mV at typical
+(116.2 at slow_cold, 163.8 at fast_hot, extracted core, same run). It is a
+spike of about a nanosecond while F1 closes and `we` shares charge with `out`.
+The double layer moves by the `overrange_step_we` figures above.
 
 Each bench's run time in the same run, from its deck being written to the end
-of its log, is given below. Eight runs shared the eight cores.
+of its log, is given in the following table. Eight runs shared the eight
+cores, and the core's sign-off ran beside them.
 
 | Bench | Runs | Longest run (min) | Sum of runs (min) |
 |---|---|---|---|
-| `ranges` | 1 | 31.9 | 31.9 |
-| `overrange` | 3 | 30.4 | 89.4 |
-| `search` | 3 | 9.6 | 28.1 |
-| `inl` | 3 | 6.2 | 17.9 |
-| `transfer` | 3 | 6.2 | 17.3 |
-| `power` | 1 | 2.7 | 2.7 |
-| `held` | 3 | 1.9 | 5.7 |
-| `loop` | 3 | 1.6 | 4.2 |
-| `comparator` | 34 | 1.0 | 29.7 |
-| `startup` | 3 | 0.8 | 2.3 |
-| `offset` | 30 | 0.6 | 14.7 |
-| `noise` | 3 | 0.2 | 0.5 |
+| `overrange` | 3 | 11.3 | 33.2 |
+| `comparator` | 34 | 0.7 | 19.6 |
+| `ranges` | 1 | 14.4 | 14.4 |
+| `search` | 3 | 4.4 | 12.4 |
+| `model` | 3 | 2.8 | 7.9 |
+| `inl` | 3 | 2.7 | 7.8 |
+| `offset` | 30 | 0.3 | 6.5 |
+| `transfer` | 3 | 1.8 | 5.4 |
+| `loop` | 3 | 1.0 | 2.5 |
+| `held` | 3 | 0.7 | 2.2 |
+| `flow` | 1 | 1.7 | 1.7 |
+| `power` | 1 | 1.3 | 1.3 |
+| `startup` | 3 | 0.5 | 1.3 |
+| `rtl` | 1 | 0.8 | 0.8 |
+| `noise` | 3 | 0.1 | 0.3 |
 
-The whole of `.ci/run` took 46 minutes, over the 30 minutes aimed for. The
-sign-off run started the over-range runs 14 minutes in, once the runs of the
-locked rows had all been started, and they then took 25 to 30 minutes each:
-the search from 10 nA spends 616 us of simulated time before the current step
-on range 4. The order of the benches in the configuration did not change the
-order in which the runs started.
+The channel's rows took 20.7 minutes and its planted faults 3.8 minutes, and
+the whole of `.ci/run` took 25.3 minutes. The same run was not made on the
+slower of the two machines recorded in the design review (finding 31), where
+an earlier commit took 1.8 times as long, so `ci_time` stays open.
 
 ## 3 Use
 

@@ -820,7 +820,8 @@ With the real-number model the same four currents are rows of the sign-off
 (``model_search_3u`` to ``model_search_8n``), met at every corner with the
 model fitted at that corner (section 4). The long searches ran on commit
 c1d2301, before the over-range checks moved to every 16 cycles on range 2
-and every 64 on range 3; the checks do not take part in the search's votes.
+and every 64 on range 3. No check trips at these currents, so the searches'
+outcome does not depend on the checks' period.
 
 10. Layout
 ----------

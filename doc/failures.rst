@@ -251,7 +251,13 @@ that name the drawn core, its layout or a CI run on it.
        locked rows have all been started, 14 minutes in, and each then takes
        25 to 30 minutes, most of it the search from 10 nA down to range 4.
        Putting the over-range bench first among the benches did not move it.
-     - None yet.
+     - Range 2 checks for over-range every 16 cycles and range 3 every 64,
+       the long decks step up to 100 ns between clock edges, time points sit
+       on a falling edge only before a strobe, and the core's sign-off runs
+       beside the channel's. The CI run on commit 383b42e took 25.3 minutes,
+       on a machine where it was not compared with the 46-minute one, and
+       the over-range runs took 11.3 minutes at most. The open item
+       ``ci_time`` stands until the slower machine is shown.
    * - Mismatch samples of the comparator bench at fast_hot stopped with a
        time step too small at a strobe's edge, 4 of 8 seeds, named at nodes on
        the tap divider.

@@ -14,7 +14,7 @@ Xota  vdda 0 vref buffer buffer ibias ota
 * 20 dB of loop gain at 6 GHz, and the run at ff, 70 C, 3.0 V stopped with a
 * time step too small at a strobe.
 Cbuf  buffer 0 10p
-Xcmp  vdda 0 vddd vref ibias in sel1 sel0 strobe decision absent comparator
+Xcmp  vdda 0 vddd vref ibias in 0 sel1 sel0 strobe decision absent comparator
 Xdet  absent vdda 0 vddd vddd_detect
 
 * The NOR pair has no reset. On silicon it powers up either way and the first

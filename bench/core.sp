@@ -18,7 +18,7 @@ step that F2 leaves on the hold, integrator core alone
 
 * core, we joined to inn as in the integrator
 Xcore vdda 0 vref ibias we we out hold f1_gp f1_gn f2_gp f2_gn f3_gp f3_gn f4_gp f4_gn
-+     integrator_core
++     0 vdda 0 integrator_core
 Xcell we dl ref0 randles cdl=1n
 Cadc  hold 0 0.5p
 

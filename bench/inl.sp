@@ -10,7 +10,7 @@ integral nonlinearity on range 1
 .include ../circuit/tetrarange.spice
 
 * channel, cell and ADC load
-Xdut  vdda 0 vddd vref ibias we hold f1_n f2 f3_n f4_n sel1 sel0 strobe decision tetrarange
+Xdut  vdda 0 vddd vref ibias we hold f1_n f2 f3_n f4_n f5_n f6 sel2 sel1 sel0 strobe decision tetrarange
 Xcell we dl ref0 randles cdl={cdl}
 Cadc  hold 0 0.5p
 

@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------
 * logic.inc  sequencer through d_cosim, with its bridges
 * ------------------------------------------------------------------------------
-* The deck drives rst_n, auto_range, strap1 and strap0 as analog nodes at vddd
+* The deck drives rst_n, auto_range, cv_mode, strap1 and strap0 as analog nodes at vddd
 * levels. The phase and comparator signals reach the channel through 2 kohm
 * with 3 ns edges; the status outputs are plain nodes for the post step.
 
@@ -11,15 +11,15 @@
 +                           input_load=1e-15 t_rise=3n t_fall=3n)
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/tetrarange_cosim.vvp"]
 
-Ain    [rst_n auto_range strap1 strap0 decision]
-+      [d_rst_n d_auto d_strap1 d_strap0 d_decision] logic_in
-Aseq   [d_rst_n d_auto d_strap1 d_strap0 d_decision]
-+      [d_f1_n d_f2 d_f3_n d_f4_n d_sel1 d_sel0 d_strobe d_range1 d_range0
-+       d_hold_valid d_search_done d_overrange d_reversed d_arm] sequencer
-Aout   [d_f1_n d_f2 d_f3_n d_f4_n d_sel1 d_sel0 d_strobe d_range1 d_range0
-+       d_hold_valid d_search_done d_overrange d_reversed]
-+      [f1s f2s f3s f4s sel1s sel0s strobes range1 range0
-+       hold_valid search_done overrange reversed] logic_out
+Ain    [rst_n auto_range cv_mode strap1 strap0 decision]
++      [d_rst_n d_auto d_cv_mode d_strap1 d_strap0 d_decision] logic_in
+Aseq   [d_rst_n d_auto d_cv_mode d_strap1 d_strap0 d_decision]
++      [d_f1_n d_f2 d_f3_n d_f4_n d_f5_n d_f6 d_sel2 d_sel1 d_sel0 d_strobe d_range1 d_range0
++       d_cv d_hold_valid d_search_done d_overrange d_reversed d_arm] sequencer
+Aout   [d_f1_n d_f2 d_f3_n d_f4_n d_f5_n d_f6 d_sel2 d_sel1 d_sel0 d_strobe d_range1 d_range0
++       d_cv d_hold_valid d_search_done d_overrange d_reversed]
++      [f1s f2s f3s f4s f5s f6s sel2s sel1s sel0s strobes range1 range0
++       cv hold_valid search_done overrange reversed] logic_out
 
 * time points at the clock edges
 * Icarus cannot go back in time. A vertex 10 ps after each rising edge of
@@ -86,6 +86,9 @@ Rf1     f1s     f1_n   2k
 Rf2     f2s     f2     2k
 Rf3     f3s     f3_n   2k
 Rf4     f4s     f4_n   2k
+Rf5     f5s     f5_n   2k
+Rf6     f6s     f6     2k
+Rsel2   sel2s   sel2   2k
 Rsel1   sel1s   sel1   2k
 Rsel0   sel0s   sel0   2k
 Rstrobe strobes strobe 2k

@@ -19,7 +19,7 @@ Xd2   f2   absent f2_gp f2_gn vdda 0 vddd driver_transfer
 Xd3   f3_n absent f3_gp f3_gn vdda 0 vddd driver_reref
 Xd4   f4_n absent f4_gp f4_gn vdda 0 vddd driver_reref
 Xcore vdda 0 vref ibias we inn out hold f1_gp f1_gn f2_gp f2_gn f3_gp f3_gn f4_gp f4_gn
-+     integrator_core
++     0 vdda 0 integrator_core
 Vinj  inn we dc 0 ac 1
 Cadc  hold 0 0.5p
 

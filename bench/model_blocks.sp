@@ -19,8 +19,8 @@ Vabs  absent 0 0
 
 * core and hold load
 Xcore vdda 0 vref ibias we we out hold f1_gp f1_gn f2_gp f2_gn f3_gp f3_gn f4_gp f4_gn
-+     integrator_core
-Xcmp  vdda 0 vddd vref ibias hold sel1 sel0 strobe decision absent comparator
++     0 vdda 0 integrator_core
+Xcmp  vdda 0 vddd vref ibias hold 0 sel1 sel0 strobe decision absent comparator
 Xw    hold 0 cparasitic c=20f
 Cadc  hold 0 0.5p
 Vsel1 sel1 0 0
@@ -28,7 +28,7 @@ Vsel0 sel0 0 0
 Vstb  strobe 0 0
 
 * spare capacitor pair, the corner's cap_cmim without wiring
-Xspare c1a c1b c2a c2b caps
+Xspare c1a c1b c2a c2a c2b caps
 Vc1a  c1a 0 dc 0 ac 0
 Vc1b  c1b 0 0
 Vc2a  c2a 0 dc 0 ac 0

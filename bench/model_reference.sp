@@ -11,7 +11,7 @@ channel in periodic operation at 5 uA on range 1
 .include ../circuit/tetrarange.spice
 
 * channel, cell and ADC load
-Xdut  vdda 0 vddd vref ibias we hold f1_n f2 f3_n f4_n sel1 sel0 strobe decision tetrarange
+Xdut  vdda 0 vddd vref ibias we hold f1_n f2 f3_n f4_n f5_n f6 sel2 sel1 sel0 strobe decision tetrarange
 Xcell we dl ref0 randles cdl={cdl}
 * cell current from the end of reset
 Icell ref0 dl pwl(0 0 0.5u 0 0.51u {icell})

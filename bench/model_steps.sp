@@ -12,9 +12,9 @@ integrator core switching with no cell current
 
 * core, cell and hold load
 Xcore vdda 0 vref ibias we we out hold f1_gp f1_gn f2_gp f2_gn f3_gp f3_gn f4_gp f4_gn
-+     integrator_core
++     0 vdda 0 integrator_core
 Xcell we dl ref0 randles cdl=1n
-Xcmp  vdda 0 vddd vref ibias hold 0 0 0 decision absent comparator
+Xcmp  vdda 0 vddd vref ibias hold 0 0 0 0 decision absent comparator
 Xw    hold 0 cparasitic c=20f
 Cadc  hold 0 0.5p
 Vabs  absent 0 0

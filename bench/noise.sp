@@ -12,7 +12,7 @@ input-referred noise on range 4
 * Integrator in its integrate phase
 * ------------------------------------------------------------------------------
 
-Xint  vdda 0 vddd vref ibias we hold f1_n f2 f3_n f4_n absent integrator
+Xint  vdda 0 vddd vref ibias we hold f1_n f2 f3_n f4_n 0 0 absent integrator
 Cadc  hold 0 0.5p
 
 * F2 closed, F1, F3 and F4 open
@@ -45,7 +45,7 @@ Icell ref0 dl dc 0 ac 1
 Rdc   hold we 1g noisy=0
 
 * C1 + C2 of this corner on a spare copy, which refers the output noise
-Xspare cspare 0 cspare 0 caps
+Xspare cspare 0 cspare cspare 0 caps
 Ispare 0 cspare dc 0 ac 1
 Rspare cspare 0 1t noisy=0
 

@@ -8,7 +8,7 @@ working-electrode offset with no cell current
 .include ../circuit/tetrarange.spice
 
 * channel, cell with no current and ADC load
-Xdut  vdda 0 vddd vref ibias we hold f1_n f2 f3_n f4_n sel1 sel0 strobe decision tetrarange
+Xdut  vdda 0 vddd vref ibias we hold f1_n f2 f3_n f4_n f5_n f6 sel2 sel1 sel0 strobe decision tetrarange
 Xcell we dl ref0 randles cdl={cdl}
 Cadc  hold 0 0.5p
 

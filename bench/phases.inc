@@ -22,8 +22,11 @@ Rf2 f2s f2   2k
 Rf3 f3s f3_n 2k
 Rf4 f4s f4_n 2k
 
-* comparator idle on the thr tap
+* C2 whole, comparator idle on the thr tap
 Vsel sels 0 0
+Rf5 sels f5_n 2k
+Rf6 sels f6   2k
+Rsel2 sels sel2 2k
 Rsel1 sels sel1 2k
 Rsel0 sels sel0 2k
 Rstrobe sels strobe 2k

@@ -10,13 +10,14 @@ channel power on range 1 with no cell current
 .include ../circuit/tetrarange.spice
 
 * channel, cell with no current and ADC load
-Xdut   vdda 0 vddd vref ibias we hold f1_n f2 f3_n f4_n sel1 sel0 strobe decision tetrarange
+Xdut   vdda 0 vddd vref ibias we hold f1_n f2 f3_n f4_n f5_n f6 sel2 sel1 sel0 strobe decision tetrarange
 Xcell  we dl ref0 randles cdl={cdl}
 Cadc   hold 0 0.5p
 
 * logic inputs
 Vrst   rst_n      0 pwl(0 0 1u 0 1.001u {vddd})
 Vauto  auto_range 0 0
+Vcv    cv_mode    0 0
 Vstr1  strap1     0 0
 Vstr0  strap0     0 0
 

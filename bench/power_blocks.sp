@@ -17,6 +17,7 @@ Cadc   hold 0 0.5p
 * logic inputs
 Vrst   rst_n      0 pwl(0 0 1u 0 1.001u {vddd})
 Vauto  auto_range 0 0
+Vcv    cv_mode    0 0
 Vstr1  strap1     0 0
 Vstr0  strap0     0 0
 

@@ -11,7 +11,7 @@ range search at 3 uA and at 0.4 uA
 .include ../circuit/tetrarange.spice
 
 * channel, cell and ADC load
-Xdut   vdda 0 vddd vref ibias we hold f1_n f2 f3_n f4_n sel1 sel0 strobe decision tetrarange
+Xdut   vdda 0 vddd vref ibias we hold f1_n f2 f3_n f4_n f5_n f6 sel2 sel1 sel0 strobe decision tetrarange
 Xcell  we dl ref0 randles cdl={cdl}
 Cadc   hold 0 0.5p
 * 3 uA from 0.5 us, once the reset state holds; 0.4 uA during the second reset
@@ -20,6 +20,7 @@ Icell  ref0 dl pwl(0 0 0.5u 0 0.51u 3u 24.5u 3u 24.51u 400n)
 * logic inputs
 Vrst   rst_n      0 pwl(0 0 1u 0 1.001u {vddd} 24u {vddd} 24.001u 0 25u 0 25.001u {vddd})
 Vauto  auto_range 0 {vddd}
+Vcv    cv_mode    0 0
 Vstr1  strap1     0 0
 Vstr0  strap0     0 0
 

@@ -13,7 +13,7 @@ time points of each range before the long searches
 .include ../circuit/tetrarange.spice
 
 * channel, cell and ADC load
-Xdut   vdda 0 vddd vref ibias we hold f1_n f2 f3_n f4_n sel1 sel0 strobe decision tetrarange
+Xdut   vdda 0 vddd vref ibias we hold f1_n f2 f3_n f4_n f5_n f6 sel2 sel1 sel0 strobe decision tetrarange
 Xcell  we dl ref0 randles cdl={cdl}
 Cadc   hold 0 0.5p
 
@@ -23,6 +23,7 @@ Icell  ref0 dl pwl(0 0 0.5u 0 0.51u 8n)
 * logic inputs
 Vrst   rst_n      0 pwl(0 0 1u 0 1.001u {vddd})
 Vauto  auto_range 0 0
+Vcv    cv_mode    0 0
 Vstr1  strap1     0 pwl(0 0 10u 0 10.001u {vddd})
 Vstr0  strap0     0 pwl(0 0 3u 0 3.001u {vddd} 10u {vddd} 10.001u 0 100u 0 100.001u {vddd})
 

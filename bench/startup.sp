@@ -37,7 +37,7 @@ Bbias    ibias  0        i={ibias}*(1-v(avdd)/{vdd}) + ({vdd}-v(avdd))/1e7
 * Channel, cell and ADC load
 * ------------------------------------------------------------------------------
 
-Xdut   avdd 0 dvdd refch ibias we hold f1_n f2 f3_n f4_n sel1 sel0 strobe decision tetrarange
+Xdut   avdd 0 dvdd refch ibias we hold f1_n f2 f3_n f4_n f5_n f6 sel2 sel1 sel0 strobe decision tetrarange
 Xcell  we dl cellref randles cdl={cdl}
 Cadc   hold 0 0.5p
 
@@ -56,6 +56,7 @@ Vicell dlm dl 0
 * range, as they do on the chip.
 Vrst   rst_n      0 pwl(0 0 53u 0 53.001u {vddd})
 Vauto  auto_range dvdd 0
+Vcv    cv_mode    0 0
 Vstr1  strap1     0 0
 Vstr0  strap0     0 0
 
@@ -63,7 +64,7 @@ Vstr0  strap0     0 0
 * Capacitor pair for the corner's capacitance
 * ------------------------------------------------------------------------------
 
-Xmeas  0 c1 0 c2 caps
+Xmeas  0 c1 0 0 c2 caps
 Vmeas1 c1 0 pwl(0 0 0.1u 0 1.1u -1)
 Vmeas2 c2 0 pwl(0 0 0.1u 0 1.1u -1)
 

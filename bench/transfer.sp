@@ -11,7 +11,7 @@ whole channel on ranges 1 and 2 at half scale
 .include ../circuit/tetrarange.spice
 
 * channel, cell and ADC load
-Xdut   vdda 0 vddd vref ibias we hold f1_n f2 f3_n f4_n sel1 sel0 strobe decision tetrarange
+Xdut   vdda 0 vddd vref ibias we hold f1_n f2 f3_n f4_n f5_n f6 sel2 sel1 sel0 strobe decision tetrarange
 Xcell  we dl ref0 randles cdl={cdl}
 Cadc   hold 0 0.5p
 
@@ -23,13 +23,14 @@ Vicell dlm dl 0
 * logic inputs
 Vrst   rst_n      0 pwl(0 0 1u 0 1.001u {vddd})
 Vauto  auto_range 0 0
+Vcv    cv_mode    0 0
 Vstr1  strap1     0 0
 Vstr0  strap0     0 pwl(0 0 12.6u 0 12.601u {vddd})
 
 * capacitor pair for the corner's capacitance
 * Each plate pair is driven through the swing of the integrator's output, so
 * that the nodes have a DC path at the operating point.
-Xmeas  0 c1 0 c2 caps
+Xmeas  0 c1 0 0 c2 caps
 Vmeas1 c1 0 pwl(0 0 0.1u 0 1.1u -1)
 Vmeas2 c2 0 pwl(0 0 0.1u 0 1.1u -1)
 

@@ -8,7 +8,7 @@
 .include ../circuit/tetrarange.spice
 
 * channel and ADC load
-Xdut   vdda 0 vddd vref ibias we hold f1_n f2 f3_n f4_n sel1 sel0 strobe decision tetrarange
+Xdut   vdda 0 vddd vref ibias we hold f1_n f2 f3_n f4_n f5_n f6 sel2 sel1 sel0 strobe decision tetrarange
 Cadc   hold 0 0.5p
 
 * half scale of range 1 from 0.5 us, once the reset state holds
@@ -18,13 +18,14 @@ Vicell dlm dl 0
 * logic inputs, range 1 strapped
 Vrst   rst_n      0 pwl(0 0 1u 0 1.001u {vddd})
 Vauto  auto_range 0 0
+Vcv    cv_mode    0 0
 Vstr1  strap1     0 0
 Vstr0  strap0     0 0
 
 * capacitor pair for the corner's capacitance
 * Each plate pair is driven through the swing of the integrator's output, so
 * that the nodes have a DC path at the operating point.
-Xmeas  0 c1 0 c2 caps
+Xmeas  0 c1 0 0 c2 caps
 Vmeas1 c1 0 pwl(0 0 0.1u 0 1.1u -1)
 Vmeas2 c2 0 pwl(0 0 0.1u 0 1.1u -1)
 

@@ -2,7 +2,7 @@
 * comparator.spice  tap divider, preamplified latch and output stage
 * ------------------------------------------------------------------------------
 
-.subckt comparator vdda vssa vddd vref ibias in sel1 sel0 strobe decision absent
+.subckt comparator vdda vssa vddd vref ibias in sel2 sel1 sel0 strobe decision absent
 
 * ------------------------------------------------------------------------------
 * Tap divider

@@ -6,7 +6,7 @@
 * lines of the switches come from the drivers outside the core.
 
 .subckt integrator_core vdda vssa vref ibias we inn out hold
-+                       f1_gp f1_gn f2_gp f2_gn f3_gp f3_gn f4_gp f4_gn
++                       f1_gp f1_gn f2_gp f2_gn f3_gp f3_gn f4_gp f4_gn f5_gp f5_gn f6_gn
 
 * amplifier, we held at vref
 Xota    vdda vssa vref inn out ibias ota
@@ -18,7 +18,11 @@ Xf2b    out  hold f2_gp f2_gn vdda vssa switch_transfer
 Xf3     x    vref f3_gp f3_gn vdda vssa switch_reref
 Xf4     hold vref f4_gp f4_gn vdda vssa switch_reref
 
-* C1 we-out, C2 x-hold
-Xcaps   we out x hold caps
+* C2b's plate, joined to x except while it is shifted to vssa
+Xf5     x    xb   f5_gp f5_gn vdda vssa switch_reref
+Xf6     xb   f6_gn vssa switch_shift
+
+* C1 we-out, C2a x-hold, C2b xb-hold
+Xcaps   we out x xb hold caps
 
 .ends integrator_core

@@ -109,7 +109,7 @@ def metered(integrator_text, channel_text):
 
 def bench_lines(added):
     """Channel instance, meters and control block of the power-by-block deck."""
-    fixed = "vref ibias we hold f1_n f2 f3_n f4_n sel1 sel0 strobe decision"
+    fixed = "vref ibias we hold f1_n f2 f3_n f4_n f5_n f6 sel2 sel1 sel0 strobe decision"
     lines = ["* channel with a zero-volt source on each block's supply",
              f"Xdut 0 {fixed} {' '.join(added)} tetrarange_metered"]
     lines += [f"V{port} {port.split('_')[0]} {port} 0" for port in added]

@@ -5,8 +5,8 @@
 `timescale 1ns / 1ps
 
 module tetrarange_cosim (
-    input  wire  [4:0]  in_vec,
-    output wire  [13:0] out_vec
+    input  wire  [5:0]  in_vec,
+    output wire  [17:0] out_vec
 );
 
     localparam real HALF_PERIOD_NS = 125.0;
@@ -28,22 +28,28 @@ module tetrarange_cosim (
     // Sequencer
     // ------------------------------------------------------------------------------
 
-    logic       f1_n, f2, f3_n, f4_n, strobe, hold_valid, search_done, overrange, reversed;
-    logic [1:0] sel, range;
+    logic       f1_n, f2, f3_n, f4_n, f5_n, f6, strobe, cv, hold_valid, search_done, overrange,
+                reversed;
+    logic [2:0] sel;
+    logic [1:0] range;
 
     tetrarange_ctrl ctrl (
         .clk         (clk),
-        .rst_n       (in_vec[4]),
-        .auto_range  (in_vec[3]),
+        .rst_n       (in_vec[5]),
+        .auto_range  (in_vec[4]),
+        .cv_mode     (in_vec[3]),
         .range_strap (in_vec[2:1]),
         .decision    (in_vec[0]),
         .f1_n        (f1_n),
         .f2          (f2),
         .f3_n        (f3_n),
         .f4_n        (f4_n),
+        .f5_n        (f5_n),
+        .f6          (f6),
         .sel         (sel),
         .strobe      (strobe),
         .range       (range),
+        .cv          (cv),
         .hold_valid  (hold_valid),
         .search_done (search_done),
         .overrange   (overrange),
@@ -69,7 +75,7 @@ module tetrarange_cosim (
 
     // ngspice maps the first node of a d_cosim port list to the MSB, so the
     // instance lists its nodes in the order of these concatenations.
-    assign out_vec = {f1_n, f2, f3_n, f4_n, sel, strobe, range,
+    assign out_vec = {f1_n, f2, f3_n, f4_n, f5_n, f6, sel, strobe, range, cv,
                       hold_valid, search_done, overrange, reversed, arm};
 
 endmodule

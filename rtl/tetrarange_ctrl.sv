@@ -8,6 +8,7 @@ module tetrarange_ctrl (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       auto_range,
+    input  logic       cv_mode,
     input  logic [1:0] range_strap,
     input  logic       decision,
 
@@ -15,9 +16,12 @@ module tetrarange_ctrl (
     output logic       f2,
     output logic       f3_n,
     output logic       f4_n,
-    output logic [1:0] sel,
+    output logic       f5_n,
+    output logic       f6,
+    output logic [2:0] sel,
     output logic       strobe,
     output logic [1:0] range,
+    output logic       cv,
     output logic       hold_valid,
     output logic       search_done,
     output logic       overrange,
@@ -36,9 +40,9 @@ module tetrarange_ctrl (
         RECONNECT = 3'd4
     } phase_t;
 
-    localparam logic [1:0] SEL_THR  = 2'b00;
-    localparam logic [1:0] SEL_LOW  = 2'b01;
-    localparam logic [1:0] SEL_HIGH = 2'b10;
+    localparam logic [2:0] SEL_THR  = 3'b000;
+    localparam logic [2:0] SEL_LOW  = 3'b001;
+    localparam logic [2:0] SEL_HIGH = 3'b010;
 
     localparam int REREF_CYCLES     = 4;
     localparam int RELEASE_CYCLES   = 2;
@@ -369,6 +373,10 @@ module tetrarange_ctrl (
     end
 
     assign strobe = strobe_rise ^ strobe_fall;
+
+    assign f5_n = 1'b0;
+    assign f6   = 1'b0;
+    assign cv   = 1'b0;
 
     // ------------------------------------------------------------------------------
     // Status outputs

@@ -42,7 +42,9 @@ now.
      - The model must carry the double-layer voltage between conversions
        and take Cdl, Rs, the output-node capacitance and the switch offsets
        from block runs at the same corner.
-     - Row ``model_agreement``. The model is not built yet (pending).
+     - Row ``model_agreement``, met at every corner by the real-number
+       model, which carries the double layer and takes its parameters from
+       block runs in the same bench (README, section 2).
    * - 3
      - First conversion hides the periodic error
      - serious
@@ -126,9 +128,9 @@ now.
      - With sigma of 1.7 to 1.8 mV, a fixed 30-sample set fails
        ``we_offset`` 8 to 18 % of the time.
      - OTA sigma at most 1.5 mV, comparator at most 2.5 mV.
-     - Rows ``we_offset`` (met, 30 samples) and ``comparator_offset``,
-       open: 2 of its 30 samples stop with a time step too small after a
-       strobe, so the row has no figure (the design's failures list).
+     - Rows ``we_offset`` and ``comparator_offset``, each met over 30
+       fixed-seed samples at typical. The comparator's stopped samples were
+       the solver trap of finding 27, cured in its bench.
    * - 12
      - F3 injection lands on the strobe and the ADC sample
      - minor

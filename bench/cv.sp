@@ -1,0 +1,99 @@
+voltammetry mode on range 1: zero, half scale both ways and over-range
+* ------------------------------------------------------------------------------
+* cv.sp  offset-binary conversions, transfer and over-range in CV mode
+* ------------------------------------------------------------------------------
+* Range 1 is strapped with cv_mode high from reset. Reset ends at 1 us, and
+* conversion k integrates from 2.625 + 4.5k us, so its re-reference cycle 2
+* starts at 5.375 + 4.5k us and its release at 5.875 + 4.5k us. Conversions
+* 0 to 2 run at zero current, 3 to 5 at +1/2 and 6 to 8 at -1/2 of the half
+* scale, each level switched in a release. Four over-range cases follow,
+* each from a reset pulse of 1 us, 34 us apart from 42 us: +7.5 and -7.5 uA
+* (just past the span, 1.5 times its 5 uA), then +12.5 and -12.5 uA (far
+* past it). Each case holds two flagged conversions.
+.param cdl=1n
+.include environment.inc
+.include logic.inc
+.include ../circuit/tetrarange.spice
+
+* channel, cell and ADC load
+Xdut   vdda 0 vddd vref ibias we hold f1_n f2 f3_n f4_n f5_n f6 sel2 sel1 sel0 strobe decision tetrarange
+Xcell  we dl ref0 randles cdl={cdl}
+Cadc   hold adc 0.5p
+
+* ADC plate
+* One step of 1 V while conversion 1 holds C2b's plate on vssa measures the
+* hold's whole capacitance, which sets the zero.
+Vadc   adc 0 pwl(0 0 9.905u 0 9.908u 1)
+
+* cell current, each step inside a release or a reset
+.param half=2.45u
+Icell  ref0 dlm pwl(0 0 14.9u 0 14.91u {half} 28.4u {half} 28.41u {-half}
++                   42.2u {-half} 42.21u 0 42.5u 0 42.51u 7.5u
++                   76.2u 7.5u 76.21u 0 76.5u 0 76.51u -7.5u
++                   110.2u -7.5u 110.21u 0 110.5u 0 110.51u 12.5u
++                   144.2u 12.5u 144.21u 0 144.5u 0 144.51u -12.5u)
+Vicell dlm dl 0
+
+* logic inputs
+Vrst   rst_n      0 pwl(0 0 1u 0 1.001u {vddd} 42u {vddd} 42.001u 0 43u 0 43.001u {vddd}
++                       76u {vddd} 76.001u 0 77u 0 77.001u {vddd}
++                       110u {vddd} 110.001u 0 111u 0 111.001u {vddd}
++                       144u {vddd} 144.001u 0 145u 0 145.001u {vddd})
+Vauto  auto_range 0 0
+Vcv    cv_mode    0 {vddd}
+Vstr1  strap1     0 0
+Vstr0  strap0     0 0
+
+* capacitor pair for the corner's capacitance
+* Each plate pair is driven through the swing of the integrator's output, so
+* that the nodes have a DC path at the operating point. C2b's plate returns
+* through its own source, whose current gives C2b alone.
+Xmeas  0 c1 0 c2b c2 caps
+Vmeas1 c1 0 pwl(0 0 0.1u 0 1.1u -1)
+Vmeas2 c2 0 pwl(0 0 0.1u 0 1.1u -1)
+Vmeas3 c2b 0 0
+
+* comparator output pair, not small through the operating point
+* The pair has no reset. On silicon it powers up either way and the first
+* strobe sets it, because the logic reads no decision before it strobes.
+.ic v(xdut.xcmp.q)=0 v(xdut.xcmp.qn)={vdd}
+.tran 1n 168u 0 20n
+
+* waveforms for the post step
+.save v(hold) v(hold_valid) v(range1) v(range0) v(cv) v(overrange) v(reversed) v(search_done)
+.save i(vicell) v(vddd) v(rst_n) v(we) v(ref0) v(vref) v(dl) v(f6) v(adc)
+.save v(xdut.xint.f1_gn) v(xdut.xint.f2_gn)
+.save i(vmeas1) v(c1) i(vmeas2) v(c2) i(vmeas3)
+
+.control
+run
+let hold = v(hold)
+let hold_valid = v(hold_valid)
+let range1 = v(range1)
+let range0 = v(range0)
+let cv = v(cv)
+let overrange = v(overrange)
+let reversed = v(reversed)
+let search_done = v(search_done)
+let icell = i(vicell)
+let vddd = v(vddd)
+let rst_n = v(rst_n)
+let we = v(we)
+let ref = v(ref0)
+let vref = v(vref)
+let dl = v(dl)
+let f6 = v(f6)
+let adc = v(adc)
+let f1gn = v(xdut.xint.f1_gn)
+let f2gn = v(xdut.xint.f2_gn)
+let ic1 = -i(vmeas1)
+let c1 = v(c1)
+let ic2 = -i(vmeas2)
+let c2 = v(c2)
+let ic2b = i(vmeas3)
+set wr_singlescale
+set wr_vecnames
+wrdata cv.txt hold hold_valid range1 range0 cv overrange reversed search_done icell vddd rst_n we ref vref dl f6 adc f1gn f2gn ic1 c1 ic2 c2 ic2b
+.endc
+
+.end

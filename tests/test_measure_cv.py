@@ -1,0 +1,377 @@
+# ------------------------------------------------------------------------------
+# test_measure_cv.py  known answers for the voltammetry and overload figures
+# ------------------------------------------------------------------------------
+import contextlib
+import io
+import os
+import sys
+import tempfile
+import unittest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "bench"))
+
+import measure_cv  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+NS, US, PF = 1e-9, 1e-6, 1e-12
+VDDA, VDDD, VREF = 3.3, 1.2, 1.65
+C1, C2, C2B = 10 * PF, 10 * PF, 3.33 * PF
+C_HOLD = 10.75 * PF                 # C2 and everything else on hold
+STEP = 10 * NS
+
+
+# ------------------------------------------------------------------------------
+# Synthetic channel
+# ------------------------------------------------------------------------------
+
+class Channel:
+    """A record of conversions built from their windows, currents and held values.
+
+    A conversion integrates for 2 us, isolates for 250 ns, and holds
+    hold_valid over cycles 2 and 3 of re-reference, from 750 to 1250 ns after
+    its window, which is also where its held value sits. Status (cv,
+    overrange, range) changes at the end of each window."""
+
+    def __init__(self, stop):
+        self.stop = stop
+        self.conversions = []
+        self.current = []               # (from, amps)
+        self.resets = [(0.0, 1 * US)]   # (fall, rise) of rst_n
+        self.adc_step = None
+        self.layer = []                 # (from, to, volts above ref)
+        self.search_done = []           # (from, to)
+        self.reversed = []
+
+    def convert(self, start, held, cv=True, overrange=False, code=0, window=2 * US):
+        start = round(start / STEP) * STEP + STEP / 2
+        self.conversions.append(dict(start=start, stop=start + round(window / STEP) * STEP, held=held, cv=cv,
+                                     overrange=overrange, code=code))
+
+    def value(self, name, time):
+        stops = [c for c in self.conversions if c["stop"] <= time]
+        last = stops[-1] if stops else None
+        inside = lambda pairs: any(a <= time < b for a, b in pairs)
+        if name == "f1gn":
+            return 0.0 if any(c["start"] <= time < c["stop"] for c in self.conversions) else VDDA
+        if name == "f2gn":
+            return VDDA if any(c["start"] - 250 * NS <= time < c["stop"] for c in self.conversions) else 0.0
+        if name == "hold_valid":
+            return VDDD if any(c["stop"] + 750 * NS <= time < c["stop"] + 1250 * NS
+                               for c in self.conversions) else 0.0
+        if name == "f6":
+            return VDDD if any(c["cv"] and not c["overrange"] and c["stop"] + 500 * NS <= time < c["stop"] + 1250 * NS
+                               for c in self.conversions) else 0.0
+        if name == "hold":
+            for c in self.conversions:
+                if c["stop"] + 500 * NS <= time < c["stop"] + 1500 * NS:
+                    moved = 0.0
+                    if self.adc_step is not None and c["stop"] + 500 * NS <= self.adc_step <= time:
+                        moved = 0.5 * PF / C_HOLD
+                    return c["held"] + moved
+            return VREF
+        if name == "adc":
+            return 1.0 if self.adc_step is not None and time >= self.adc_step else 0.0
+        if name in ("cv", "overrange"):
+            return VDDD if last and last[name] else 0.0
+        if name in ("range1", "range0"):
+            bit = 1 if name == "range1" else 0
+            return VDDD if last and (last["code"] >> bit) & 1 else 0.0
+        if name == "icell":
+            amps = 0.0
+            for since, value in self.current:
+                if time >= since:
+                    amps = value
+            return amps
+        if name == "rst_n":
+            return 0.0 if any(fall <= time < rise for fall, rise in self.resets) else VDDD
+        if name == "dl":
+            return VREF + sum(volts for a, b, volts in self.layer if a <= time < b)
+        if name == "search_done":
+            return VDDD if inside(self.search_done) else 0.0
+        if name == "reversed":
+            return VDDD if inside(self.reversed) else 0.0
+        ramp = 0.1 * US <= time < 1.1 * US
+        fixed = {"vddd": VDDD, "we": VREF, "ref": VREF, "vref": VREF,
+                 "c1": -min(max(time - 0.1 * US, 0.0), 1 * US) / US,
+                 "ic1": -C1 / US if ramp else 0.0, "ic2": -C2 / US if ramp else 0.0,
+                 "ic2b": -C2B / US if ramp else 0.0}
+        fixed["c2"] = fixed["c1"]
+        return fixed[name]
+
+    def table(self, names):
+        count = int(round(self.stop / STEP)) + 1
+        times = [index * STEP for index in range(count)]
+        table = {"time": times}
+        for name in names:
+            table[name] = [self.value(name, time) for time in times]
+        return table
+
+
+CV_COLUMNS = ("hold", "hold_valid", "range1", "range0", "cv", "overrange", "icell", "vddd", "rst_n",
+              "we", "ref", "vref", "dl", "f6", "adc", "f1gn", "f2gn", "ic1", "c1", "ic2", "c2", "ic2b")
+ZERO = VREF * (1 - C2B / C_HOLD)
+SCHEMATIC = "* no extraction\n.subckt integrator_core a b\n.ends integrator_core\n"
+
+
+def netlist(folder):
+    path = os.path.join(folder, "cells.spice")
+    with open(path, "w") as handle:
+        handle.write(SCHEMATIC)
+    return path
+
+
+def ideal(current, zero=ZERO):
+    return zero - current * 2 * US / (C1 + C2)
+
+
+def cv_record(zero_error=0.0, positive_error=0.0, negative_error=0.0, flagged=(True, True, True, True),
+              layer=0.02, half=2.45e-6, adc_at=None):
+    """The cv deck's pattern: three levels of three conversions, then four over-range cases."""
+    channel = Channel(160 * US)
+    starts = [2.6 * US + 4.5 * US * index for index in range(9)]
+    channel.current = [(0.0, 0.0), (starts[3] - 1 * US, half), (starts[6] - 1 * US, -half),
+                       (41 * US, 0.0)]
+    for index, start in enumerate(starts):
+        current = 0.0 if index < 3 else half if index < 6 else -half
+        error = zero_error if index < 3 else positive_error if index < 6 else negative_error
+        channel.convert(start, ideal(current) + error)
+    channel.adc_step = adc_at if adc_at is not None else starts[1] + 2 * US + 800 * NS
+    for case, amps in enumerate((7.5e-6, -7.5e-6, 12.5e-6, -12.5e-6)):
+        base = 42 * US + 29 * US * case
+        channel.resets.append((base, base + 1 * US))
+        channel.current += [(base + 0.5 * US, amps), (base + 28 * US, 0.0)]
+        for start in (base + 2.6 * US, base + 15 * US):
+            channel.convert(start, VREF - 0.6, overrange=flagged[case], window=1.5 * US)
+        channel.layer.append((base + 2 * US, base + 3 * US, layer if case == 2 else layer / 2))
+    return channel.table(CV_COLUMNS)
+
+
+# ------------------------------------------------------------------------------
+# Tests
+# ------------------------------------------------------------------------------
+
+class ConversionTest(unittest.TestCase):
+
+    def test_windows_and_samples(self):
+        channel = Channel(12 * US)
+        channel.convert(2 * US, VREF)
+        channel.convert(6.5 * US, VREF)
+        found = measure_cv.conversions(channel.table(("f1gn", "f2gn", "hold_valid")))
+        self.assertEqual(len(found), 2)
+        start, stop, sample = found[1]
+        self.assertAlmostEqual(start, 6.5 * US, delta=STEP)
+        self.assertAlmostEqual(stop, 8.5 * US, delta=STEP)
+        self.assertAlmostEqual(sample, 8.5 * US + 1245 * NS, delta=STEP)
+
+    def test_conversion_cut_by_the_next_window_is_left_out(self):
+        channel = Channel(12 * US)
+        channel.convert(2 * US, VREF)
+        channel.convert(4.5 * US, VREF)
+        table = channel.table(("f1gn", "f2gn", "hold_valid"))
+        found = measure_cv.conversions(table)
+        self.assertEqual([round(start / US, 2) for start, _, _ in found], [4.5])
+
+    def test_no_conversion_fails(self):
+        channel = Channel(5 * US)
+        with self.assertRaises(MeasureError):
+            measure_cv.conversions(channel.table(("f1gn", "f2gn", "hold_valid")))
+
+    def test_faradaic_charge_counts_rct_against_the_source(self):
+        channel = Channel(5 * US)
+        channel.current = [(0.0, 2e-6)]
+        channel.layer = [(0.0, 5 * US, 0.1)]
+        table = channel.table(("icell", "dl", "ref"))
+        charge = measure_cv.faradaic_charge(table, 1 * US, 3 * US)
+        self.assertAlmostEqual(charge, (2e-6 - 0.1 / measure_cv.RCT) * 2 * US, delta=1e-17)
+
+
+class ZeroTest(unittest.TestCase):
+
+    def test_hold_capacitance_known_answer(self):
+        table = cv_record()
+        self.assertAlmostEqual(measure_cv.hold_capacitance(table) / PF, C_HOLD / PF, places=3)
+
+    def test_half_the_plate_is_twice_the_capacitance(self):
+        table = cv_record()
+        self.assertAlmostEqual(measure_cv.hold_capacitance(table, c_adc=1e-12) / PF, 2 * C_HOLD / PF, places=3)
+
+    def test_step_outside_the_shift_fails(self):
+        table = cv_record(adc_at=20 * US)
+        with self.assertRaises(MeasureError):
+            measure_cv.hold_capacitance(table)
+
+    def test_no_step_fails(self):
+        table = cv_record()
+        table["adc"] = [0.0] * len(table["adc"])
+        with self.assertRaises(MeasureError):
+            measure_cv.hold_capacitance(table)
+
+    def test_zero_known_answer(self):
+        self.assertAlmostEqual(measure_cv.zero(1.65, 3.3e-12, 11e-12), 1.65 * 0.7, places=9)
+
+    def test_implausible_capacitances_fail(self):
+        for c2b, c_hold in ((0.0, 11e-12), (12e-12, 11e-12), (-1e-12, 11e-12)):
+            with self.assertRaises(MeasureError):
+                measure_cv.zero(1.65, c2b, c_hold)
+
+
+class StepsTest(unittest.TestCase):
+
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+        self.netlist = netlist(self.folder)
+
+    def test_known_figures(self):
+        figures = measure_cv.cv_steps(cv_record(zero_error=3e-3, positive_error=-12e-3, negative_error=5e-3),
+                                      self.netlist)
+        self.assertAlmostEqual(figures["zero_error_mv"], 3.0, places=2)
+        self.assertAlmostEqual(figures["zero_v"], ZERO, places=4)
+        self.assertAlmostEqual(figures["transfer_pos_pct_fs"], -1.2, places=2)
+        self.assertAlmostEqual(figures["transfer_neg_pct_fs"], 0.5, places=2)
+        self.assertAlmostEqual(figures["transfer_pct_fs"], 1.2, places=2)
+        self.assertAlmostEqual(figures["c2b_pf"], C2B / PF, places=3)
+        self.assertEqual(figures["overrange_missed"], 0)
+        self.assertAlmostEqual(figures["overrange_dl_peak_mv"], 20.0, places=3)
+
+    def test_worst_transfer_in_both_orders(self):
+        figures = measure_cv.cv_steps(cv_record(positive_error=4e-3, negative_error=-9e-3), self.netlist)
+        self.assertAlmostEqual(figures["transfer_pct_fs"], 0.9, places=2)
+        figures = measure_cv.cv_steps(cv_record(positive_error=-9e-3, negative_error=4e-3), self.netlist)
+        self.assertAlmostEqual(figures["transfer_pct_fs"], 0.9, places=2)
+
+    def test_unflagged_case_counts(self):
+        figures = measure_cv.cv_steps(cv_record(flagged=(True, False, True, True)), self.netlist)
+        self.assertEqual(figures["overrange_missed"], 2)
+
+    def test_missing_case_fails(self):
+        table = cv_record()
+        table["rst_n"] = [VDDD if time > 1 * US else 0.0 for time in table["time"]]
+        with self.assertRaises(MeasureError):
+            measure_cv.cv_steps(table, self.netlist)
+
+    def test_missing_netlist_fails(self):
+        with self.assertRaises(MeasureError):
+            measure_cv.cv_steps(cv_record(), os.path.join(self.folder, "none.spice"))
+
+    def test_command_line_and_garbled_record(self):
+        table = cv_record(zero_error=-2e-3)
+        path = os.path.join(self.folder, "cv.txt")
+        with open(path, "w") as handle:
+            handle.write(" ".join(table) + "\n")
+            for row in zip(*table.values()):
+                handle.write(" ".join(f"{value:.12g}" for value in row) + "\n")
+        printed = io.StringIO()
+        with contextlib.redirect_stdout(printed):
+            status = measure_cv.main(["cv", "--folder", self.folder])
+        self.assertEqual(status, 0)
+        self.assertIn("zero_error_mv = -2", printed.getvalue())
+        with open(path, "a") as handle:
+            handle.write("1e-3 garbled\n")
+        with contextlib.redirect_stdout(io.StringIO()), contextlib.redirect_stderr(io.StringIO()):
+            self.assertEqual(measure_cv.main(["cv", "--folder", self.folder]), 1)
+
+
+def scan_record(bow=0.0, worst=None, errors=None):
+    """A scan of twelve conversions with a parabolic bow of the given height at mid-scale."""
+    channel = Channel(60 * US)
+    currents = [-4.4e-6, -4.4e-6] + [-4.4e-6 + 0.8e-6 * index for index in range(12)]
+    channel.current = []
+    for index, current in enumerate(currents):
+        start = 2.6 * US + 4 * US * index
+        channel.current.append((start - 0.5 * US, current))
+        share = (current + 4.4e-6) / 8.8e-6 if index >= 2 else 0.0
+        held = ideal(current) + bow * 4 * share * (1 - share)
+        if errors and index in errors:
+            held += errors[index]
+        channel.convert(start, held)
+    channel.adc_step = 2.6 * US + 4 * US + 2 * US + 800 * NS
+    return channel.table(CV_COLUMNS)
+
+
+class ScanTest(unittest.TestCase):
+
+    def setUp(self):
+        self.netlist = netlist(tempfile.mkdtemp())
+
+    def test_bow_is_the_inl(self):
+        figures = measure_cv.cv_scan(scan_record(bow=4e-3), self.netlist)
+        self.assertAlmostEqual(figures["inl_pct_fs"], 0.4 * 4 * (5 / 11) * (6 / 11), places=4)
+        self.assertEqual(figures["conversions"], 12)
+
+    def test_worst_error_in_both_orders(self):
+        figures = measure_cv.cv_scan(scan_record(errors={4: 10e-3, 9: -20e-3}), self.netlist)
+        self.assertAlmostEqual(figures["scan_signed_pct_fs"], -2.0, places=2)
+        figures = measure_cv.cv_scan(scan_record(errors={4: -20e-3, 9: 10e-3}), self.netlist)
+        self.assertAlmostEqual(figures["scan_signed_pct_fs"], -2.0, places=2)
+        self.assertAlmostEqual(figures["scan_pct_fs"], 2.0, places=2)
+
+    def test_reach_in_half_scales(self):
+        figures = measure_cv.cv_scan(scan_record(), self.netlist)
+        half_scale = min(ZERO - (VREF - 1), VREF - ZERO)
+        self.assertAlmostEqual(figures["inl_reach_low_hs"], -4.4e-6 * 2 * US / (C1 + C2) / half_scale, places=3)
+        self.assertLess(figures["inl_reach_low_hs"], 0)
+
+    def test_short_scan_fails(self):
+        table = scan_record()
+        keep = [time < 30 * US for time in table["time"]]
+        short = {name: [value for value, kept in zip(values, keep) if kept] for name, values in table.items()}
+        with self.assertRaises(MeasureError):
+            measure_cv.cv_scan(short, self.netlist)
+
+
+OVERLOAD_COLUMNS = ("hold", "hold_valid", "range1", "range0", "overrange", "reversed", "search_done", "icell",
+                    "vddd", "rst_n", "we", "ref", "dl", "f1gn", "f2gn", "ic1", "c1", "ic2", "c2")
+
+
+def overload_record(recovery_error=0.0, flagged=(True, True, True), reversed_flag=True, code=0):
+    channel = Channel(100 * US)
+    channel.current = [(0.0, 0.0), (0.5 * US, 20e-6), (45 * US, 5e-6), (54.2 * US, 0.0), (54.5 * US, -250e-9)]
+    for index, start in enumerate((2.6 * US, 18.6 * US, 34.6 * US)):
+        channel.convert(start, VREF - 1.3, cv=False, overrange=flagged[index], window=1.5 * US)
+    channel.convert(50.6 * US, VREF - 5e-6 * 2 * US / (C1 + C2) + recovery_error, cv=False)
+    channel.resets.append((54 * US, 55 * US))
+    for start in (57 * US, 62 * US, 67 * US, 72 * US):
+        channel.convert(start, VREF + 0.025, cv=False)
+    channel.convert(77 * US, VREF + 0.2, cv=False, overrange=True, code=1, window=10 * US)
+    channel.convert(91 * US, VREF + 0.025, cv=False, code=code)
+    channel.search_done = [(93 * US, 100 * US)]
+    channel.reversed = [(88 * US, 100 * US)] if reversed_flag else []
+    return channel.table(OVERLOAD_COLUMNS)
+
+
+class OverloadTest(unittest.TestCase):
+
+    def setUp(self):
+        self.netlist = netlist(tempfile.mkdtemp())
+
+    def test_known_figures(self):
+        figures = measure_cv.overload(overload_record(recovery_error=-7e-3), self.netlist)
+        self.assertEqual(figures["range1_conversions"], 3)
+        self.assertEqual(figures["range1_missed"], 0)
+        self.assertAlmostEqual(figures["range1_recovery_signed_pct_fs"], -0.7, places=2)
+        self.assertAlmostEqual(figures["range1_recovery_pct_fs"], 0.7, places=2)
+        self.assertEqual(figures["reversed_small_flags"], 2)
+        self.assertEqual(figures["reversed_small_range"], 1)
+
+    def test_unflagged_conversion_counts(self):
+        figures = measure_cv.overload(overload_record(flagged=(True, False, True)), self.netlist)
+        self.assertEqual(figures["range1_missed"], 1)
+
+    def test_missing_reversed_flag(self):
+        figures = measure_cv.overload(overload_record(reversed_flag=False), self.netlist)
+        self.assertEqual(figures["reversed_small_flags"], 1)
+
+    def test_range_read_from_the_code(self):
+        figures = measure_cv.overload(overload_record(code=1), self.netlist)
+        self.assertEqual(figures["reversed_small_range"], 2)
+
+    def test_unfinished_search_fails(self):
+        table = overload_record()
+        table["search_done"] = [0.0] * len(table["search_done"])
+        with self.assertRaises(MeasureError):
+            measure_cv.overload(table, self.netlist)
+
+
+if __name__ == "__main__":
+    unittest.main()

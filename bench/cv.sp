@@ -7,9 +7,9 @@ voltammetry mode on range 1: zero, half scale both ways and over-range
 * starts at 5.375 + 4.5k us and its release at 5.875 + 4.5k us. Conversions
 * 0 to 2 run at zero current, 3 to 5 at +1/2 and 6 to 8 at -1/2 of the half
 * scale, each level switched in a release. Four over-range cases follow,
-* each from a reset pulse of 1 us, 34 us apart from 42 us: +7.5 and -7.5 uA
+* each from a reset pulse of 1 us, 18 us apart from 42 us: +7.5 and -7.5 uA
 * (just past the span, 1.5 times its 5 uA), then +12.5 and -12.5 uA (far
-* past it). Each case holds two flagged conversions.
+* past it). Each case holds one flagged conversion and its extended reset.
 .param cdl=1n
 .include environment.inc
 .include logic.inc
@@ -29,16 +29,16 @@ Vadc   adc 0 pwl(0 0 9.905u 0 9.908u 1)
 .param half=2.45u
 Icell  ref0 dlm pwl(0 0 14.9u 0 14.91u {half} 28.4u {half} 28.41u {-half}
 +                   42.2u {-half} 42.21u 0 42.5u 0 42.51u 7.5u
-+                   76.2u 7.5u 76.21u 0 76.5u 0 76.51u -7.5u
-+                   110.2u -7.5u 110.21u 0 110.5u 0 110.51u 12.5u
-+                   144.2u 12.5u 144.21u 0 144.5u 0 144.51u -12.5u)
++                   60.2u 7.5u 60.21u 0 60.5u 0 60.51u -7.5u
++                   78.2u -7.5u 78.21u 0 78.5u 0 78.51u 12.5u
++                   96.2u 12.5u 96.21u 0 96.5u 0 96.51u -12.5u)
 Vicell dlm dl 0
 
 * logic inputs
 Vrst   rst_n      0 pwl(0 0 1u 0 1.001u {vddd} 42u {vddd} 42.001u 0 43u 0 43.001u {vddd}
-+                       76u {vddd} 76.001u 0 77u 0 77.001u {vddd}
-+                       110u {vddd} 110.001u 0 111u 0 111.001u {vddd}
-+                       144u {vddd} 144.001u 0 145u 0 145.001u {vddd})
++                       60u {vddd} 60.001u 0 61u 0 61.001u {vddd}
++                       78u {vddd} 78.001u 0 79u 0 79.001u {vddd}
++                       96u {vddd} 96.001u 0 97u 0 97.001u {vddd})
 Vauto  auto_range 0 0
 Vcv    cv_mode    0 {vddd}
 Vstr1  strap1     0 0
@@ -57,7 +57,7 @@ Vmeas3 c2b 0 0
 * The pair has no reset. On silicon it powers up either way and the first
 * strobe sets it, because the logic reads no decision before it strobes.
 .ic v(xdut.xcmp.q)=0 v(xdut.xcmp.qn)={vdd}
-.tran 1n 168u 0 20n
+.tran 1n 114u 0 20n
 
 * waveforms for the post step
 .save v(hold) v(hold_valid) v(range1) v(range0) v(cv) v(overrange) v(reversed) v(search_done)

@@ -2,13 +2,15 @@ lasting overload on range 1, then a small reversed current in a search
 * ------------------------------------------------------------------------------
 * overload.sp  range-1 over-range and the search's end on a reversed current
 * ------------------------------------------------------------------------------
-* Range 1 is strapped and 20 uA flows from 0.5 us. Every integration passes
-* the low tap within six cycles, and each over-range adds 48 cycles of reset,
-* so the third flagged conversion ends its extended reset near 50 us. The
-* current drops to 5 uA at 45 us, inside that reset, and the first conversion
-* after it is judged. A reset pulse from 54 us starts the second case: the
-* search at -250 nA, which holds as small on range 1 (25 mV above vref) and
-* trips the high tap on range 2 after 8 to 11 us.
+* Range 1 is strapped and 20 uA flows from 0.5 us. Every integration ends
+* below the low tap, the last check of range 1 trips, and each over-range
+* adds 48 cycles of reset, so flagged conversions start every 16.5 us from
+* 2.63 us. The current drops to 5 uA at 29 us, inside the second one's
+* extended reset, and the next conversion, from 35.6 us, is judged. A reset
+* pulse from 40 us starts the second case: the search at -250 nA, which holds
+* as small on range 1 (25 mV above vref) and trips the high tap on range 2
+* after 8 to 11 us. The search then ends on range 1 with its first hold near
+* 87 us.
 .param cdl=1n
 .include environment.inc
 .include logic.inc
@@ -20,12 +22,12 @@ Xcell  we dl ref0 randles cdl={cdl}
 Cadc   hold 0 0.5p
 
 * cell current, each step inside a reset
-Icell  ref0 dlm pwl(0 0 0.5u 0 0.51u 20u 45u 20u 45.01u 5u 54.2u 5u 54.21u 0 54.5u 0 54.51u -250n)
+Icell  ref0 dlm pwl(0 0 0.5u 0 0.51u 20u 29u 20u 29.01u 5u 40.2u 5u 40.21u 0 40.5u 0 40.51u -250n)
 Vicell dlm dl 0
 
 * logic inputs
-Vrst   rst_n      0 pwl(0 0 1u 0 1.001u {vddd} 54u {vddd} 54.001u 0 55u 0 55.001u {vddd})
-Vauto  auto_range 0 pwl(0 0 54u 0 54.001u {vddd})
+Vrst   rst_n      0 pwl(0 0 1u 0 1.001u {vddd} 40u {vddd} 40.001u 0 41u 0 41.001u {vddd})
+Vauto  auto_range 0 pwl(0 0 40u 0 40.001u {vddd})
 Vcv    cv_mode    0 0
 Vstr1  strap1     0 0
 Vstr0  strap0     0 0
@@ -41,7 +43,7 @@ Vmeas2 c2 0 pwl(0 0 0.1u 0 1.1u -1)
 * The pair has no reset. On silicon it powers up either way and the first
 * strobe sets it, because the logic reads no decision before it strobes.
 .ic v(xdut.xcmp.q)=0 v(xdut.xcmp.qn)={vdd}
-.tran 1n 110u 0 20n
+.tran 1n 94u 0 20n
 
 * waveforms for the post step
 .save v(hold) v(hold_valid) v(range1) v(range0) v(overrange) v(reversed) v(search_done)

@@ -397,8 +397,9 @@ shows the fix yet.
        is the steady I·(Rs + 1/gm). No row covers it.
      - Beyond the specification: compare a range-1 held value with ``low``,
        flag it and restart the search.
-     - Not built, and listed as the open item ``overrange_range1``. It
-       needs the logic's change and a row of the project's own.
+     - Rows ``overrange_range1`` and ``overrange_range1_recovery`` (bench
+       ``overload``): range 1 now checks both taps during integration and
+       at its end, and each over-range extends the next reset (finding 32).
    * - 31
      - CI time depends on the machine by two to one
      - minor
@@ -409,7 +410,8 @@ shows the fix yet.
        range 4 before the step. Range 2 now checks for over-range every 16
        cycles and range 3 every 64, the long decks step up to 100 ns between
        clock edges, and the core's sign-off runs beside the channel's.
-     - README run times and the open item ``ci_time``.
+     - README run times. The CI run's time is in the README, and the
+       limit of 30 minutes holds for the whole of ``.ci/run``.
 
 Checked and held: the transfer error with 100 pF (0.12 % FS on range 1 and
 0.31 % on range 2, typical), the reset state at the end of every reset, the
@@ -421,3 +423,162 @@ centroid) and the run time of every bench in the fresh clone (``ranges``
 30 % FS on range 1 only because the cell's own Rs·Cdl of 10 us has not
 settled by the judged conversion, so that figure says nothing about the
 channel. The settled figures are those of finding 25.
+
+4. Review of the specification whole
+------------------------------------
+
+The channel that met every row of the specification was run again in a
+fresh clone with an empty home folder, where ``.ci/run`` passed and every
+figure of the README came out the same. The plots, the model, the planted
+faults, the pending list and this table were read. Searches on the model at
+thirteen currents between and beyond the specification's ended on the
+expected range, and mode changes on transistors (a strap changed in the
+middle of a conversion, ``auto_range`` raised while strapped, a 10 nF double
+layer, a small reversed current) ran to their ends at typical and fast_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 7 30 25 16
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - 38
+     - A small reversed current never ends the search
+     - serious
+     - On the model with its sequencer, searches at -50 nA and -1 uA had
+       not ended after 20 ms. The held value passes ranges 1 and 2 as
+       small, trips ``high`` on range 3, and the search restarts from
+       range 1 for ever. On transistors at -50 nA the loop repeated every
+       143 us and 36 of 40 holds sat above ``vref`` with no flag.
+     - A reversed trip ends the search on the last range without one, with
+       ``reversed`` and ``search_done`` set. A trip on range 1 ends it on
+       range 1.
+     - Row ``reversed_small`` (transistors with the logic, -250 nA, every
+       corner) and the logic's testbench (-50 nA and -1 uA on the model).
+   * - 39
+     - The review table said what was no longer true
+     - minor
+     - Finding 2's coverage said that the model was not built, and finding
+       11's that ``comparator_offset`` had no figure.
+     - Both lines now name the rows that cover them, and every line of this
+       table was read against the configuration and the README.
+     - This document.
+   * - 40
+     - A limit of a tool listed as a design item
+     - minor
+     - The open item ``flow_lvs`` is the flow's ``make lvs``, which does not
+       run an LVS on this platform, but its reason read as a design item.
+     - The reason starts with 'tool:' and says what the flow writes.
+     - The pending list.
+   * - 41
+     - The channel's input resistance more than doubles the double layer's
+       settling
+     - minor
+     - With 10 nF and Rs = 1 kohm the error after a current step on range 1
+       fell by about 0.835 a conversion, a time constant near 25 us set by
+       (Rs + 1/gm)·Cdl. The held value's gain is also about 2 % short at
+       7.5 uA on range 1 with 1 nF.
+     - A lower input resistance with the settled-accuracy work.
+     - Not built. The row ``transfer_settled`` is planned with the settled
+       accuracy and listed as an open item.
+   * - 42
+     - The datasheet gave no absolute gain
+     - minor
+     - The integrating capacitance is 20.09 pF at typical and 18.10 pF at
+       fast_hot, so the same current reads about 10 % more at fast_hot. The
+       rows divide by each corner's capacitance and say nothing of the
+       calibration that a chip team must make.
+     - The datasheet gives the integrating capacitance and the held volts
+       per unit charge at each corner, untrimmed, and names the system
+       calibration that removes them.
+     - The datasheet, section 5.
+
+5. Review of the plan for the voltammetry mode
+----------------------------------------------
+
+The plan for the cyclic-voltammetry mode, every block drawn and settled
+accuracy was read against the specification, hunting what breaks at limits,
+on errors and at mode changes. Each finding was checked against the circuit
+as built before the plan was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 7 30 25 16
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - 32
+     - A recovery rule that waits for ``we`` never ends
+     - serious
+     - In reset ``we`` sits at ``vref`` + offset + I/gm, 33 mV under a
+       lasting 20 uA, so a rule that holds reset until ``we`` is within
+       20 mV of ``vref`` keeps the channel in reset.
+     - A fixed extension of the reset after every over-range, 48 cycles
+       (12 us), about five times (Rs + 1/gm)·Cdl with 1 nF and 1 kohm.
+     - Rows ``overrange_range1`` and ``overrange_range1_recovery`` with a
+       lasting 20 uA, and the logic's testbench, which counts the
+       extension.
+   * - 33
+     - The upper CV over-range tap lies outside the comparator's input range
+     - serious
+     - At 3.0 V the PMOS preamplifier has no current above about 1.85 V, so
+       a tap near 2.2 V is decided by the latch's own offset, and a tap
+       taken from ``vdda`` moves past the span's extreme or the OTA's reach
+       with the supply. On range 4, -50 nA would saturate ``out`` with no
+       flag.
+     - A CV tap pair ratiometric to ``vref``, the upper one with its own
+       input path, each between the span's extreme with bcs capacitors and
+       the OTA's reach at slow_cold.
+     - Rows ``comparator_cv_high_tap``, ``comparator_cv_low_tap``,
+       ``ota_cv_reach`` and ``cv_overrange``.
+   * - 34
+     - Release leaves C2b charged in CV mode
+     - serious
+     - With C2b's plate on ``vssa`` through release, F4 charges C2b to
+       ``vref``, 6.2 pC that reconnection drives into ``we`` and ``out``.
+     - C2b's plate goes to ``vssa`` only in re-reference and returns to
+       ``vref`` with the rest of C2 in release.
+     - Rows ``cv_zero`` and ``cv_transfer``, the logic's testbench, and a
+       planted fault that keeps the plate on ``vssa`` through release.
+   * - 35
+     - A compressed scan judges the bench, not the channel
+     - serious
+     - Forty range-1 conversions across a 0.3 V scan and back is
+       3.3 mV/us, so Cdl·dE/dt is 3.3 uA with 1 nF, and the cell's own
+       Rs·Cdl lag puts 29 % FS between a window's charge and Cdl·ΔE.
+     - Only the faradaic source sees E, and the cell's far node stays at
+       ``vref``. The ideal is the source's charge with Rct's current. The
+       full scan with Cdl·dE/dt runs on the model.
+     - Rows ``cv_scan`` and ``cv_inl``, and ``make cv``.
+   * - 36
+     - Lesser points of the CV plan
+     - minor
+     - Range 1's last check could fall five cycles before the end; three of
+       eight C2 units leave 0.42 V for positive currents against a 0.45 V
+       INL span; no output marks an offset-binary hold; an over-ranged CV
+       hold shifted by 0.5 V would go below ground; F1's break-before-make
+       gap shows only with F2's gate load.
+     - A check at the end of every integration; C2b of four units in twelve,
+       which puts the zero near ``vref`` - 0.51 V; a ``cv`` status output;
+       no shift after an over-range; the gap judged in the assembly once
+       every block is drawn.
+     - Rows ``cv_overrange``, ``cv_overrange_flag``, ``cv_inl`` and the
+       logic's testbench. The row ``f1_break_before_make`` is not built yet
+       and is listed as an open item.
+   * - 37
+     - A Miller second stage makes the settled step worse
+     - serious
+     - Ramping ``out`` at 0.25 V/us takes S/ωu at a Miller amplifier's
+       input, 0.8 to 2 mV at 20 to 50 MHz, against 0.21 to 0.33 mV in the
+       single stage.
+     - The option is dropped. The settled-accuracy work keeps the single
+       stage and raises its DC gain.
+     - Not built. The row ``transfer_settled`` is listed as an open item.

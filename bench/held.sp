@@ -23,7 +23,7 @@ Cadc  hold 0 0.5p
 * waveforms for the post step
 .save v(xdut.xint.f1_gn) v(xdut.xint.f1_gp) v(xdut.xint.f2_gn)
 .save v(f3_n) v(f4_n) v(rst_n)
-.save v(xdut.xint.out) v(we) v(hold) v(xdut.xint.xcore.x) v(dl) v(ref0)
+.save v(xdut.xint.out) v(we) v(hold) v(xdut.xint.xcore.x) v(xdut.xint.xcore.xb) v(dl) v(ref0)
 
 .control
 run
@@ -37,11 +37,12 @@ let out = v(xdut.xint.out)
 let we = v(we)
 let hold = v(hold)
 let x = v(xdut.xint.xcore.x)
+let xb = v(xdut.xint.xcore.xb)
 let dl = v(dl)
 let ref = v(ref0)
 set wr_singlescale
 set wr_vecnames
-wrdata held.txt f1gn f1gp f2bgn f3n f4n rst_n out we hold x dl ref
+wrdata held.txt f1gn f1gp f2bgn f3n f4n rst_n out we hold x xb dl ref
 .endc
 
 .end

@@ -179,6 +179,7 @@ def ramp_value(times, values, time, start, stop):
 
 
 FIT_NEAR, FIT_FAR = 20e-9, 80e-9    # ramp fitted this far from an edge
+C2A_SHARE = 8 / 12                  # C2a's units of C2's twelve; C2b has the rest
 
 
 def held(table, cdl, judged=2):
@@ -187,7 +188,9 @@ def held(table, cdl, judged=2):
     The ideal window runs from F1's opening (its NMOS gate through half the
     supply) until F2's current stops (F2b's NMOS gate likewise). Over it the
     ideal is vref less the charge through C1 and C2 over their capacitance,
-    which for equal capacitors is the mean change of their voltages. Each
+    which for equal capacitors is the mean change of their voltages, C2's
+    being the unit-weighted mean of C2a's (hold to x) and C2b's (hold to xb),
+    so that a lag of xb behind x through F5 counts. Each
     capacitor's voltage at either end of the window is read on its ramp,
     fitted from 20 to 80 ns inside the window, so that the edges' own charge
     (F1's injection, the first nanoseconds of C2's lag, F2b's injection)
@@ -209,10 +212,11 @@ def held(table, cdl, judged=2):
     release = first(edges_of(table, "f4n", "fall", reref), "closing of F4")
 
     c1 = [out - we for out, we in zip(column(table, "out"), column(table, "we"))]
-    c2 = [hold - x for hold, x in zip(column(table, "hold"), column(table, "x"))]
+    c2a = [hold - x for hold, x in zip(column(table, "hold"), column(table, "x"))]
+    c2b = [hold - xb for hold, xb in zip(column(table, "hold"), column(table, "xb"))]
     change = [ramp_value(times, across, stop, stop - FIT_FAR, stop - FIT_NEAR)
-              - ramp_value(times, across, start, start + FIT_NEAR, start + FIT_FAR) for across in (c1, c2)]
-    ideal = VREF + sum(change) / 2
+              - ramp_value(times, across, start, start + FIT_NEAR, start + FIT_FAR) for across in (c1, c2a, c2b)]
+    ideal = VREF + (change[0] + C2A_SHARE * change[1] + (1 - C2A_SHARE) * change[2]) / 2
     hold = column(table, "hold")
     valid = value_at(times, hold, release - CYCLE - SETTLE)
     unreferenced = value_at(times, hold, reref - SETTLE)
@@ -365,6 +369,88 @@ def loop(folder):
     return {"pm_10n_deg": min(tenfold), "pm_worst_deg": min(margins), "op_miss_mv": max(missed)}
 
 
+GM_FLOOR = 0.55e-3                  # the crossing runs' floor on the OTA's gm
+GAIN_FLOOR_DB = 60.0                # the OTA's local DC gain at the edge of its reach
+BALANCE_SPAN = 1e-3                 # gm is the slope fitted this far either side of the balance
+
+
+def balance(inputs, sinks):
+    """Input at which the sunk current passes zero, and the slope there, or None if it never does."""
+    for index in range(1, len(inputs)):
+        low, high = sinks[index - 1], sinks[index]
+        if (low <= 0 < high) or (low >= 0 > high):
+            point = inputs[index - 1] + (inputs[index] - inputs[index - 1]) * low / (low - high)
+            near = [(x, y) for x, y in zip(inputs, sinks) if abs(x - point) <= BALANCE_SPAN]
+            if len(near) < 3:
+                raise MeasureError(f"{len(near)} input steps within {BALANCE_SPAN * 1e3:g} mV of the balance")
+            mean_x = sum(x for x, _ in near) / len(near)
+            mean_y = sum(y for _, y in near) / len(near)
+            slope = (sum((x - mean_x) * (y - mean_y) for x, y in near)
+                     / sum((x - mean_x) ** 2 for x, _ in near))
+            return point, slope
+    return None
+
+
+def reach(table):
+    """How far above vref the OTA's output holds its gm and DC gain.
+
+    The deck holds out at each level and sweeps the input. At each level the
+    balance is the input at which the OTA sinks nothing, and gm the slope
+    there. The local DC gain between two neighbouring levels is their
+    difference over the move of the balance. The reach is the first level,
+    counted upwards from vref, at which gm falls under GM_FLOOR or the gain
+    under GAIN_FLOOR_DB, read on a straight line between the levels. A level
+    without a balance has neither. The figure is a lower bound when nothing
+    falls within the sweep."""
+    levels, inputs, sinks = column(table, "level"), column(table, "input"), column(table, "sink")
+    sweeps = {}
+    for level, value, sink in zip(levels, inputs, sinks):
+        sweeps.setdefault(round(level, 6), []).append((value, sink))
+    order = sorted(sweeps)
+    if len(order) < 3:
+        raise MeasureError(f"{len(order)} output levels, the reach needs three")
+    if abs(order[0] - VREF) > 1e-3:
+        raise MeasureError(f"the levels start at {order[0]:.4f} V, not at vref")
+    points = []
+    for level in order:
+        sweep = sorted(sweeps[level])
+        if len(sweep) < 5:
+            raise MeasureError(f"{len(sweep)} input steps at out = {level:.4f} V")
+        found = balance([x for x, _ in sweep], [y for _, y in sweep])
+        points.append((level,) + (found if found else (None, 0.0)))
+    if points[0][1] is None:
+        raise MeasureError("no balance at out = vref within the input sweep")
+
+    gm_levels = [level for level, _, _ in points]
+    gm_values = [gm for _, _, gm in points]
+    gain_levels, gain_values = [], []
+    for (below, first, _), (above, second, _) in zip(points, points[1:]):
+        gain_levels.append((below + above) / 2)
+        if first is None or second is None:
+            gain_values.append(0.0)
+        else:
+            gain_values.append(20 * math.log10((above - below) / max(abs(second - first), 1e-12)))
+
+    def falls(positions, values, floor):
+        for index, value in enumerate(values):
+            if value < floor:
+                if index == 0:
+                    return positions[0]
+                share = (values[index - 1] - floor) / (values[index - 1] - value)
+                return positions[index - 1] + share * (positions[index] - positions[index - 1])
+        return positions[-1]
+
+    edge = min(falls(gm_levels, gm_values, GM_FLOOR), falls(gain_levels, gain_values, GAIN_FLOOR_DB))
+    target = VREF + 0.65
+    return {
+        "reach_v": edge - VREF,
+        "gm_mid_ms": gm_values[0] * 1e3,
+        "gain_mid_db": gain_values[0],
+        "gm_2v30_ms": value_at(gm_levels, gm_values, target) * 1e3,
+        "gain_2v30_db": value_at(gain_levels, gain_values, target),
+    }
+
+
 def window_weight(frequency, window):
     """Power gain of a mean over window seconds, with the sinc's lobes beyond the first averaged."""
     x = math.pi * frequency * window
@@ -457,7 +543,7 @@ def capacitance(table, current, voltage):
 
 SUFFIXES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
             "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
-PLATES = ({"out", "we"}, {"hold", "x"})   # C1's and C2's nets in the core
+PLATES = ({"out", "we"}, {"hold", "x"}, {"hold", "xb"})   # C1's, C2a's and C2b's nets in the core
 
 
 def spice_number(text):
@@ -685,7 +771,7 @@ GUARDED = ("held", "inl", "offset", "power", "ranges", "transfer", "search", "ov
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["held", "inl", "offset", "comparator", "loop", "noise", "power",
-                                          "ranges", "transfer", "search", "overrange", "startup"])
+                                          "ranges", "transfer", "search", "overrange", "startup", "ota_reach"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--cdl", type=float, default=1e-9, help="double-layer capacitance of the bench's cell")
     options = parser.parse_args(arguments)
@@ -708,7 +794,7 @@ def main(arguments=None):
                 figures = startup(table, plate_wiring(netlist))
             else:
                 figures = {"inl": inl, "offset": offset, "noise": noise, "power": power, "search": search,
-                           "overrange": overrange}[options.bench](table)
+                           "overrange": overrange, "ota_reach": reach}[options.bench](table)
             if options.bench in GUARDED:
                 figures.update(reset_state(table))
     except MeasureError as error:

@@ -70,12 +70,12 @@ def integrating(cycle):
     return min(max(cycle - 5, 0), 8)
 
 
-def held_record(slope, held_error, noreref_error, layer_step, spike=0.0):
+def held_record(slope, held_error, noreref_error, layer_step, spike=0.0, xb_rise=0.0):
     """Four range-1 conversions after 1 us of reset; out - we and hold - x fall at slope volts a cycle while F1 is open.
 
     spike is a step on out - we at F1's opening that decays in 3 ns, as F1's
     charge injection does. The double layer moves by layer_step over each
-    integrate phase."""
+    integrate phase, and xb rises by xb_rise over it while x stays at vref."""
     reset = 1e-6
 
     def phase(time):
@@ -110,6 +110,7 @@ def held_record(slope, held_error, noreref_error, layer_step, spike=0.0):
         "we": lambda t: measure.VREF,
         "hold": hold,
         "x": lambda t: measure.VREF,
+        "xb": lambda t: measure.VREF + xb_rise * integrating(phase(t)[1]) / 8,
         "dl": lambda t: measure.VREF + layer_step * (phase(t)[0] + integrating(phase(t)[1]) / 8),
         "ref": lambda t: measure.VREF,
     }
@@ -194,6 +195,19 @@ class HeldTest(unittest.TestCase):
         figures = measure.held(table, 1e-9)
         self.assertAlmostEqual(figures["ideal_v"], measure.VREF - 0.8, delta=1e-4)
         self.assertAlmostEqual(figures["error_mv"], 3.0, delta=0.05)
+
+    def test_c2b_counts_by_its_units(self):
+        # hold - xb falls 30 mV more than hold - x; C2b is a third of C2, half of the pair's mean.
+        table = held_record(slope=0.1, held_error=0.0, noreref_error=0.0, layer_step=0.0, xb_rise=0.030)
+        figures = measure.held(table, 1e-9)
+        self.assertAlmostEqual(figures["ideal_v"], measure.VREF - 0.8 - 0.005, delta=1e-4)
+        self.assertAlmostEqual(figures["error_mv"], 5.0, delta=0.05)
+
+    def test_missing_xb_fails(self):
+        table = held_record(slope=0.1, held_error=0.0, noreref_error=0.0, layer_step=0.0)
+        del table["xb"]
+        with self.assertRaises(MeasureError):
+            measure.held(table, 1e-9)
 
     def test_too_few_conversions_fail(self):
         table = held_record(slope=0.1, held_error=0.0, noreref_error=0.0, layer_step=0.0)
@@ -484,6 +498,103 @@ class LoopTest(unittest.TestCase):
                 measure.loop(folder)
 
 
+def reach_record(balance, gm, top=0.9, step=0.01):
+    """The OTA bench's sweep for an OTA whose sunk current is gm(level) * (input - balance(level))."""
+    table = {"point": [], "level": [], "input": [], "sink": []}
+    for index in range(int(round(top / step)) + 1):
+        level = measure.VREF + index * step
+        for tenth in range(-600, 601, 2):
+            value = tenth * 1e-4
+            table["point"].append(len(table["point"]))
+            table["level"].append(level)
+            table["input"].append(value)
+            table["sink"].append(gm(level) * (value - balance(level)))
+    return table
+
+
+def bowed(knee, edge, mid_gain=6000.0, edge_gain=1000.0):
+    """A balance whose local DC gain falls from mid_gain to edge_gain at vref + edge, bending from vref + knee."""
+    bend = (1 / edge_gain - 1 / mid_gain) / (2 * (edge - knee))
+    return lambda level: (-(level - measure.VREF) / mid_gain
+                          - bend * max(level - measure.VREF - knee, 0.0) ** 2)
+
+
+def falling(start, edge, mid_gm=0.7e-3):
+    """A gm that is mid_gm up to vref + start and falls on a line through the floor at vref + edge."""
+    slope = (mid_gm - measure.GM_FLOOR) / (edge - start)
+    return lambda level: mid_gm - slope * max(level - measure.VREF - start, 0.0)
+
+
+class ReachTest(unittest.TestCase):
+
+    def test_gain_limited(self):
+        figures = measure.reach(reach_record(bowed(0.5, 0.70), falling(0.8, 0.85)))
+        self.assertAlmostEqual(figures["reach_v"], 0.70, delta=0.002)
+        self.assertAlmostEqual(figures["gain_mid_db"], 20 * math.log10(6000), delta=0.05)
+        self.assertAlmostEqual(figures["gm_mid_ms"], 0.7, delta=1e-6)
+        self.assertAlmostEqual(figures["gm_2v30_ms"], 0.7, delta=1e-6)
+
+    def test_gm_limited(self):
+        figures = measure.reach(reach_record(bowed(0.5, 0.80), falling(0.5, 0.62)))
+        self.assertAlmostEqual(figures["reach_v"], 0.62, delta=1e-4)
+        self.assertAlmostEqual(figures["gm_2v30_ms"], 0.7 - 0.15 * 0.15 / 0.12, delta=1e-4)
+
+    def test_nearer_limit_in_both_orders(self):
+        for balance, gm in ((bowed(0.4, 0.60), falling(0.6, 0.70)), (bowed(0.6, 0.70), falling(0.5, 0.60))):
+            self.assertAlmostEqual(measure.reach(reach_record(balance, gm))["reach_v"], 0.60, delta=0.002)
+
+    def test_gain_at_the_target(self):
+        # A balance on a straight line of 1/3162 a volt is 70 dB at every level.
+        figures = measure.reach(reach_record(lambda level: -(level - measure.VREF) / 3162.3, falling(0.8, 0.85)))
+        self.assertAlmostEqual(figures["gain_2v30_db"], 70.0, delta=0.01)
+        self.assertAlmostEqual(figures["reach_v"], 0.85, delta=1e-4)
+
+    def test_level_without_a_balance_ends_the_reach(self):
+        # Past vref + 0.8 V the balance leaves the input sweep.
+        balance = lambda level: -(level - measure.VREF) / 6000 + (1.0 if level > measure.VREF + 0.805 else 0.0)
+        figures = measure.reach(reach_record(balance, falling(0.85, 0.9)))
+        self.assertGreater(figures["reach_v"], 0.78)
+        self.assertLess(figures["reach_v"], 0.80)
+
+    def test_nothing_falls_within_the_sweep(self):
+        # The last gain lies between the top two levels, half a step under the top.
+        figures = measure.reach(reach_record(lambda level: 0.0, lambda level: 0.7e-3, top=0.7))
+        self.assertAlmostEqual(figures["reach_v"], 0.695, delta=1e-9)
+
+    def test_sweep_short_of_the_target_fails(self):
+        with self.assertRaises(MeasureError):
+            measure.reach(reach_record(lambda level: 0.0, lambda level: 0.7e-3, top=0.5))
+
+    def test_no_balance_at_vref_fails(self):
+        with self.assertRaises(MeasureError):
+            measure.reach(reach_record(lambda level: 0.1, lambda level: 0.7e-3))
+
+    def test_sweep_off_vref_fails(self):
+        table = reach_record(bowed(0.5, 0.7), falling(0.8, 0.85))
+        table["level"] = [level + 0.1 for level in table["level"]]
+        with self.assertRaises(MeasureError):
+            measure.reach(table)
+
+    def test_missing_column_fails(self):
+        table = reach_record(bowed(0.5, 0.7), falling(0.8, 0.85), top=0.1)
+        del table["sink"]
+        with self.assertRaises(MeasureError):
+            measure.reach(table)
+
+    def test_through_command_line(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "ota_reach.txt", reach_record(bowed(0.5, 0.70), falling(0.8, 0.85)))
+            status, figures = run_main(["ota_reach", "--folder", folder])
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["reach_v"], 0.70, delta=0.002)
+
+    def test_command_line_fails_without_a_record(self):
+        with tempfile.TemporaryDirectory() as folder:
+            status, figures = run_main(["ota_reach", "--folder", folder])
+        self.assertEqual(status, 1)
+        self.assertEqual(figures, {})
+
+
 BOLTZMANN = 1.380649e-23
 
 
@@ -656,6 +767,7 @@ CORE_NETLIST = """* netlist written by the tests
 C0 out we 78f
 C1 we out 1.1e-15
 C2 x hold 26.3f
+C5 hold xb 13.2f
 C3 out hold 10f
 C4 we vssa 100f
 X0 out we cap_cmim w=28.8u l=28.8u
@@ -677,7 +789,7 @@ class PlateWiringTest(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             write_netlist(folder)
             wiring = measure.plate_wiring(os.path.join(folder, "cells.spice"))
-        self.assertAlmostEqual(wiring * 1e15, 105.4, delta=1e-6)
+        self.assertAlmostEqual(wiring * 1e15, 118.6, delta=1e-6)
 
     def test_schematic_core_has_none(self):
         text = ".subckt integrator_core we out x hold\nXcaps we out x hold caps\n.ends\n"
@@ -713,8 +825,10 @@ class PlateWiringTest(unittest.TestCase):
             path = os.path.join(folder, "cells.spice")
             c1 = measure.plate_wiring(path, plates=({"out", "we"},))
             c2 = measure.plate_wiring(path, plates=({"hold", "x"},))
+            c2b = measure.plate_wiring(path, plates=({"hold", "xb"},))
         self.assertAlmostEqual(c1 * 1e15, 79.1, delta=1e-6)
         self.assertAlmostEqual(c2 * 1e15, 26.3, delta=1e-6)
+        self.assertAlmostEqual(c2b * 1e15, 13.2, delta=1e-6)
 
 
 def case_record(events, resets=((50e-6, 51e-6),), extra=None, stop=100e-6):

@@ -61,6 +61,9 @@ set rows {
         {f3p    sg13_hv_pmos  8    0.45 1  x     f3_gp  vref  vdda}
         {f4n    sg13_hv_nmos  4    0.45 1  hold  f4_gn  vref  vssa}
         {f4p    sg13_hv_pmos  8    0.45 1  hold  f4_gp  vref  vdda}
+        {f5n    sg13_hv_nmos  4    0.45 1  x     f5_gn  xb    vssa}
+        {f5p    sg13_hv_pmos  8    0.45 1  x     f5_gp  xb    vdda}
+        {f6n    sg13_hv_nmos  4    0.45 1  xb    f6_gn  vssa  vssa}
         {f2bdp  sg13_hv_pmos  5    0.45 7  hold  f2_gn  hold  vdda}
         {f2bdn  sg13_hv_nmos  5    0.45 3  hold  f2_gp  hold  vssa}
         {f2bp   sg13_hv_pmos  10   0.45 7  out   f2_gp  hold  vdda}
@@ -80,10 +83,11 @@ set pair_gate   [dict create folda vref foldb inn dummy tail]
 # out and hold never run side by side: a vssa trunk and a vssa track lie
 # between them wherever both appear.
 
-set spine {x we out vssa hold vref inn ibias tail folda foldb mirror topa topb
-           pref nbc pbc vdda f1_gp f1_gn f2_gp f2_gn f3_gp f3_gn f4_gp f4_gn}
+set spine {xb x we out vssa hold vref inn ibias tail folda foldb mirror topa topb
+           pref nbc pbc vdda f1_gp f1_gn f2_gp f2_gn f3_gp f3_gn f4_gp f4_gn
+           f5_gp f5_gn f6_gn}
 set ports {vdda vssa vref ibias we inn out hold f1_gp f1_gn f2_gp f2_gn
-           f3_gp f3_gn f4_gp f4_gn}
+           f3_gp f3_gn f4_gp f4_gn f5_gp f5_gn f6_gn}
 
 set trunk_pitch 1.2
 set trunk_half  0.25
@@ -204,7 +208,7 @@ proc channel_nets {upper lower} {
 # together. Full strips gave 19 fF between them, these 10 fF.
 set short_strips {f2bp f2bn}
 
-set channel_order {hold vssa vdda vref we x out tail folda foldb mirror topa topb
+set channel_order {hold vssa vdda vref we x xb out tail folda foldb mirror topa topb
                    pref nbc pbc ibias inn}
 
 # vertical extent of every row first, then the channel tracks between them
@@ -371,32 +375,44 @@ for {set c 0} {$c <= $nrows} {incr c} {
 # ------------------------------------------------------------------------------
 # Capacitor array
 # ------------------------------------------------------------------------------
-# Sixteen 28.8 um units in four rows, C1 C2 C2 C1 from the bottom, so that the
-# two capacitors share one centroid. Top plates (TopMetal1) join in the lanes
+# Twenty-four 23.5 um units in four rows of six, C1 C2 C2 C1 from the bottom.
+# In each C2 row the two middle units are C2b and the outer four C2a, so that
+# C1, C2a and C2b share one centroid. Top plates (TopMetal1) join in the lanes
 # between rows: out below the first row and above the last, hold between the
 # two C2 rows, and a vssa shield between each C1 row and its C2 neighbour.
-# Bottom plates (Metal5) join in the lanes between columns, we and x in turn.
+# Bottom plates (Metal5) join in the lanes between columns: we in every other
+# lane, x in the two lanes beside the C2a pairs and xb in the middle lane.
 
-set unit_size  28.8
-set plate      30.0
+set unit_size  23.5
+set plate      24.7
 set lane       6.0
 set cap_pitch  [expr {$plate + $lane}]
 set cap_rows   {C1 C2 C2 C1}
-set cap_cols   4
+set cap_cols   6
 set array_w    [expr {$cap_cols * $plate + ($cap_cols + 1) * $lane}]
 set array_h    [expr {4 * $plate + 5 * $lane}]
 set array_x1   [expr {$spine_x0 - 8.0}]
 set array_x0   [expr {$array_x1 - $array_w}]
 set array_y0   [expr {$core_bottom + 10.0}]
+set array_top  [expr {$array_y0 + $array_h}]
 set lane_nets  {out vssa hold vssa out}
+set column_nets {we x we xb we x we}
 # guard 0 keeps the unit a cap_cmim; with a guard ring the kit draws a cap_rfcmim
 set unit_cell  [magic::gencell_makecell sg13g2::cap_cmim w $unit_size l $unit_size guard 0]
 load integrator_core
 
+proc unit_kind {row col} {
+    global cap_rows
+    set which [lindex $cap_rows $row]
+    if {$which eq "C1"} {return C1}
+    if {$col == 2 || $col == 3} {return C2b}
+    return C2a
+}
+
 set n 0
 for {set rr 0} {$rr < 4} {incr rr} {
-    set which [lindex $cap_rows $rr]
     for {set cc 0} {$cc < $cap_cols} {incr cc} {
+        set which [unit_kind $rr $cc]
         set ux [expr {$array_x0 + $lane + $cc * $cap_pitch + $plate / 2.0}]
         set uy [expr {$array_y0 + $lane + $rr * $cap_pitch + $plate / 2.0}]
         getcell $unit_cell child 0 0 parent [snap $ux]um [snap $uy]um
@@ -407,18 +423,19 @@ for {set rr 0} {$rr < 4} {incr rr} {
         set want [expr {$which eq "C1" ? "out" : "hold"}]
         set below [lindex $lane_nets $rr]
         if {$below eq $want} {
-            rect m6 [expr {$ux - 4}] [expr {$uy - $lane / 2.0 - $plate / 2.0}] [expr {$ux + 4}] [expr {$uy - 10}]
+            rect m6 [expr {$ux - 4}] [expr {$uy - $lane / 2.0 - $plate / 2.0}] [expr {$ux + 4}] [expr {$uy - 8}]
         } else {
-            rect m6 [expr {$ux - 4}] [expr {$uy + 10}] [expr {$ux + 4}] [expr {$uy + $plate / 2.0 + $lane / 2.0}]
+            rect m6 [expr {$ux - 4}] [expr {$uy + 8}] [expr {$ux + 4}] [expr {$uy + $plate / 2.0 + $lane / 2.0}]
         }
 
-        # bottom plate to its lane, we or x
-        set want [expr {$which eq "C1" ? "we" : "x"}]
-        set left [expr {$cc % 2 == 0 ? "we" : "x"}]
-        if {$left eq $want} {
+        # bottom plate to its lane, we, x or xb
+        set want [dict get {C1 we C2a x C2b xb} $which]
+        if {[lindex $column_nets $cc] eq $want} {
             rect m5 [expr {$ux - $plate / 2.0 - $lane / 2.0}] [expr {$uy - 3}] [expr {$ux - $plate / 2.0 + 0.5}] [expr {$uy + 3}]
-        } else {
+        } elseif {[lindex $column_nets [expr {$cc + 1}]] eq $want} {
             rect m5 [expr {$ux + $plate / 2.0 - 0.5}] [expr {$uy - 3}] [expr {$ux + $plate / 2.0 + $lane / 2.0}] [expr {$uy + 3}]
+        } else {
+            error "unit $which in column $cc has no $want lane beside it"
         }
     }
 }
@@ -448,18 +465,28 @@ set y_hi [expr {$array_y0 + $lane / 2.0 + 4 * $cap_pitch + 1.0}]
 rect m6 [expr {$array_x0 - 4.0}] $y_lo [expr {$array_x0 - 2.0}] $y_hi
 
 # lanes between columns, Metal5
+# we leaves at the bottom, x at the top. xb's lane lies between the two x
+# lanes, so it stops short of the x bar and drops to a Metal4 bar, which
+# reaches the xb trunk, the first of the spine, under no other trunk.
 set bar_lo [expr {$array_y0 - 2.0}]
-set bar_hi [expr {$array_y0 + $array_h + 2.0}]
+set bar_hi [expr {$array_top + 4.0}]
+set xb_y   [expr {$array_top + 0.8}]
 for {set v 0} {$v <= $cap_cols} {incr v} {
     set lx [expr {$array_x0 + $lane / 2.0 + $v * $cap_pitch}]
-    if {$v % 2 == 0} {
-        rect m5 [expr {$lx - 1.0}] [expr {$bar_lo - 1.0}] [expr {$lx + 1.0}] [expr {$array_y0 + $array_h}]
-    } else {
-        rect m5 [expr {$lx - 1.0}] $array_y0 [expr {$lx + 1.0}] [expr {$bar_hi + 1.0}]
+    switch [lindex $column_nets $v] {
+        we {rect m5 [expr {$lx - 1.0}] [expr {$bar_lo - 1.0}] [expr {$lx + 1.0}] $array_top}
+        x  {rect m5 [expr {$lx - 1.0}] $array_y0 [expr {$lx + 1.0}] [expr {$bar_hi + 1.0}]}
+        xb {
+            rect m5 [expr {$lx - 1.0}] $array_y0 [expr {$lx + 1.0}] [expr {$xb_y + 0.6}]
+            via via4 $lx $xb_y
+            set xb_lane $lx
+        }
     }
 }
+set x_lane [expr {$array_x0 + $lane / 2.0 + $cap_pitch}]
 rect m5 [expr {$array_x0 + $lane / 2.0 - 1.0}] [expr {$bar_lo - 1.0}] [expr {$trunk_x(we) + 0.6}] [expr {$bar_lo + 1.0}]
-rect m5 [expr {$array_x0 + $lane / 2.0 + $cap_pitch - 1.0}] [expr {$bar_hi - 1.0}] [expr {$trunk_x(x) + 0.6}] [expr {$bar_hi + 1.0}]
+rect m5 [expr {$x_lane - 1.0}] [expr {$bar_hi - 1.0}] [expr {$trunk_x(x) + 0.6}] [expr {$bar_hi + 1.0}]
+rect m4 [expr {$xb_lane - 0.6}] [expr {$xb_y - 0.6}] [expr {$trunk_x(xb) + $trunk_half}] [expr {$xb_y + 0.6}]
 via via4 $trunk_x(we) $bar_lo
 via via4 $trunk_x(x) $bar_hi
 

@@ -19,6 +19,9 @@ Xf3     x    vref f3_gp f3_gn vdda vssa switch_reref
 Xf4     hold vref f4_gp f4_gn vdda vssa switch_reref
 
 * C2b's plate, joined to x except while it is shifted to vssa
+* F5 lies in series with C2b while integrating. Its 1.1 kohm at slow_cold
+* costs about 0.6 mV of held value at 10 uA, a gain error of 0.06 %. A wider
+* F5 would halve that, but the figure is far inside the held-error limit.
 Xf5     x    xb   f5_gp f5_gn vdda vssa switch_reref
 Xf6     xb   f6_gn vssa switch_shift
 

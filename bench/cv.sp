@@ -2,14 +2,16 @@ voltammetry mode on range 1: zero, half scale both ways and over-range
 * ------------------------------------------------------------------------------
 * cv.sp  offset-binary conversions, transfer and over-range in CV mode
 * ------------------------------------------------------------------------------
-* Range 1 is strapped with cv_mode high from reset. Reset ends at 1 us, and
-* conversion k integrates from 2.625 + 4.5k us, so its re-reference cycle 2
-* starts at 5.375 + 4.5k us and its release at 5.875 + 4.5k us. Conversions
-* 0 to 2 run at zero current, 3 to 5 at +1/2 and 6 to 8 at -1/2 of the half
-* scale, each level switched in a release. Four over-range cases follow,
-* each from a reset pulse of 1 us, 18 us apart from 42 us: +7.5 and -7.5 uA
-* (just past the span, 1.5 times its 5 uA), then +12.5 and -12.5 uA (far
-* past it). Each case holds one flagged conversion and its extended reset.
+* Range 1 is strapped. Reset ends at 1 us, and conversion k integrates from
+* 2.625 + 4.5k us, so its re-reference cycle 3 starts at 5.625 + 4.5k us and
+* its release at 5.875 + 4.5k us. cv_mode rises after conversion 0 has
+* started, so conversion 0 is a normal one and CV mode holds from conversion
+* 1. Conversions 0 to 3 run at zero current, 4 to 6 at +1/2 and 7 to 9 at
+* -1/2 of the half scale, each level switched in a release. Four over-range
+* cases follow, each from a reset pulse of 1 us, 18 us apart from 46.5 us:
+* +7.5 and -7.5 uA (just past the span, 1.5 times its 5 uA), then +12.5 and
+* -12.5 uA (far past it). Each case holds one flagged conversion and its
+* extended reset.
 .param cdl=1n
 .include environment.inc
 .include logic.inc
@@ -21,26 +23,28 @@ Xcell  we dl ref0 randles cdl={cdl}
 Cadc   hold adc 0.5p
 
 * ADC plate
-* One step of 1 V while conversion 1 holds C2b's plate on vssa measures the
-* hold's whole capacitance, which sets the zero.
-Vadc   adc 0 pwl(0 0 9.905u 0 9.908u 1)
+* The far plate of the ADC's load steps by 0.5 V in re-reference cycle 3 of
+* conversion 0 (hold near vref) and again in that of conversion 1 (hold
+* shifted), which gives the hold's whole capacitance at both ends of the shift
+* and so the zero.
+Vadc   adc 0 pwl(0 0 5.685u 0 5.688u 0.5 10.185u 0.5 10.188u 1)
 
 * cell current, each step inside a release or a reset
 .param half=2.45u
-Icell  ref0 dlm pwl(0 0 14.9u 0 14.91u {half} 28.4u {half} 28.41u {-half}
-+                   42.2u {-half} 42.21u 0 42.5u 0 42.51u 7.5u
-+                   60.2u 7.5u 60.21u 0 60.5u 0 60.51u -7.5u
-+                   78.2u -7.5u 78.21u 0 78.5u 0 78.51u 12.5u
-+                   96.2u 12.5u 96.21u 0 96.5u 0 96.51u -12.5u)
+Icell  ref0 dlm pwl(0 0 19.4u 0 19.41u {half} 32.9u {half} 32.91u {-half}
++                   46.7u {-half} 46.71u 0 47u 0 47.01u 7.5u
++                   64.7u 7.5u 64.71u 0 65u 0 65.01u -7.5u
++                   82.7u -7.5u 82.71u 0 83u 0 83.01u 12.5u
++                   100.7u 12.5u 100.71u 0 101u 0 101.01u -12.5u)
 Vicell dlm dl 0
 
 * logic inputs
-Vrst   rst_n      0 pwl(0 0 1u 0 1.001u {vddd} 42u {vddd} 42.001u 0 43u 0 43.001u {vddd}
-+                       60u {vddd} 60.001u 0 61u 0 61.001u {vddd}
-+                       78u {vddd} 78.001u 0 79u 0 79.001u {vddd}
-+                       96u {vddd} 96.001u 0 97u 0 97.001u {vddd})
+Vrst   rst_n      0 pwl(0 0 1u 0 1.001u {vddd} 46.5u {vddd} 46.501u 0 47.5u 0 47.501u {vddd}
++                       64.5u {vddd} 64.501u 0 65.5u 0 65.501u {vddd}
++                       82.5u {vddd} 82.501u 0 83.5u 0 83.501u {vddd}
++                       100.5u {vddd} 100.501u 0 101.5u 0 101.501u {vddd})
 Vauto  auto_range 0 0
-Vcv    cv_mode    0 {vddd}
+Vcv    cv_mode    0 pwl(0 0 3u 0 3.003u {vddd})
 Vstr1  strap1     0 0
 Vstr0  strap0     0 0
 
@@ -57,11 +61,11 @@ Vmeas3 c2b 0 0
 * The pair has no reset. On silicon it powers up either way and the first
 * strobe sets it, because the logic reads no decision before it strobes.
 .ic v(xdut.xcmp.q)=0 v(xdut.xcmp.qn)={vdd}
-.tran 1n 114u 0 20n
+.tran 1n 118.5u 0 20n
 
 * waveforms for the post step
 .save v(hold) v(hold_valid) v(range1) v(range0) v(cv) v(overrange) v(reversed) v(search_done)
-.save i(vicell) v(vddd) v(rst_n) v(we) v(ref0) v(vref) v(dl) v(f6) v(adc)
+.save i(vicell) v(vddd) v(rst_n) v(we) v(ref0) v(vref) v(dl) v(f3_n) v(f4_n) v(f6) v(adc)
 .save v(xdut.xint.f1_gn) v(xdut.xint.f2_gn)
 .save i(vmeas1) v(c1) i(vmeas2) v(c2) i(vmeas3)
 
@@ -82,6 +86,8 @@ let we = v(we)
 let ref = v(ref0)
 let vref = v(vref)
 let dl = v(dl)
+let f3n = v(f3_n)
+let f4n = v(f4_n)
 let f6 = v(f6)
 let adc = v(adc)
 let f1gn = v(xdut.xint.f1_gn)
@@ -93,7 +99,7 @@ let c2 = v(c2)
 let ic2b = i(vmeas3)
 set wr_singlescale
 set wr_vecnames
-wrdata cv.txt hold hold_valid range1 range0 cv overrange reversed search_done icell vddd rst_n we ref vref dl f6 adc f1gn f2gn ic1 c1 ic2 c2 ic2b
+wrdata cv.txt hold hold_valid range1 range0 cv overrange reversed search_done icell vddd rst_n we ref vref dl f3n f4n f6 adc f1gn f2gn ic1 c1 ic2 c2 ic2b
 .endc
 
 .end

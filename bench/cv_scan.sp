@@ -20,8 +20,8 @@ Xdut   vdda 0 vddd vref ibias we hold f1_n f2 f3_n f4_n f5_n f6 sel2 sel1 sel0 s
 Xcell  we dl ref0 randles cdl={cdl}
 Cadc   hold adc 0.5p
 
-* ADC plate, stepped once in conversion 1 for the hold's capacitance
-Vadc   adc 0 pwl(0 0 9.905u 0 9.908u 1)
+* ADC plate, stepped by 0.5 V once in conversion 1 for the hold's capacitance
+Vadc   adc 0 pwl(0 0 10.185u 0 10.188u 0.5)
 
 * sweep of E about E0, and the source from 0.5 us
 .param ilim=4.43u
@@ -54,7 +54,7 @@ Vmeas3 c2b 0 0
 
 * waveforms for the post step
 .save v(hold) v(hold_valid) v(range1) v(range0) v(cv) v(overrange)
-.save i(vicell) v(vddd) v(rst_n) v(we) v(ref0) v(vref) v(dl) v(f6) v(adc) v(potential)
+.save i(vicell) v(vddd) v(rst_n) v(we) v(ref0) v(vref) v(dl) v(f3_n) v(f4_n) v(f6) v(adc) v(potential)
 .save v(xdut.xint.f1_gn) v(xdut.xint.f2_gn)
 .save i(vmeas1) v(c1) i(vmeas2) v(c2) i(vmeas3)
 
@@ -73,6 +73,8 @@ let we = v(we)
 let ref = v(ref0)
 let vref = v(vref)
 let dl = v(dl)
+let f3n = v(f3_n)
+let f4n = v(f4_n)
 let f6 = v(f6)
 let adc = v(adc)
 let potential = v(potential)
@@ -85,7 +87,7 @@ let c2 = v(c2)
 let ic2b = i(vmeas3)
 set wr_singlescale
 set wr_vecnames
-wrdata cv_scan.txt hold hold_valid range1 range0 cv overrange icell vddd rst_n we ref vref dl f6 adc potential f1gn f2gn ic1 c1 ic2 c2 ic2b
+wrdata cv_scan.txt hold hold_valid range1 range0 cv overrange icell vddd rst_n we ref vref dl f3n f4n f6 adc potential f1gn f2gn ic1 c1 ic2 c2 ic2b
 .endc
 
 .end

@@ -23,6 +23,7 @@ C1_PLATES = ({"out", "we"},)
 C2_PLATES = ({"hold", "x"}, {"hold", "xb"})
 C2B_PLATES = ({"hold", "xb"},)
 LEVEL_TOLERANCE = 1e-3              # a current level holds within this share of its value
+PLATE_STEP = 0.5                    # each step of the ADC load's far plate, V
 STEP_SETTLE = 100e-9                # hold read this long after the ADC plate's step
 
 
@@ -70,29 +71,48 @@ def status(table, name, time):
 # ------------------------------------------------------------------------------
 
 def hold_capacitance(table, c_adc=C_ADC):
-    """Total capacitance on hold while it is isolated, from the step of the ADC load's plate.
+    """Whole capacitance on hold while it is isolated, from steps of the ADC load's far plate.
 
-    The deck steps the far plate of the ADC's 0.5 pF once, while F6 holds
-    C2b's plate on vssa and F3 holds x on vref, so that hold moves by
-    c_adc*dV/C. The step must lie inside that phase, from 20 ns before it
-    until hold is read after it."""
+    The deck steps the plate by 0.5 V at a time, and each step moves hold by
+    c_adc*dV/C. It must fall where F3 holds x on
+    vref and F4 is open, from 20 ns before it until hold is read after it.
+    The hold's capacitance is not linear, so a deck may step once at each
+    end of C2b's shift, one step without the shift and one with it, and the
+    mean of the two then serves the shift as a whole (the trapezoid rule).
+    A deck that steps once, with the shift, uses that one."""
     times, plate = scale(table), column(table, "adc")
-    steps = crossings(times, plate, (max(plate) + min(plate)) / 2, "rise")
-    if len(steps) != 1:
-        raise MeasureError(f"{len(steps)} steps of the ADC plate, the deck gives one")
-    step = steps[0]
-    before, after = step - 20e-9, step + STEP_SETTLE
-    shifted = [time for time in crossings(times, column(table, "f6"), max(column(table, "vddd")) / 2, "rise")
-               if time < before]
-    if not shifted or any(time < after for time in
-                          crossings(times, column(table, "f6"), max(column(table, "vddd")) / 2, "fall",
-                                    shifted[-1])):
-        raise MeasureError(f"the ADC plate steps at {step:.4g} s, outside a re-reference with C2b shifted")
-    rise = value_at(times, plate, after) - value_at(times, plate, before)
-    moved = value_at(times, column(table, "hold"), after) - value_at(times, column(table, "hold"), before)
-    if not moved > 0 or not rise > 0:
-        raise MeasureError(f"hold moved {moved * 1e3:.3f} mV for a plate step of {rise:.3f} V")
-    return c_adc * rise / moved
+    logic = max(column(table, "vddd")) / 2
+    steps = []
+    level = PLATE_STEP / 2
+    while level < max(plate):
+        steps += crossings(times, plate, level, "rise")
+        level += PLATE_STEP
+    steps.sort()
+    if not 1 <= len(steps) <= 2:
+        raise MeasureError(f"{len(steps)} steps of the ADC plate, the deck gives one or two")
+
+    def steady(name, high, start, stop):
+        values = [value for time, value in zip(times, column(table, name)) if start <= time <= stop]
+        return bool(values) and all((value > logic) == high for value in values)
+
+    found = {}
+    for step in steps:
+        before, after = step - 20e-9, step + STEP_SETTLE
+        if not (steady("f3_n", False, before, after) and steady("f4_n", True, before, after)):
+            raise MeasureError(f"the ADC plate steps at {step:.4g} s, where hold is not isolated with x on vref")
+        shifted = steady("f6", True, before, after)
+        if not shifted and not steady("f6", False, before, after):
+            raise MeasureError(f"F6 switches during the ADC plate's step at {step:.4g} s")
+        if shifted in found:
+            raise MeasureError("two steps of the ADC plate on the same side of the shift")
+        rise = value_at(times, plate, after) - value_at(times, plate, before)
+        moved = value_at(times, column(table, "hold"), after) - value_at(times, column(table, "hold"), before)
+        if not moved > 0 or not rise > 0:
+            raise MeasureError(f"hold moved {moved * 1e3:.3f} mV for a plate step of {rise:.3f} V")
+        found[shifted] = c_adc * rise / moved
+    if True not in found:
+        raise MeasureError("no step of the ADC plate with C2b shifted")
+    return sum(found.values()) / len(found)
 
 
 def capacitors(table, netlist):
@@ -154,15 +174,16 @@ def levels(rows):
 def cv_steps(table, netlist, cases=5, judged=2):
     """Zero, transfer and over-range figures of the cv deck.
 
-    The first case converts at zero current, then at +1/2 and at -1/2 of the
-    half scale, each level for at least three conversions, and the third of
-    each is judged. The four cases after it each hold one over-range current
+    The first case converts in CV mode at zero current, then at +1/2 and at
+    -1/2 of the half scale, each level for at least three conversions, and
+    the third of each is judged. Normal conversions before CV mode takes
+    effect are left out. The four cases after it each hold one over-range current
     from the release of reset: every conversion in them must be flagged, and
     the double layer's peak |v(dl) - vref| is taken over them."""
     rows, caps, c_hold = ideal_holds(table, netlist)
     windows = case_windows(table, cases)
     first_start, first_end = windows[0]
-    runs = [run for run in levels([row for row in rows if first_start < row["start"] < first_end])]
+    runs = levels([row for row in rows if first_start < row["start"] < first_end and row["cv"]])
     if len(runs) != 3:
         raise MeasureError(f"{len(runs)} current levels in the first case, the deck gives three")
     judged_rows = []

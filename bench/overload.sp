@@ -5,8 +5,10 @@ lasting overload on range 1, then a small reversed current in a search
 * Range 1 is strapped and 20 uA flows from 0.5 us. Every integration ends
 * below the low tap, the last check of range 1 trips, and each over-range
 * adds 48 cycles of reset, so flagged conversions start every 16.5 us from
-* 2.63 us. The current drops to 5 uA at 29 us, inside the second one's
-* extended reset, and the next conversion, from 35.6 us, is judged. A reset
+* 2.63 us. The current drops to 5 uA at 20.5 us, while the second one
+* integrates, which still leaves that one past the low tap at its last check.
+* Its extended reset then lets the double layer settle, and the next
+* conversion, from 35.6 us, is judged. A reset
 * pulse from 40 us starts the second case: the search at -250 nA, which holds
 * as small on range 1 (25 mV above vref) and trips the high tap on range 2
 * after 8 to 11 us. The search then ends on range 1 with its first hold near
@@ -22,7 +24,7 @@ Xcell  we dl ref0 randles cdl={cdl}
 Cadc   hold 0 0.5p
 
 * cell current, each step inside a reset
-Icell  ref0 dlm pwl(0 0 0.5u 0 0.51u 20u 29u 20u 29.01u 5u 40.2u 5u 40.21u 0 40.5u 0 40.51u -250n)
+Icell  ref0 dlm pwl(0 0 0.5u 0 0.51u 20u 20.5u 20u 20.51u 5u 40.2u 5u 40.21u 0 40.5u 0 40.51u -250n)
 Vicell dlm dl 0
 
 * logic inputs

@@ -38,7 +38,8 @@ class Channel:
         self.conversions = []
         self.current = []               # (from, amps)
         self.resets = [(0.0, 1 * US)]   # (fall, rise) of rst_n
-        self.adc_step = None
+        self.adc_steps = []             # times of 0.5 V steps of the ADC plate
+        self.c_normal = C_HOLD          # hold's capacitance without the shift
         self.layer = []                 # (from, to, volts above ref)
         self.search_done = []           # (from, to)
         self.reversed = []
@@ -62,16 +63,22 @@ class Channel:
         if name == "f6":
             return VDDD if any(c["cv"] and not c["overrange"] and c["stop"] + 500 * NS <= time < c["stop"] + 1250 * NS
                                for c in self.conversions) else 0.0
+        if name == "f3_n":
+            return 0.0 if any(c["stop"] + 250 * NS <= time < c["stop"] + 1750 * NS
+                              for c in self.conversions) else VDDD
+        if name == "f4_n":
+            return 0.0 if any(c["stop"] + 1250 * NS <= time < c["stop"] + 1750 * NS
+                              for c in self.conversions) else VDDD
         if name == "hold":
             for c in self.conversions:
                 if c["stop"] + 500 * NS <= time < c["stop"] + 1500 * NS:
-                    moved = 0.0
-                    if self.adc_step is not None and c["stop"] + 500 * NS <= self.adc_step <= time:
-                        moved = 0.5 * PF / C_HOLD
+                    total = C_HOLD if c["cv"] else self.c_normal
+                    moved = sum(0.5 * 0.5 * PF / total for step in self.adc_steps
+                                if c["stop"] + 500 * NS <= step <= time)
                     return c["held"] + moved
             return VREF
         if name == "adc":
-            return 1.0 if self.adc_step is not None and time >= self.adc_step else 0.0
+            return 0.5 * sum(time >= step for step in self.adc_steps)
         if name in ("cv", "overrange"):
             return VDDD if last and last[name] else 0.0
         if name in ("range1", "range0"):
@@ -109,7 +116,8 @@ class Channel:
 
 
 CV_COLUMNS = ("hold", "hold_valid", "range1", "range0", "cv", "overrange", "icell", "vddd", "rst_n",
-              "we", "ref", "vref", "dl", "f6", "adc", "f1gn", "f2gn", "ic1", "c1", "ic2", "c2", "ic2b")
+              "we", "ref", "vref", "dl", "f3_n", "f4_n", "f6", "adc", "f1gn", "f2gn", "ic1", "c1", "ic2", "c2",
+              "ic2b")
 ZERO = VREF * (1 - C2B / C_HOLD)
 SCHEMATIC = "* no extraction\n.subckt integrator_core a b\n.ends integrator_core\n"
 
@@ -126,21 +134,22 @@ def ideal(current, zero=ZERO):
 
 
 def cv_record(zero_error=0.0, positive_error=0.0, negative_error=0.0, flagged=(True, True, True, True),
-              layer=0.02, half=2.45e-6, adc_at=None):
-    """The cv deck's pattern: three levels of three conversions, then four over-range cases."""
+              layer=0.02, half=2.45e-6, steps=None, c_normal=C_HOLD):
+    """The cv deck's pattern: a normal conversion, three CV levels of three conversions, then four over-range cases."""
     channel = Channel(160 * US)
-    starts = [2.6 * US + 4.5 * US * index for index in range(9)]
-    channel.current = [(0.0, 0.0), (starts[3] - 1 * US, half), (starts[6] - 1 * US, -half),
-                       (41 * US, 0.0)]
+    channel.c_normal = c_normal
+    starts = [2.6 * US + 4.5 * US * index for index in range(10)]
+    channel.current = [(0.0, 0.0), (starts[4] - 1 * US, half), (starts[7] - 1 * US, -half),
+                       (45.5 * US, 0.0)]
     for index, start in enumerate(starts):
-        current = 0.0 if index < 3 else half if index < 6 else -half
-        error = zero_error if index < 3 else positive_error if index < 6 else negative_error
-        channel.convert(start, ideal(current) + error)
-    channel.adc_step = adc_at if adc_at is not None else starts[1] + 2 * US + 800 * NS
+        current = 0.0 if index < 4 else half if index < 7 else -half
+        error = zero_error if index < 4 else positive_error if index < 7 else negative_error
+        channel.convert(start, ideal(current) + error, cv=index > 0)
+    channel.adc_steps = steps if steps is not None else [start + 2 * US + 1060 * NS for start in starts[:2]]
     for case, amps in enumerate((7.5e-6, -7.5e-6, 12.5e-6, -12.5e-6)):
-        base = 42 * US + 29 * US * case
+        base = 46 * US + 28 * US * case
         channel.resets.append((base, base + 1 * US))
-        channel.current += [(base + 0.5 * US, amps), (base + 28 * US, 0.0)]
+        channel.current += [(base + 0.5 * US, amps), (base + 27 * US, 0.0)]
         for start in (base + 2.6 * US, base + 15 * US):
             channel.convert(start, VREF - 0.6, overrange=flagged[case], window=1.5 * US)
         channel.layer.append((base + 2 * US, base + 3 * US, layer if case == 2 else layer / 2))
@@ -192,12 +201,25 @@ class ZeroTest(unittest.TestCase):
         table = cv_record()
         self.assertAlmostEqual(measure_cv.hold_capacitance(table) / PF, C_HOLD / PF, places=3)
 
+    def test_mean_of_the_two_ends(self):
+        table = cv_record(c_normal=C_HOLD + 0.4 * PF)
+        self.assertAlmostEqual(measure_cv.hold_capacitance(table) / PF, C_HOLD / PF + 0.2, places=3)
+
     def test_half_the_plate_is_twice_the_capacitance(self):
         table = cv_record()
         self.assertAlmostEqual(measure_cv.hold_capacitance(table, c_adc=1e-12) / PF, 2 * C_HOLD / PF, places=3)
 
-    def test_step_outside_the_shift_fails(self):
-        table = cv_record(adc_at=20 * US)
+    def test_one_step_with_the_shift_serves(self):
+        table = cv_record(steps=[2.6 * US + 4.5 * US + 2 * US + 1060 * NS])
+        self.assertAlmostEqual(measure_cv.hold_capacitance(table) / PF, C_HOLD / PF, places=3)
+
+    def test_step_without_the_shift_alone_fails(self):
+        table = cv_record(steps=[2.6 * US + 2 * US + 1060 * NS])
+        with self.assertRaises(MeasureError):
+            measure_cv.hold_capacitance(table)
+
+    def test_step_outside_re_reference_fails(self):
+        table = cv_record(steps=[20 * US, 2.6 * US + 4.5 * US + 2 * US + 1060 * NS])
         with self.assertRaises(MeasureError):
             measure_cv.hold_capacitance(table)
 
@@ -285,7 +307,7 @@ def scan_record(bow=0.0, worst=None, errors=None):
         if errors and index in errors:
             held += errors[index]
         channel.convert(start, held)
-    channel.adc_step = 2.6 * US + 4 * US + 2 * US + 800 * NS
+    channel.adc_steps = [2.6 * US + 4 * US + 2 * US + 1060 * NS]
     return channel.table(CV_COLUMNS)
 
 

@@ -14,7 +14,7 @@ Xota  vdda 0 vref buffer buffer ibias ota
 * 20 dB of loop gain at 6 GHz, and the run at ff, 70 C, 3.0 V stopped with a
 * time step too small at a strobe.
 Cbuf  buffer 0 10p
-Xcmp  vdda 0 vddd vref ibias in 0 sel1 sel0 strobe decision absent comparator
+Xcmp  vdda 0 vddd vref ibias in sel2 sel1 sel0 strobe decision absent comparator
 Xdet  absent vdda 0 vddd vddd_detect
 
 * The NOR pair has no reset. On silicon it powers up either way and the first
@@ -42,7 +42,9 @@ Rin   ins in 1k
 Chold in 0 10.75p
 Cdec  decision 0 20f
 
-* taps thr, low from cycle 47, high from cycle 54, changed where a strobe falls
+* taps thr, low from cycle 47, high from cycle 54, changed where a strobe falls;
+* sel2 low throughout
+Vsel2 sel2 0 0
 Vsel1 sel1s 0 pwl(0 0 {54*tc} 0 {54*tc+3n} {vddd})
 Vsel0 sel0s 0 pwl(0 0 {47*tc} 0 {47*tc+3n} {vddd} {54*tc} {vddd} {54*tc+3n} 0)
 Rsel1 sel1s sel1 2k
@@ -68,7 +70,7 @@ Vstep step 0 pwl(0 0 {tc/2} 0 {tc/2+0.5n} 1 {tc/2+1n} 0 {tc/2+1.5n} 1 {tc/2+2n} 
 .tran 1n {61*tc+20n} 0 20n
 
 * waveforms for the post step
-.save v(in) v(strobe) v(decision) v(vddd) v(ref0) v(sel1) v(sel0)
+.save v(in) v(strobe) v(decision) v(vddd) v(ref0) v(sel2) v(sel1) v(sel0)
 
 .control
 run
@@ -77,11 +79,12 @@ let strobe = v(strobe)
 let decision = v(decision)
 let vddd = v(vddd)
 let ref = v(ref0)
+let sel2 = v(sel2)
 let sel1 = v(sel1)
 let sel0 = v(sel0)
 set wr_singlescale
 set wr_vecnames
-wrdata comparator.txt in strobe decision vddd ref sel1 sel0
+wrdata comparator.txt in strobe decision vddd ref sel2 sel1 sel0
 .endc
 
 .end

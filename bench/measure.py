@@ -271,33 +271,53 @@ def offset(table, judged=1):
 # Comparator
 # ------------------------------------------------------------------------------
 
-def trip(table):
-    """Trip points of the thr, low and high taps from slow ramps of the input.
+TAPS = {(0, 0, 0): "thr", (0, 1, 1): "thr", (0, 0, 1): "low", (0, 1, 0): "high",
+        (1, 0, 0): "thr", (1, 1, 1): "thr", (1, 0, 1): "cv_low", (1, 1, 0): "cv_high"}
 
-    The input and the tap word (sel1, sel0) are read at each strobe's rising
-    edge, and the decision just before the strobe falls, where the logic
-    samples it. A high decision means the input lies above the tap. Each tap's
-    trip point lies midway between the highest input decided low and the
-    lowest input decided high, and is given less vref in mV."""
-    taps = {(0, 0): "thr", (1, 1): "thr", (0, 1): "low", (1, 0): "high"}
+
+def strobed(table):
+    """Each strobe's tap, input and decision, with the time the decision took.
+
+    The input and the tap word (sel2, sel1, sel0) are read at each strobe's
+    rising edge, and the decision just before the strobe falls, where the logic
+    samples it. A high decision means the input lies above the tap. The time is
+    that of the decision's first crossing after the rising edge, where it
+    changes, and None where it keeps its level up to the next strobe."""
     times = scale(table)
     rises = edges_of(table, "strobe", "rise")
     falls = edges_of(table, "strobe", "fall")
     inputs, decisions = column(table, "in"), column(table, "decision")
-    words = column(table, "sel1"), column(table, "sel0")
+    words = column(table, "sel2"), column(table, "sel1"), column(table, "sel0")
     level = max(column(table, "vddd")) / 2
-    below = {name: [] for name in ("thr", "low", "high")}
-    above = {name: [] for name in ("thr", "low", "high")}
-    for rise in rises:
+    changes = crossings(times, decisions, level, "rise") + crossings(times, decisions, level, "fall")
+    found = []
+    for rise, later in zip(rises, rises[1:] + [math.inf]):
         fall = next((time for time in falls if time > rise), None)
         if fall is None:
             break
-        tap = taps[tuple(int(value_at(times, bit, rise) > level) for bit in words)]
-        given = value_at(times, inputs, rise)
-        (above if value_at(times, decisions, fall - SETTLE) > level else below)[tap].append(given)
+        tap = TAPS[tuple(int(value_at(times, bit, rise) > level) for bit in words)]
+        above = value_at(times, decisions, fall - SETTLE) > level
+        delay = min((time - rise for time in changes if rise < time < later), default=None)
+        found.append((tap, value_at(times, inputs, rise), above, delay))
+    if not found:
+        raise MeasureError("no complete strobe in the record")
+    return found
+
+
+def tap_points(table, names):
+    """Trip points of the named taps less vref, in volts, and the worst decision time.
+
+    Each tap's trip point lies midway between the highest input decided low and
+    the lowest input decided high."""
+    found = strobed(table)
+    below = {name: [] for name in names}
+    above = {name: [] for name in names}
+    for tap, given, high, _ in found:
+        if tap in names:
+            (above if high else below)[tap].append(given)
 
     points = {}
-    for tap in below:
+    for tap in names:
         if not below[tap] or not above[tap]:
             raise MeasureError(f"the decision on the {tap} tap never changed over "
                                f"{len(below[tap]) + len(above[tap])} strobes")
@@ -307,11 +327,28 @@ def trip(table):
                                "does not follow the input's sign")
         points[tap] = (max(below[tap]) + min(above[tap])) / 2
 
-    reference = value_at(times, column(table, "ref"), rises[0])
-    threshold = (points["thr"] - reference) * 1e3
+    delays = [delay for _, _, _, delay in found if delay is not None]
+    if not delays:
+        raise MeasureError("the decision never changed after a strobe")
+    reference = value_at(scale(table), column(table, "ref"), edges_of(table, "strobe", "rise")[0])
+    points = {tap: point - reference for tap, point in points.items()}
+    return points, {tap: (min(above[tap]) - max(below[tap])) for tap in names}, max(delays)
+
+
+def trip(table):
+    """Trip points of the thr, low and high taps from slow ramps of the input, in mV less vref."""
+    points, brackets, delay = tap_points(table, ("thr", "low", "high"))
+    threshold = points["thr"] * 1e3
     return {"threshold_mv": threshold, "offset_mv": threshold + 100,
-            "low_mv": (points["low"] - reference) * 1e3, "high_mv": (points["high"] - reference) * 1e3,
-            "bracket_mv": (min(above["thr"]) - max(below["thr"])) * 1e3}
+            "low_mv": points["low"] * 1e3, "high_mv": points["high"] * 1e3,
+            "bracket_mv": brackets["thr"] * 1e3, "decision_ns": delay * 1e9}
+
+
+def cv_trip(table):
+    """Trip points of the cv_low and cv_high taps, in mV less vref."""
+    points, brackets, delay = tap_points(table, ("cv_low", "cv_high"))
+    return {"cv_low_mv": points["cv_low"] * 1e3, "cv_high_mv": points["cv_high"] * 1e3,
+            "cv_bracket_mv": max(brackets.values()) * 1e3, "decision_ns": delay * 1e9}
 
 
 # ------------------------------------------------------------------------------
@@ -363,6 +400,22 @@ def loop(folder):
                     if phase == "integrate":
                         missed.append(abs(out - float(level)) * 1e3)
     return {"pm_10n_deg": min(tenfold), "pm_worst_deg": min(margins), "op_miss_mv": max(missed)}
+
+
+TAP_GAIN = 45 / 33                  # cv_high over vref
+TAP_LIMIT = 30e-3                   # cv_high further from its ratio marks a false operating point
+
+
+def tap_amplifier(folder):
+    """Phase margin of the cv_high tap amplifier's loop, with the operating point of its ac run."""
+    point = os.path.join(folder, "tap_amplifier_op.txt")
+    out, vref = operating_point(point, "out"), operating_point(point, "vref")
+    if abs(out - TAP_GAIN * vref) > TAP_LIMIT:
+        raise MeasureError(f"{point}: cv_high at {out:.4f} V, off {TAP_GAIN:.4f} vref, so a false operating point")
+    table = read_table(os.path.join(folder, "tap_amplifier.txt"))
+    margin, crossover = phase_margin(table)
+    return {"pm_deg": margin, "crossover_khz": crossover / 1e3, "dc_gain_db": column(table, "gaindb")[0],
+            "out_mv": (out - vref) * 1e3}
 
 
 def window_weight(frequency, window):
@@ -684,8 +737,9 @@ GUARDED = ("held", "inl", "offset", "power", "ranges", "transfer", "search", "ov
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["held", "inl", "offset", "comparator", "loop", "noise", "power",
-                                          "ranges", "transfer", "search", "overrange", "startup"])
+    parser.add_argument("bench", choices=["held", "inl", "offset", "comparator", "comparator_cv", "tap_amplifier",
+                                          "loop", "noise", "power", "ranges", "transfer", "search", "overrange",
+                                          "startup"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--cdl", type=float, default=1e-9, help="double-layer capacitance of the bench's cell")
     options = parser.parse_args(arguments)
@@ -694,12 +748,16 @@ def main(arguments=None):
     try:
         if options.bench == "loop":
             figures = loop(options.folder)
+        elif options.bench == "tap_amplifier":
+            figures = tap_amplifier(options.folder)
         else:
             table = read_table(path)
             if options.bench == "held":
                 figures = held(table, options.cdl)
             elif options.bench == "comparator":
                 figures = trip(table)
+            elif options.bench == "comparator_cv":
+                figures = cv_trip(table)
             elif options.bench == "ranges":
                 figures = strapped(table, 1, (1, 2, 3, 4), plate_wiring(netlist))
             elif options.bench == "transfer":

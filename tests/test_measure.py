@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # test_measure.py  known answers for the bench measurements
 # ------------------------------------------------------------------------------
+import bisect
 import contextlib
 import io
 import math
@@ -295,34 +296,64 @@ class OffsetTest(unittest.TestCase):
 # Comparator
 # ------------------------------------------------------------------------------
 
-def ramp_record(thr, low=0.4625, high=1.7475, polarity=1, segments=None):
-    """A strobe every cycle over segments of (sel1 sel0, first input, step, strobes, trip point).
+def strobe_record(cycles, polarity=1, delays=None):
+    """A record of the comparator over cycles of (sel2 sel1 sel0, input, trip point, strobed).
 
-    The input steps once a cycle, and the decision follows it from 0.6 of the
-    cycle until the strobe falls at the cycle's end."""
-    if segments is None:
-        segments = [((0, 0), 1.50, 1e-3, 100, thr), ((0, 1), 0.39, 20e-3, 7, low), ((1, 0), 1.69, 20e-3, 7, high)]
-    plan = []
-    for word, start, step, count, point in segments:
-        plan += [(word, start + step * index, point) for index in range(count)]
+    A strobed cycle strobes in its second half. The decision follows the input
+    against the trip point a delay after the strobe rises, by the tap's entry
+    in delays (25 ns for any other), and holds until the next decision. A
+    polarity of -1, for all taps or by tap, inverts the decision."""
+    delays = delays or {}
+    events = [(0.0, 0.0)]
+    for index, (word, given, point, strobed) in enumerate(cycles):
+        if strobed:
+            tap = measure.TAPS[word]
+            sign = polarity.get(tap, 1) if isinstance(polarity, dict) else polarity
+            above = (given > point) == (sign > 0)
+            events.append((index * TC + TC / 2 + delays.get(tap, 25e-9), VDDD if above else 0.0))
+    starts = [time for time, _ in events]
 
     def cycle(time):
-        return plan[min(int(time // TC), len(plan) - 1)]
+        return cycles[min(int(time // TC), len(cycles) - 1)]
 
     def decision(time):
-        _, given, point = cycle(time)
-        above = given > point
-        return VDDD if (above if polarity > 0 else not above) and time % TC > 0.6 * TC else 0.0
+        return events[bisect.bisect_right(starts, time) - 1][1]
 
-    return sampled(len(plan) * TC, 2.5e-9, {
+    # samples fall midway between the edges, so that interpolated edges are exact
+    return sampled(len(cycles) * TC - 2.5e-9, 2.5e-9, {
         "in": lambda t: cycle(t)[1],
-        "strobe": lambda t: VDDD if (t % TC) >= TC / 2 else 0.0,
+        "strobe": lambda t: VDDD if cycle(t)[3] and (t % TC) >= TC / 2 else 0.0,
         "decision": decision,
         "vddd": lambda t: VDDD,
         "ref": lambda t: measure.VREF,
-        "sel1": lambda t: VDDD * cycle(t)[0][0],
-        "sel0": lambda t: VDDD * cycle(t)[0][1],
-    })
+        "sel2": lambda t: VDDD * cycle(t)[0][0],
+        "sel1": lambda t: VDDD * cycle(t)[0][1],
+        "sel0": lambda t: VDDD * cycle(t)[0][2],
+    }, shift=1.25e-9)
+
+
+def ramp_record(thr, low=0.4625, high=1.7475, polarity=1, segments=None, delays=None):
+    """A strobe every cycle over segments of (sel2 sel1 sel0, first input, step, strobes, trip point)."""
+    if segments is None:
+        segments = [((0, 0, 0), 1.50, 1e-3, 100, thr), ((0, 0, 1), 0.39, 20e-3, 7, low),
+                    ((0, 1, 0), 1.69, 20e-3, 7, high)]
+    cycles = []
+    for word, start, step, count, point in segments:
+        cycles += [(word, start + step * index, point, True) for index in range(count)]
+    return strobe_record(cycles, polarity, delays)
+
+
+def cv_record(cv_low, cv_high, count=33, polarity=1, delays=None):
+    """Two cycles on cv_low, then two on cv_high, each strobed in its second cycle.
+
+    The input ramps 5 mV a strobe outward from 0.52 V either side of vref."""
+    cycles = []
+    for index in range(count):
+        low = measure.VREF - 0.52 - 5e-3 * index
+        high = measure.VREF + 0.52 + 5e-3 * index
+        cycles += [((1, 0, 1), low, cv_low, False), ((1, 0, 1), low, cv_low, True),
+                   ((1, 1, 0), high, cv_high, False), ((1, 1, 0), high, cv_high, True)]
+    return strobe_record(cycles, polarity, delays)
 
 
 class TripTest(unittest.TestCase):
@@ -345,9 +376,27 @@ class TripTest(unittest.TestCase):
         self.assertAlmostEqual(figures["high_mv"], 130.0, delta=0.1)
 
     def test_word_11_is_thr(self):
-        segments = [((0, 0), 1.50, 1e-3, 50, 1.5525), ((1, 1), 1.55, 1e-3, 50, 1.5525),
-                    ((0, 1), 0.39, 20e-3, 7, 0.4625), ((1, 0), 1.69, 20e-3, 7, 1.7475)]
+        segments = [((0, 0, 0), 1.50, 1e-3, 50, 1.5525), ((0, 1, 1), 1.55, 1e-3, 50, 1.5525),
+                    ((0, 0, 1), 0.39, 20e-3, 7, 0.4625), ((0, 1, 0), 1.69, 20e-3, 7, 1.7475)]
         self.assertAlmostEqual(measure.trip(ramp_record(0, segments=segments))["threshold_mv"], -97.5, delta=0.1)
+
+    def test_cv_words_00_and_11_are_thr(self):
+        segments = [((1, 0, 0), 1.50, 1e-3, 50, 1.5525), ((1, 1, 1), 1.55, 1e-3, 50, 1.5525),
+                    ((0, 0, 1), 0.39, 20e-3, 7, 0.4625), ((0, 1, 0), 1.69, 20e-3, 7, 1.7475)]
+        self.assertAlmostEqual(measure.trip(ramp_record(0, segments=segments))["threshold_mv"], -97.5, delta=0.1)
+
+    def test_decision_time(self):
+        self.assertAlmostEqual(measure.trip(ramp_record(1.5525))["decision_ns"], 25.0, delta=0.1)
+
+    def test_slowest_decision_in_both_orders(self):
+        figures = measure.trip(ramp_record(1.5525, delays={"thr": 40e-9, "high": 70e-9}))
+        self.assertAlmostEqual(figures["decision_ns"], 70.0, delta=0.1)
+        figures = measure.trip(ramp_record(1.5525, delays={"thr": 70e-9, "high": 40e-9}))
+        self.assertAlmostEqual(figures["decision_ns"], 70.0, delta=0.1)
+
+    def test_late_decision_shows(self):
+        figures = measure.trip(ramp_record(1.5525, delays={"thr": 130e-9}))
+        self.assertGreater(figures["decision_ns"], 125.0)
 
     def test_inverted_decision_fails(self):
         with self.assertRaises(MeasureError):
@@ -356,7 +405,7 @@ class TripTest(unittest.TestCase):
     def test_inverted_low_tap_fails(self):
         table = ramp_record(1.5525)
         for index, time in enumerate(table["time"]):
-            if 100 * TC <= time < 107 * TC and time % TC > 0.6 * TC:
+            if 100 * TC <= time < 107 * TC:
                 table["decision"][index] = VDDD - table["decision"][index]
         with self.assertRaises(MeasureError):
             measure.trip(table)
@@ -366,15 +415,75 @@ class TripTest(unittest.TestCase):
             measure.trip(ramp_record(1.9))
 
     def test_missing_tap_fails(self):
-        segments = [((0, 0), 1.50, 1e-3, 100, 1.5525), ((0, 1), 0.39, 20e-3, 7, 0.4625)]
+        segments = [((0, 0, 0), 1.50, 1e-3, 100, 1.5525), ((0, 0, 1), 0.39, 20e-3, 7, 0.4625)]
         with self.assertRaises(MeasureError):
             measure.trip(ramp_record(0, segments=segments))
 
     def test_missing_word_fails(self):
-        table = ramp_record(1.5525)
-        del table["sel0"]
+        for name in ("sel2", "sel0"):
+            table = ramp_record(1.5525)
+            del table[name]
+            with self.assertRaises(MeasureError):
+                measure.trip(table)
+
+    def test_cv_words_are_not_low_and_high(self):
+        segments = [((0, 0, 0), 1.50, 1e-3, 100, 1.5525), ((1, 0, 1), 0.39, 20e-3, 7, 0.4625),
+                    ((1, 1, 0), 1.69, 20e-3, 7, 1.7475)]
         with self.assertRaises(MeasureError):
-            measure.trip(table)
+            measure.trip(ramp_record(0, segments=segments))
+
+
+class CvTripTest(unittest.TestCase):
+
+    def test_known_taps(self):
+        figures = measure.cv_trip(cv_record(1.0515, 2.2535))
+        self.assertAlmostEqual(figures["cv_low_mv"], -597.5, delta=0.1)
+        self.assertAlmostEqual(figures["cv_high_mv"], 602.5, delta=0.1)
+        self.assertAlmostEqual(figures["cv_bracket_mv"], 5.0, delta=0.01)
+        self.assertAlmostEqual(figures["decision_ns"], 25.0, delta=0.1)
+
+    def test_unequal_taps(self):
+        figures = measure.cv_trip(cv_record(1.0815, 2.3135))
+        self.assertAlmostEqual(figures["cv_low_mv"], -567.5, delta=0.1)
+        self.assertAlmostEqual(figures["cv_high_mv"], 662.5, delta=0.1)
+
+    def test_slowest_decision_in_both_orders(self):
+        figures = measure.cv_trip(cv_record(1.0515, 2.2535, delays={"cv_low": 30e-9, "cv_high": 90e-9}))
+        self.assertAlmostEqual(figures["decision_ns"], 90.0, delta=0.1)
+        figures = measure.cv_trip(cv_record(1.0515, 2.2535, delays={"cv_low": 90e-9, "cv_high": 30e-9}))
+        self.assertAlmostEqual(figures["decision_ns"], 90.0, delta=0.1)
+
+    def test_wrong_sign_fails(self):
+        for polarity in ({"cv_low": -1}, {"cv_high": -1}):
+            with self.assertRaises(MeasureError):
+                measure.cv_trip(cv_record(1.0515, 2.2535, polarity=polarity))
+
+    def test_tap_beyond_the_ramp_fails(self):
+        with self.assertRaises(MeasureError):
+            measure.cv_trip(cv_record(1.0515, 2.40))
+
+    def test_missing_sel2_fails(self):
+        table = cv_record(1.0515, 2.2535)
+        del table["sel2"]
+        with self.assertRaises(MeasureError):
+            measure.cv_trip(table)
+
+    def test_through_command_line(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "comparator_cv.txt", cv_record(1.0515, 2.2535))
+            status, figures = run_main(["comparator_cv", "--folder", folder])
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["cv_low_mv"], -597.5, delta=0.1)
+        self.assertAlmostEqual(figures["cv_high_mv"], 602.5, delta=0.1)
+
+    def test_missing_or_garbled_record_fails_on_the_command_line(self):
+        with tempfile.TemporaryDirectory() as folder:
+            status, figures = run_main(["comparator_cv", "--folder", folder])
+            self.assertEqual((status, figures), (1, {}))
+            with open(os.path.join(folder, "comparator_cv.txt"), "w") as handle:
+                handle.write("time in strobe decision\n0 1.1 0 0\n1e-9 1.1 nan 0\n")
+            status, figures = run_main(["comparator_cv", "--folder", folder])
+            self.assertEqual((status, figures), (1, {}))
 
 
 # ------------------------------------------------------------------------------
@@ -482,6 +591,42 @@ class LoopTest(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(MeasureError):
                 measure.loop(folder)
+
+
+class TapAmplifierTest(unittest.TestCase):
+
+    def figures(self, pole=1e6, out=2.25, vref=1.65, table=True):
+        with tempfile.TemporaryDirectory() as folder:
+            if table:
+                write_table(folder, "tap_amplifier.txt", loop_table(5e5, pole))
+            with open(os.path.join(folder, "tap_amplifier_op.txt"), "w") as handle:
+                handle.write(" vdda out vref\n")
+                handle.write(f" 3.3 {out:.6f} {vref:.6f}\n")
+            return run_main(["tap_amplifier", "--folder", folder])
+
+    def test_known_margin(self):
+        status, figures = self.figures(pole=1e6)
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["pm_deg"], expected_margin(5e5, 1e6), delta=0.5)
+        self.assertAlmostEqual(figures["pm_deg"], 66.5, delta=1.0)
+        self.assertAlmostEqual(figures["out_mv"], 600.0, delta=0.01)
+
+    def test_lower_pole_lower_margin(self):
+        status, figures = self.figures(pole=3e5)
+        self.assertAlmostEqual(figures["pm_deg"], expected_margin(5e5, 3e5), delta=0.5)
+        self.assertLess(figures["pm_deg"], 45)
+
+    def test_output_follows_vref(self):
+        status, figures = self.figures(out=2.2091, vref=1.62)
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["out_mv"], 589.1, delta=0.01)
+
+    def test_railed_output_fails(self):
+        for out in (2.9983, 1.65, 0.0):
+            self.assertEqual(self.figures(out=out), (1, {}))
+
+    def test_missing_loop_fails(self):
+        self.assertEqual(self.figures(table=False), (1, {}))
 
 
 BOLTZMANN = 1.380649e-23

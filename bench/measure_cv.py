@@ -98,7 +98,7 @@ def hold_capacitance(table, c_adc=C_ADC):
     found = {}
     for step in steps:
         before, after = step - 20e-9, step + STEP_SETTLE
-        if not (steady("f3_n", False, before, after) and steady("f4_n", True, before, after)):
+        if not (steady("f3n", False, before, after) and steady("f4n", True, before, after)):
             raise MeasureError(f"the ADC plate steps at {step:.4g} s, where hold is not isolated with x on vref")
         shifted = steady("f6", True, before, after)
         if not shifted and not steady("f6", False, before, after):

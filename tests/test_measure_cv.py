@@ -63,10 +63,10 @@ class Channel:
         if name == "f6":
             return VDDD if any(c["cv"] and not c["overrange"] and c["stop"] + 500 * NS <= time < c["stop"] + 1250 * NS
                                for c in self.conversions) else 0.0
-        if name == "f3_n":
+        if name == "f3n":
             return 0.0 if any(c["stop"] + 250 * NS <= time < c["stop"] + 1750 * NS
                               for c in self.conversions) else VDDD
-        if name == "f4_n":
+        if name == "f4n":
             return 0.0 if any(c["stop"] + 1250 * NS <= time < c["stop"] + 1750 * NS
                               for c in self.conversions) else VDDD
         if name == "hold":
@@ -116,7 +116,7 @@ class Channel:
 
 
 CV_COLUMNS = ("hold", "hold_valid", "range1", "range0", "cv", "overrange", "icell", "vddd", "rst_n",
-              "we", "ref", "vref", "dl", "f3_n", "f4_n", "f6", "adc", "f1gn", "f2gn", "ic1", "c1", "ic2", "c2",
+              "we", "ref", "vref", "dl", "f3n", "f4n", "f6", "adc", "f1gn", "f2gn", "ic1", "c1", "ic2", "c2",
               "ic2b")
 ZERO = VREF * (1 - C2B / C_HOLD)
 SCHEMATIC = "* no extraction\n.subckt integrator_core a b\n.ends integrator_core\n"

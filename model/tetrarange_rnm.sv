@@ -9,7 +9,9 @@ module tetrarange_rnm (
     input  logic       f2,
     input  logic       f3_n,
     input  logic       f4_n,
-    input  logic [1:0] sel,
+    input  logic       f5_n,
+    input  logic       f6,
+    input  logic [2:0] sel,
     input  logic       strobe,
     output logic       decision,
 
@@ -18,6 +20,7 @@ module tetrarange_rnm (
     output real        out,
     output real        we,
     output real        x,
+    output real        xb,
     output real        double_layer
 );
 
@@ -35,14 +38,16 @@ module tetrarange_rnm (
     real out_low  = 0.30;       // OTA output swing, V
     real out_high = 2.80;
     real c1       = 10.070e-12;
-    real c2       = 10.016e-12;
+    real c2       = 10.016e-12; // C2a and C2b together
+    real c2b      = 3.339e-12;  // C2b, on xb
     real c_we     = 0.573e-12;  // node capacitances to ground
     real c_out    = 0.258e-12;
     real c_hold   = 0.754e-12;  // ADC, comparator, wiring and switches
     real c_x      = 0.361e-12;
     real r_f1     = 51.9;       // switch on-resistances, ohm
     real r_f2     = 73.7;
-    real r_f34    = 694.0;
+    real r_f34    = 694.0;      // F3, F4 and F5
+    real r_f6     = 600.0;
     real q_f1_we  = 16.95e-15;  // charge left by an opening switch, C
     real q_f1_out = 14.29e-15;
     real q_f2a    = -1.48e-15;
@@ -52,6 +57,8 @@ module tetrarange_rnm (
     real tap_thr  = 1.550;      // comparator trip points, V
     real tap_low  = 0.450;
     real tap_high = 1.750;
+    real tap_cv_low  = 1.050;
+    real tap_cv_high = 2.250;
     real rs       = 1.0e3;      // Randles cell
     real cdl      = 1.0e-9;
     real rct      = 10.0e6;
@@ -74,6 +81,7 @@ module tetrarange_rnm (
         read_plusarg("out_high", out_high);
         read_plusarg("c1",       c1);
         read_plusarg("c2",       c2);
+        read_plusarg("c2b",      c2b);
         read_plusarg("c_we",     c_we);
         read_plusarg("c_out",    c_out);
         read_plusarg("c_hold",   c_hold);
@@ -81,6 +89,7 @@ module tetrarange_rnm (
         read_plusarg("r_f1",     r_f1);
         read_plusarg("r_f2",     r_f2);
         read_plusarg("r_f34",    r_f34);
+        read_plusarg("r_f6",     r_f6);
         read_plusarg("q_f1_we",  q_f1_we);
         read_plusarg("q_f1_out", q_f1_out);
         read_plusarg("q_f2a",    q_f2a);
@@ -90,6 +99,8 @@ module tetrarange_rnm (
         read_plusarg("tap_thr",  tap_thr);
         read_plusarg("tap_low",  tap_low);
         read_plusarg("tap_high", tap_high);
+        read_plusarg("tap_cv_low",  tap_cv_low);
+        read_plusarg("tap_cv_high", tap_cv_high);
         read_plusarg("rs",       rs);
         read_plusarg("cdl",      cdl);
         read_plusarg("rct",      rct);
@@ -99,19 +110,24 @@ module tetrarange_rnm (
     // ------------------------------------------------------------------------------
     // Switches
     // ------------------------------------------------------------------------------
-    // Only a defined active level opens F1, F3 and F4 or closes F2, so an
-    // unknown control word leaves the channel in reset, as the circuit does.
+    // Only a defined active level opens F1, F3, F4 and F5 or closes F2 and F6,
+    // so an unknown control word leaves the channel in reset, as the circuit
+    // does.
 
     wire f1_closed = f1_n !== 1'b1;
     wire f2_closed = f2 === 1'b1;
     wire f3_closed = f3_n !== 1'b1;
     wire f4_closed = f4_n !== 1'b1;
+    wire f5_closed = f5_n !== 1'b1;
+    wire f6_closed = f6 === 1'b1;
 
     // ------------------------------------------------------------------------------
     // Node equations
     // ------------------------------------------------------------------------------
     // Nodes: the double layer DL behind Rs, the electrode WE (the OTA's inverting
-    // input), C2's electrode plate X, the OTA output OUT and the HOLD. Each step
+    // input), the plates X of C2a and XB of C2b, the OTA output OUT and the HOLD.
+    // XB has no capacitance of its own: it matters only while F5 joins it to X,
+    // and c_x is fitted with the two joined. Each step
     // solves backward Euler, G v = i, with each capacitor as C/dt in parallel with
     // a current from its last voltage. The OTA sinks from OUT
     //     gm (we - vref - offset - (vref - out)/A),
@@ -119,7 +135,7 @@ module tetrarange_rnm (
     // current (the droop) and follows the output by 1/A. At a rail the output
     // is held there, and the electrode is no longer regulated.
 
-    localparam int DL = 0, WE = 1, X = 2, OUT = 3, HOLD = 4, NODES = 5;
+    localparam int DL = 0, WE = 1, X = 2, XB = 3, OUT = 4, HOLD = 5, NODES = 6;
 
     real v      [0:NODES-1];
     real v_last [0:NODES-1];
@@ -146,7 +162,7 @@ module tetrarange_rnm (
     // Capacitors as conductances of the time step. advance() uses the values of
     // the last build, so that a parameter changed during a run takes effect
     // whole at the next switch change.
-    real y_dl, y_c1, y_c2, y_we, y_out, y_hold, y_x;
+    real y_dl, y_c1, y_c2a, y_c2b, y_we, y_out, y_hold, y_x;
 
     // conductances and constant sources of the present switch state
     task automatic build_matrix();
@@ -154,7 +170,8 @@ module tetrarange_rnm (
         dt     = step * 1e-9;
         y_dl   = cdl / dt;
         y_c1   = c1 / dt;
-        y_c2   = c2 / dt;
+        y_c2a  = (c2 - c2b) / dt;
+        y_c2b  = c2b / dt;
         y_we   = c_we / dt;
         y_out  = c_out / dt;
         y_hold = c_hold / dt;
@@ -172,7 +189,8 @@ module tetrarange_rnm (
 
         // capacitors
         conductance(WE, OUT, y_c1);
-        conductance(X, HOLD, y_c2);
+        conductance(X, HOLD, y_c2a);
+        conductance(XB, HOLD, y_c2b);
         g[WE][WE]     += y_we;
         g[OUT][OUT]   += y_out;
         g[HOLD][HOLD] += y_hold;
@@ -184,6 +202,8 @@ module tetrarange_rnm (
         conductance(OUT, HOLD, f2_closed ? 1.0 / r_f2 : G_OFF);
         to_vref(X, f3_closed ? 1.0 / r_f34 : G_OFF);
         to_vref(HOLD, f4_closed ? 1.0 / r_f34 : G_OFF);
+        conductance(X, XB, f5_closed ? 1.0 / r_f34 : G_OFF);
+        g[XB][XB] += f6_closed ? 1.0 / r_f6 : G_OFF;
 
         // OTA, or the output held at its rail
         if (rail == 0) begin
@@ -254,7 +274,7 @@ module tetrarange_rnm (
     // Time steps
     // ------------------------------------------------------------------------------
 
-    logic [3:0] switches, switches_last;
+    logic [5:0] switches, switches_last;
     real        injected [0:NODES-1];
 
     // current that the rest of the channel drives into OUT, which the OTA sinks
@@ -277,8 +297,10 @@ module tetrarange_rnm (
         b[DL]   += cell_current + y_dl * v_last[DL];
         b[WE]   += y_c1 * (v_last[WE] - v_last[OUT]) + y_we * v_last[WE];
         b[OUT]  += y_c1 * (v_last[OUT] - v_last[WE]) + y_out * v_last[OUT];
-        b[X]    += y_c2 * (v_last[X] - v_last[HOLD]) + y_x * v_last[X];
-        b[HOLD] += y_c2 * (v_last[HOLD] - v_last[X]) + y_hold * v_last[HOLD];
+        b[X]    += y_c2a * (v_last[X] - v_last[HOLD]) + y_x * v_last[X];
+        b[XB]   += y_c2b * (v_last[XB] - v_last[HOLD]);
+        b[HOLD] += y_c2a * (v_last[HOLD] - v_last[X]) + y_c2b * (v_last[HOLD] - v_last[XB])
+                 + y_hold * v_last[HOLD];
         if (rail != 0)
             b[OUT] = rail < 0 ? out_low : out_high;
         substitute();
@@ -288,22 +310,26 @@ module tetrarange_rnm (
 
     // charge that each opening switch leaves on its nodes; F1 takes back its
     // whole channel charge from the joined nodes when it closes
+    //
+    // F5 and F6 carry none: each of their edges falls where X and XB are driven
+    // (re-reference) or are emptied afterwards (release), so their charge never
+    // reaches the hold.
     task automatic switch_charges();
         for (int r = 0; r < NODES; r++)
             injected[r] = 0.0;
-        if (switches_last[3] && !switches[3]) begin
+        if (switches_last[5] && !switches[5]) begin
             injected[WE]  += q_f1_we;
             injected[OUT] += q_f1_out;
         end
-        if (!switches_last[3] && switches[3])
+        if (!switches_last[5] && switches[5])
             injected[WE] -= q_f1_we + q_f1_out;
-        if (switches_last[2] && !switches[2]) begin
+        if (switches_last[4] && !switches[4]) begin
             injected[X]    += q_f2a;
             injected[HOLD] += q_f2b;
         end
-        if (switches_last[1] && !switches[1])
+        if (switches_last[3] && !switches[3])
             injected[X] += q_f3;
-        if (switches_last[0] && !switches[0])
+        if (switches_last[2] && !switches[2])
             injected[HOLD] += q_f4;
     endtask
 
@@ -312,6 +338,7 @@ module tetrarange_rnm (
         out          = v[OUT];
         we           = v[WE];
         x            = v[X];
+        xb           = v[XB];
         double_layer = v[DL];
     endtask
 
@@ -323,14 +350,14 @@ module tetrarange_rnm (
         end
         publish();
         #0.001;
-        switches_last = {f1_closed, f2_closed, f3_closed, f4_closed};
+        switches_last = {f1_closed, f2_closed, f3_closed, f4_closed, f5_closed, f6_closed};
         build_matrix();
 
         // Steps fall midway between the 4 MHz clock edges, so that a control
         // change is taken at the next step whichever edge moved it.
         #(step / 2.0 - 0.001);
         forever begin
-            switches = {f1_closed, f2_closed, f3_closed, f4_closed};
+            switches = {f1_closed, f2_closed, f3_closed, f4_closed, f5_closed, f6_closed};
             switch_charges();
             if (switches != switches_last)
                 build_matrix();
@@ -358,12 +385,15 @@ module tetrarange_rnm (
     // Comparator
     // ------------------------------------------------------------------------------
     // The latch decides on the strobe's rising edge and holds its decision until
-    // the next strobe: high when the hold lies above the selected tap.
+    // the next strobe: high when the hold lies above the selected tap. sel[2]
+    // picks the CV pair of over-range taps.
 
-    function automatic real tap(input logic [1:0] code);
+    function automatic real tap(input logic [2:0] code);
         case (code)
-            2'b01:   return tap_low;
-            2'b10:   return tap_high;
+            3'b001:  return tap_low;
+            3'b010:  return tap_high;
+            3'b101:  return tap_cv_low;
+            3'b110:  return tap_cv_high;
             default: return tap_thr;
         endcase
     endfunction

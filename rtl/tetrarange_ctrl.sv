@@ -50,6 +50,13 @@ module tetrarange_ctrl (
     localparam int SEARCH_CYCLES    = 4;   // conversions per range while searching
     localparam int SETTLED_CYCLES   = 16;  // conversions on the chosen range
 
+    // Release is lengthened by this many cycles after an over-range, so that
+    // the double layer recovers with F1 closed: five times (Rs + 1/gm)*Cdl is
+    // 11.7 us with 1 nF, 1 kohm and 0.75 mS. The wait is counted rather than
+    // taken from we, because under a lasting overload we sits at
+    // vref + offset + I/gm in reset and never comes back within 20 mV.
+    localparam int RECOVERY_CYCLES  = 48;
+
     function automatic logic [11:0] integrate_last(input logic [1:0] code);
         case (code)
             2'd0:    integrate_last = 12'd7;
@@ -63,23 +70,30 @@ module tetrarange_ctrl (
     // tap in its cycle 1 and the other in its cycle 3, and every other check takes
     // them in the other order, so sel changes once a check. Each strobe or tap
     // change costs the cosimulation a few hundred time points, so the period grows
-    // with the range: 16 cycles on range 2 and 64 on ranges 3 and 4. A 0.4 uA step
-    // on range 3 or 4 (20 mV/us on 20 pF) then passes the low tap at most 66 cycles
-    // (16.5 us) before the trip, which leaves at most 6.6 pC (6.6 mV) on a 1 nF
-    // double layer.
+    // with the range: 4 cycles on range 1, 16 on range 2 and 64 on ranges 3 and 4.
+    // A 0.4 uA step on range 3 or 4 (20 mV/us on 20 pF) then passes the low tap at
+    // most 66 cycles (16.5 us) before the trip, which leaves at most 6.6 pC
+    // (6.6 mV) on a 1 nF double layer.
+    //
+    // Every integration also ends with a check in its last four cycles, low tap
+    // first, so that its last strobe falls in the last integrate cycle and an
+    // over-range reached late is flagged before re-reference. On range 1 the
+    // second periodic check is that end check.
     function automatic logic [11:0] check_mask(input logic [1:0] code);
         case (code)
+            2'd0:    check_mask = 12'd3;
             2'd1:    check_mask = 12'd15;
             default: check_mask = 12'd63;
         endcase
     endfunction
 
     // ------------------------------------------------------------------------------
-    // Reset and strap synchronisers
+    // Reset and input synchronisers
     // ------------------------------------------------------------------------------
 
     logic       reset_meta, reset_sync_n;
     logic       auto_meta, auto_sync;
+    logic       cv_meta, cv_sync;
     logic [1:0] strap_meta, strap_sync;
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -96,15 +110,24 @@ module tetrarange_ctrl (
         if (!reset_sync_n) begin
             auto_meta  <= 1'b0;
             auto_sync  <= 1'b0;
+            cv_meta    <= 1'b0;
+            cv_sync    <= 1'b0;
             strap_meta <= 2'd0;
             strap_sync <= 2'd0;
         end else begin
             auto_meta  <= auto_range;
             auto_sync  <= auto_meta;
+            cv_meta    <= cv_mode;
+            cv_sync    <= cv_meta;
             strap_meta <= range_strap;
             strap_sync <= strap_meta;
         end
     end
+
+    // The search runs only outside CV mode, where the strap sets the range.
+    logic auto_wanted;
+
+    assign auto_wanted = auto_sync && !cv_sync;
 
     // ------------------------------------------------------------------------------
     // Phase sequencer
@@ -112,7 +135,9 @@ module tetrarange_ctrl (
 
     phase_t      phase, phase_next;
     logic [11:0] cycle, cycle_next;
+    logic [11:0] release_last;
     logic [1:0]  conversion_range;
+    logic        conversion_cv;
     logic        boundary;
 
     logic strobe_enable;
@@ -120,13 +145,17 @@ module tetrarange_ctrl (
     logic trip_low, trip_high;
 
     // A strobe ends on the rising edge that samples decision.
-    assign check_low  = strobe_enable && phase == INTEGRATE && sel == SEL_LOW;
-    assign check_high = strobe_enable && phase == INTEGRATE && sel == SEL_HIGH;
+    assign check_low  = strobe_enable && phase == INTEGRATE && sel[1:0] == SEL_LOW[1:0];
+    assign check_high = strobe_enable && phase == INTEGRATE && sel[1:0] == SEL_HIGH[1:0];
     assign check_thr  = strobe_enable && phase == REREF && cycle[1:0] == 2'd1;
     assign check_rev  = strobe_enable && phase == REREF && cycle[1:0] == 2'd2;
 
     assign trip_low  = check_low && !decision;
     assign trip_high = check_high && decision;
+
+    // overrange holds the flag of the conversion in progress from the end of
+    // its integration on
+    assign release_last = overrange ? 12'(RELEASE_CYCLES + RECOVERY_CYCLES - 1) : 12'(RELEASE_CYCLES - 1);
 
     always_comb begin
         phase_next = phase;
@@ -149,7 +178,7 @@ module tetrarange_ctrl (
                     cycle_next = 12'd0;
                 end
             RELEASE:
-                if (cycle == 12'(RELEASE_CYCLES - 1)) begin
+                if (cycle == release_last) begin
                     phase_next = RECONNECT;
                     cycle_next = 12'd0;
                 end
@@ -182,11 +211,13 @@ module tetrarange_ctrl (
 
     logic       auto_active;
     logic       searching;
+    logic       search_reversed;
     logic [1:0] search_range;
     logic [1:0] search_count;
     logic [2:0] small_votes;
     logic [3:0] settled_count;
     logic       conversion_settled;
+    logic       conversion_reversed;
     logic       tripped_low, tripped_high, held_small;
 
     logic       reversed_now, small_now;
@@ -199,20 +230,26 @@ module tetrarange_ctrl (
     // Conversion start
     always_ff @(posedge clk or negedge reset_sync_n) begin
         if (!reset_sync_n) begin
-            conversion_range   <= 2'd0;
-            conversion_settled <= 1'b0;
-            auto_active        <= 1'b0;
+            conversion_range    <= 2'd0;
+            conversion_cv       <= 1'b0;
+            conversion_settled  <= 1'b0;
+            conversion_reversed <= 1'b0;
+            auto_active         <= 1'b0;
         end else if (boundary) begin
-            auto_active <= auto_sync;
-            if (!auto_sync) begin
-                conversion_range   <= strap_sync;
-                conversion_settled <= 1'b0;
+            auto_active   <= auto_wanted;
+            conversion_cv <= cv_sync;
+            if (!auto_wanted) begin
+                conversion_range    <= strap_sync;
+                conversion_settled  <= 1'b0;
+                conversion_reversed <= 1'b0;
             end else if (!auto_active) begin
-                conversion_range   <= 2'd0;
-                conversion_settled <= 1'b0;
+                conversion_range    <= 2'd0;
+                conversion_settled  <= 1'b0;
+                conversion_reversed <= 1'b0;
             end else begin
-                conversion_range   <= search_range;
-                conversion_settled <= !searching;
+                conversion_range    <= search_range;
+                conversion_settled  <= !searching;
+                conversion_reversed <= !searching && search_reversed;
             end
         end
     end
@@ -239,25 +276,39 @@ module tetrarange_ctrl (
     end
 
     // Search update after the high check
+    // A reversed current ends the search on the range below the one where it
+    // tripped, or on range 1: a small reversed current passes the shorter ranges
+    // as small, and restarting on each trip would never end the search.
     always_ff @(posedge clk or negedge reset_sync_n) begin
         if (!reset_sync_n) begin
-            searching     <= 1'b1;
-            search_range  <= 2'd0;
-            search_count  <= 2'd0;
-            small_votes   <= 3'd0;
-            settled_count <= 4'd0;
-        end else if (boundary && auto_sync && !auto_active) begin
-            searching     <= 1'b1;
-            search_range  <= 2'd0;
-            search_count  <= 2'd0;
-            small_votes   <= 3'd0;
-            settled_count <= 4'd0;
+            searching       <= 1'b1;
+            search_reversed <= 1'b0;
+            search_range    <= 2'd0;
+            search_count    <= 2'd0;
+            small_votes     <= 3'd0;
+            settled_count   <= 4'd0;
+        end else if (boundary && auto_wanted && !auto_active) begin
+            searching       <= 1'b1;
+            search_reversed <= 1'b0;
+            search_range    <= 2'd0;
+            search_count    <= 2'd0;
+            small_votes     <= 3'd0;
+            settled_count   <= 4'd0;
         end else if (check_rev && auto_active) begin
-            if (tripped_low || tripped_high) begin
-                searching     <= 1'b1;
-                search_range  <= 2'd0;
-                search_count  <= 2'd0;
-                small_votes   <= 3'd0;
+            if (tripped_low || (tripped_high && !searching)) begin
+                searching       <= 1'b1;
+                search_reversed <= 1'b0;
+                search_range    <= 2'd0;
+                search_count    <= 2'd0;
+                small_votes     <= 3'd0;
+            end else if (searching && reversed_now) begin
+                searching       <= 1'b0;
+                search_reversed <= 1'b1;
+                search_count    <= 2'd0;
+                small_votes     <= 3'd0;
+                settled_count   <= 4'd0;
+                if (search_range != 2'd0)
+                    search_range <= search_range - 2'd1;
             end else if (searching) begin
                 if (search_count != 2'(SEARCH_CYCLES - 1)) begin
                     search_count <= search_count + 2'd1;
@@ -275,9 +326,10 @@ module tetrarange_ctrl (
                     end
                 end
             end else if (settled_count == 4'(SETTLED_CYCLES - 1)) begin
-                searching     <= 1'b1;
-                search_range  <= 2'd0;
-                settled_count <= 4'd0;
+                searching       <= 1'b1;
+                search_reversed <= 1'b0;
+                search_range    <= 2'd0;
+                settled_count   <= 4'd0;
             end else begin
                 settled_count <= settled_count + 4'd1;
             end
@@ -289,20 +341,34 @@ module tetrarange_ctrl (
     // ------------------------------------------------------------------------------
 
     logic [1:0]  range_next;
-    logic        comparator_active;
+    logic        cv_next;
+    logic        end_check;
     logic [11:0] check_cycle;
     logic        high_first;
+    logic        shift;
+    logic [1:0]  tap;
 
-    assign range_next        = boundary ? (!auto_sync ? strap_sync :
-                                           !auto_active ? 2'd0 : search_range)
-                                        : conversion_range;
-    assign comparator_active = range_next != 2'd0;
-    assign check_cycle       = cycle_next & check_mask(range_next);
-    assign high_first        = |(cycle_next & (check_mask(range_next) + 12'd1));
+    assign range_next  = boundary ? (!auto_wanted ? strap_sync :
+                                     !auto_active ? 2'd0 : search_range)
+                                  : conversion_range;
+    assign cv_next     = boundary ? cv_sync : conversion_cv;
+    assign end_check   = range_next != 2'd0 && (cycle_next | 12'd3) == integrate_last(range_next);
+    assign check_cycle = end_check ? {10'd0, cycle_next[1:0]} : cycle_next & check_mask(range_next);
+    assign high_first  = !end_check && |(cycle_next & (check_mask(range_next) + 12'd1));
+    assign tap         = ((check_cycle >= 12'd2) ^ high_first) ? SEL_HIGH[1:0] : SEL_LOW[1:0];
 
-    // F1, F3 and F4 close on a low control, so that the all-low word is the
-    // reset state. The channel then sits in reset before the logic has run and
-    // while vddd is absent.
+    // C2b's plate is shifted only in a CV conversion that did not over-range:
+    // out near its low tap less 0.5 V would take the hold below vssa.
+    assign shift = conversion_cv && !overrange;
+
+    // F1, F3 and F4 close on a low control, and F5 as well, so that the all-low
+    // word is the reset state. The channel then sits in reset before the logic
+    // has run and while vddd is absent.
+    //
+    // F5 opens for the whole of re-reference and the first release cycle, and
+    // F6 closes inside that window only, from re-reference cycle 1 to its end,
+    // so that the two are never closed together and release returns C2b to
+    // vref with the rest of C2.
 
     always_ff @(posedge clk or negedge reset_sync_n) begin
         if (!reset_sync_n) begin
@@ -310,6 +376,8 @@ module tetrarange_ctrl (
             f2            <= 1'b0;
             f3_n          <= 1'b0;
             f4_n          <= 1'b0;
+            f5_n          <= 1'b0;
+            f6            <= 1'b0;
             sel           <= SEL_THR;
             strobe_enable <= 1'b0;
             hold_valid    <= 1'b0;
@@ -318,29 +386,38 @@ module tetrarange_ctrl (
             f2            <= 1'b0;
             f3_n          <= 1'b1;
             f4_n          <= 1'b1;
+            f5_n          <= 1'b0;
+            f6            <= 1'b0;
             sel           <= SEL_THR;
             strobe_enable <= 1'b0;
             hold_valid    <= 1'b0;
 
             case (phase_next)
                 INTEGRATE: begin
-                    f1_n <= 1'b1;
-                    f2   <= 1'b1;
-                    if (comparator_active) begin
-                        sel           <= ((check_cycle >= 12'd2) ^ high_first) ? SEL_HIGH : SEL_LOW;
-                        strobe_enable <= check_cycle == 12'd1 || check_cycle == 12'd3;
-                    end
+                    f1_n          <= 1'b1;
+                    f2            <= 1'b1;
+                    sel           <= {cv_next, tap};
+                    strobe_enable <= check_cycle == 12'd1 || check_cycle == 12'd3;
                 end
                 REREF: begin
-                    f3_n <= 1'b0;
-                    if (cycle_next[1:0] == 2'd2)
-                        sel <= SEL_HIGH;
-                    strobe_enable <= cycle_next[1:0] == 2'd1 || cycle_next[1:0] == 2'd2;
-                    hold_valid    <= cycle_next[1:0] == 2'd1 || cycle_next[1:0] == 2'd2;
+                    f3_n       <= 1'b0;
+                    f5_n       <= shift;
+                    f6         <= shift && cycle_next[1:0] != 2'd0;
+                    hold_valid <= cycle_next[1:0] == 2'd1 || cycle_next[1:0] == 2'd2;
+
+                    // The thr and high checks serve the search and the reversed
+                    // flag. In CV mode the search is off and a hold above vref
+                    // is a valid negative current, so they are left out there.
+                    if (!conversion_cv) begin
+                        if (cycle_next[1:0] == 2'd2)
+                            sel <= SEL_HIGH;
+                        strobe_enable <= cycle_next[1:0] == 2'd1 || cycle_next[1:0] == 2'd2;
+                    end
                 end
                 RELEASE: begin
                     f3_n <= 1'b0;
                     f4_n <= 1'b0;
+                    f5_n <= shift && cycle_next == 12'd0;
                 end
                 RECONNECT:
                     f2 <= cycle_next != 12'd0;
@@ -374,10 +451,6 @@ module tetrarange_ctrl (
 
     assign strobe = strobe_rise ^ strobe_fall;
 
-    assign f5_n = 1'b0;
-    assign f6   = 1'b0;
-    assign cv   = 1'b0;
-
     // ------------------------------------------------------------------------------
     // Status outputs
     // ------------------------------------------------------------------------------
@@ -385,18 +458,21 @@ module tetrarange_ctrl (
     // Status is loaded on the edge that ends the integration and holds through
     // the next integration, so it belongs to the hold that is valid. reversed is
     // the exception: the high check in re-reference can still set it on the edge
-    // after hold_valid falls.
+    // after hold_valid falls. In a settled run that a reversed current ended,
+    // reversed stays set, because its holds lie above vref.
     always_ff @(posedge clk or negedge reset_sync_n) begin
         if (!reset_sync_n) begin
             range       <= 2'd0;
+            cv          <= 1'b0;
             overrange   <= 1'b0;
             reversed    <= 1'b0;
             search_done <= 1'b0;
         end else begin
             if (phase == INTEGRATE && phase_next == ISOLATE) begin
                 range       <= conversion_range;
+                cv          <= conversion_cv;
                 overrange   <= tripped_low || tripped_high || trip_low || trip_high;
-                reversed    <= tripped_high || trip_high;
+                reversed    <= tripped_high || trip_high || conversion_reversed;
                 search_done <= conversion_settled;
             end else if (check_rev && decision) begin
                 reversed <= 1'b1;

@@ -16,13 +16,21 @@ module tetrarange_ctrl_tb;
     localparam logic [1:0] SEL_LOW  = 2'b01;
     localparam logic [1:0] SEL_HIGH = 2'b10;
 
-    // switch patterns {f1, f2, f3, f4}
+    // switch patterns {f1, f2, f3, f4}, with F5 closed and F6 open unless a
+    // CV conversion shifts C2b
     localparam logic [3:0] SW_INTEGRATE = 4'b0100;
     localparam logic [3:0] SW_ISOLATE   = 4'b1000;
     localparam logic [3:0] SW_REREF     = 4'b1010;
     localparam logic [3:0] SW_RELEASE   = 4'b1011;
     localparam logic [3:0] SW_RECONNECT = 4'b1000;
     localparam logic [3:0] SW_TRANSFER  = 4'b1100;
+
+    localparam logic [1:0] PLATE_JOINED  = 2'b10;   // {f5, f6}
+    localparam logic [1:0] PLATE_FLOAT   = 2'b00;
+    localparam logic [1:0] PLATE_SHIFTED = 2'b01;
+
+    localparam int RELEASE_CYCLES  = 2;
+    localparam int RECOVERY_CYCLES = 48;
 
     localparam int MAX_REPORTED = 30;
 
@@ -32,7 +40,11 @@ module tetrarange_ctrl_tb;
 
     // cycles from one over-range check to the next
     function automatic int check_period(input int code);
-        return code == 1 ? 16 : 64;
+        case (code)
+            0:       return 4;
+            1:       return 16;
+            default: return 64;
+        endcase
     endfunction
 
     // ------------------------------------------------------------------------------
@@ -44,25 +56,32 @@ module tetrarange_ctrl_tb;
 
     logic       rst_n;
     logic       auto_range  = 1'b0;
+    logic       cv_mode     = 1'b0;
     logic [1:0] range_strap = 2'd0;
     logic       decision;
 
-    logic       f1_n, f2, f3_n, f4_n, strobe, hold_valid, search_done, overrange, reversed;
-    logic [1:0] sel, range;
+    logic       f1_n, f2, f3_n, f4_n, f5_n, f6, strobe, cv, hold_valid, search_done, overrange,
+                reversed;
+    logic [2:0] sel;
+    logic [1:0] range;
 
     tetrarange_ctrl dut (
         .clk         (clk),
         .rst_n       (rst_n),
         .auto_range  (auto_range),
+        .cv_mode     (cv_mode),
         .range_strap (range_strap),
         .decision    (decision),
         .f1_n        (f1_n),
         .f2          (f2),
         .f3_n        (f3_n),
         .f4_n        (f4_n),
+        .f5_n        (f5_n),
+        .f6          (f6),
         .sel         (sel),
         .strobe      (strobe),
         .range       (range),
+        .cv          (cv),
         .hold_valid  (hold_valid),
         .search_done (search_done),
         .overrange   (overrange),
@@ -73,10 +92,21 @@ module tetrarange_ctrl_tb;
     wire        f1 = ~f1_n;
     wire        f3 = ~f3_n;
     wire        f4 = ~f4_n;
+    wire        f5 = ~f5_n;
 
-    wire [12:0] outputs = {f1_n, f2, f3_n, f4_n, sel, strobe, range,
+    // strobe is bit 7
+    wire [16:0] outputs = {f1_n, f2, f3_n, f4_n, f5_n, f6, sel, strobe, range, cv,
                            hold_valid, search_done, overrange, reversed};
-    wire [3:0]  switches = {f1, f2, f3, f4};
+    wire [5:0]  switches = {f1, f2, f3, f4, f5, f6};
+
+    // The inputs as the sequencer sees them, through two flops, so that the
+    // checker takes a change at the same boundary as the sequencer.
+    logic [4:0] inputs_meta, inputs_sync;
+
+    always @(posedge clk) begin
+        inputs_meta <= {cv_mode, auto_range, range_strap};
+        inputs_sync <= inputs_meta;
+    end
 
     // ------------------------------------------------------------------------------
     // Error counting
@@ -112,13 +142,15 @@ module tetrarange_ctrl_tb;
     // The real-number model runs with its default parameters, the typical fit.
 
     real cell_current = 0.0;
-    real hold, out, we, x, double_layer;
+    real hold, out, we, x, xb, double_layer;
 
     tetrarange_rnm channel (
         .f1_n         (f1_n),
         .f2           (f2),
         .f3_n         (f3_n),
         .f4_n         (f4_n),
+        .f5_n         (f5_n),
+        .f6           (f6),
         .sel          (sel),
         .strobe       (strobe),
         .decision     (decision),
@@ -127,6 +159,7 @@ module tetrarange_ctrl_tb;
         .out          (out),
         .we           (we),
         .x            (x),
+        .xb           (xb),
         .double_layer (double_layer)
     );
 
@@ -149,8 +182,43 @@ module tetrarange_ctrl_tb;
             low_reached = $realtime;
 
     always @(posedge strobe)
-        if (sel === 2'b11 || (^sel) === 1'bx)
+        if (sel[1:0] === 2'b11 || (^sel) === 1'bx)
             fail("strobe with no valid tap selected");
+
+    // time that F1 spends closed between two integrations
+    real reset_start = 0.0;
+    int  reset_cycles = 0;
+
+    always @(f1_n)
+        if (f1_n === 1'b0)
+            reset_start = $realtime;
+        else if (f1_n === 1'b1)
+            reset_cycles = $rtoi(($realtime - reset_start) / PERIOD + 0.5);
+
+    // hold of each conversion, read at the end of hold_valid, and the lowest
+    // hold in a CV conversion
+    real last_held   = 0.0;
+    real lowest_hold = 10.0;
+    int  shifted_count = 0, unshifted_count = 0;
+
+    always @(posedge hold_valid) begin
+        #(2 * PERIOD - 5.0);
+        last_held = hold;
+    end
+
+    always @(hold)
+        if (cv_mode && hold < lowest_hold)
+            lowest_hold = hold;
+
+    always @(posedge hold_valid) begin
+        #1;
+        if (cv === 1'b1) begin
+            if (f6 === 1'b1)
+                shifted_count++;
+            else
+                unshifted_count++;
+        end
+    end
 
     // ------------------------------------------------------------------------------
     // Continuous checks
@@ -183,12 +251,24 @@ module tetrarange_ctrl_tb;
         if (f2 === 1'b1 && f3 === 1'b1)
             fail("F2 and F3 closed together");
 
+    // F5 and F6 never closed together, F6 closed only in re-reference, and F5
+    // open only in re-reference and release
+    always @(f5_n or f6 or f1_n or f2 or f3_n or f4_n) begin
+        #1;
+        if (f5 === 1'b1 && f6 === 1'b1)
+            fail("F5 and F6 closed together");
+        if (f6 !== 1'b0 && switches[5:2] !== SW_REREF)
+            fail($sformatf("F6 closed outside re-reference, switches %b", switches));
+        if (f5 !== 1'b1 && switches[5:2] !== SW_REREF && switches[5:2] !== SW_RELEASE)
+            fail($sformatf("F5 open outside re-reference and release, switches %b", switches));
+    end
+
     // reset word, all low while rst_n is low
     always @(rst_n or clk or outputs) begin
         #1;
-        if (rst_n === 1'b0 && {f1_n, f2, f3_n, f4_n, sel, strobe} !== 7'b0)
+        if (rst_n === 1'b0 && {f1_n, f2, f3_n, f4_n, f5_n, f6, sel, strobe} !== 10'b0)
             fail($sformatf("reset: word %b, expected all low",
-                           {f1_n, f2, f3_n, f4_n, sel, strobe}));
+                           {f1_n, f2, f3_n, f4_n, f5_n, f6, sel, strobe}));
     end
 
     // The strobe must rise only on a falling clock edge and fall only on a
@@ -206,15 +286,20 @@ module tetrarange_ctrl_tb;
     // ------------------------------------------------------------------------------
 
     // The checker walks the phase table in step with the device and keeps its own
-    // copy of the search. Inputs change only in mid-integration, well ahead of the
-    // boundary and of the two-flop synchronisers.
+    // copy of the search. It takes the inputs through its own two flops, so they
+    // may change at any time away from a rising edge.
     typedef struct packed {
         int  number;
         int  code;
         int  length;
+        int  release_cycles;
+        bit  cv;
         bit  tripped;
+        bit  tripped_low;
+        bit  reversed_seen;
         bit  reversed;
         bit  settled;
+        bit  settled_reversed;
         bit  is_small;
     } conversion_t;
 
@@ -225,17 +310,18 @@ module tetrarange_ctrl_tb;
 
     bit model_auto      = 1'b0;
     bit model_searching = 1'b1;
+    bit model_reversed  = 1'b0;
     int model_range     = 0;
     int model_count     = 0;
     int model_votes     = 0;
     int model_settled   = 0;
 
-    task automatic step_cycle(input logic [3:0] switches_expected,
-                              input logic [1:0] sel_expected,
+    task automatic step_cycle(input logic [5:0] switches_expected,
+                              input logic [2:0] sel_expected,
                               input logic       strobe_expected,
                               input logic       hold_valid_expected,
                               input string      phase_name);
-        logic [12:0] early;
+        logic [16:0] early;
 
         @(posedge clk);
         #60;
@@ -253,13 +339,15 @@ module tetrarange_ctrl_tb;
         if (strobe !== strobe_expected)
             fail($sformatf("%s: strobe %b in the second half cycle, expected %b",
                            phase_name, strobe, strobe_expected));
-        if ({early[12:7], early[5:0]} !== {outputs[12:7], outputs[5:0]})
+        if ({early[16:8], early[6:0]} !== {outputs[16:8], outputs[6:0]})
             fail($sformatf("%s: outputs changed within the cycle", phase_name));
     endtask
 
     task automatic check_status(input conversion_t conversion, input string phase_name);
         if (range !== 2'(conversion.code))
             fail($sformatf("%s: range %0d, expected %0d", phase_name, range, conversion.code));
+        if (cv !== conversion.cv)
+            fail($sformatf("%s: cv %b, expected %b", phase_name, cv, conversion.cv));
         if (overrange !== conversion.tripped)
             fail($sformatf("%s: overrange %b, expected %b", phase_name, overrange, conversion.tripped));
         if (search_done !== conversion.settled)
@@ -268,34 +356,51 @@ module tetrarange_ctrl_tb;
             fail($sformatf("%s: reversed %b, expected %b", phase_name, reversed, conversion.reversed));
     endtask
 
+    task automatic model_restart();
+        model_searching = 1'b1;
+        model_reversed  = 1'b0;
+        model_range     = 0;
+        model_count     = 0;
+        model_votes     = 0;
+        model_settled   = 0;
+    endtask
+
     task automatic model_boundary(inout conversion_t conversion);
-        if (!auto_range) begin
-            conversion.code    = range_strap;
-            conversion.settled = 1'b0;
+        logic [1:0] strap;
+        logic       auto, cv_now;
+
+        {cv_now, auto, strap} = inputs_sync;
+        auto = auto && !cv_now;
+        conversion.cv               = cv_now;
+        conversion.settled          = 1'b0;
+        conversion.settled_reversed = 1'b0;
+        if (!auto) begin
+            conversion.code = strap;
         end else if (!model_auto) begin
-            model_searching    = 1'b1;
-            model_range        = 0;
-            model_count        = 0;
-            model_votes        = 0;
-            model_settled      = 0;
-            conversion.code    = 0;
-            conversion.settled = 1'b0;
+            model_restart();
+            conversion.code = 0;
         end else begin
-            conversion.code    = model_range;
-            conversion.settled = !model_searching;
+            conversion.code             = model_range;
+            conversion.settled          = !model_searching;
+            conversion.settled_reversed = !model_searching && model_reversed;
         end
-        model_auto = auto_range;
+        model_auto = auto;
     endtask
 
     task automatic model_search(input conversion_t conversion);
         if (!model_auto)
             return;
 
-        if (conversion.tripped) begin
-            model_searching = 1'b1;
-            model_range     = 0;
+        if (conversion.tripped_low || (conversion.tripped && !model_searching)) begin
+            model_restart();
+        end else if (model_searching && conversion.reversed_seen) begin
+            if (model_range > 0)
+                model_range--;
+            model_searching = 1'b0;
+            model_reversed  = 1'b1;
             model_count     = 0;
             model_votes     = 0;
+            model_settled   = 0;
         end else if (model_searching) begin
             model_count++;
             model_votes += conversion.is_small;
@@ -311,11 +416,8 @@ module tetrarange_ctrl_tb;
             end
         end else begin
             model_settled++;
-            if (model_settled == 16) begin
-                model_searching = 1'b1;
-                model_range     = 0;
-                model_settled   = 0;
-            end
+            if (model_settled == 16)
+                model_restart();
         end
     endtask
 
@@ -323,69 +425,95 @@ module tetrarange_ctrl_tb;
         conversion_t conversion;
         logic        decision_thr, decision_high;
         logic        strobe_expected;
-        logic [1:0]  sel_expected;
+        logic [1:0]  tap;
+        logic [2:0]  sel_expected;
+        logic [1:0]  plate_reref, plate_shift;
         int          cycles, period, position;
-        bit          high_first;
+        bit          high_first, shift;
 
-        conversion.number   = ++conversion_number;
-        conversion.tripped  = 1'b0;
-        conversion.reversed = 1'b0;
+        conversion.number        = ++conversion_number;
+        conversion.tripped       = 1'b0;
+        conversion.tripped_low   = 1'b0;
+        conversion.reversed_seen = 1'b0;
         model_boundary(conversion);
+        conversion.reversed = conversion.settled_reversed;
         cycles = integrate_cycles(conversion.code);
         period = check_period(conversion.code);
 
         // integrate
         // Icarus 13 ignores a break from a loop body that declares variables,
         // so the per-cycle expectations are declared above.
-        // A check strobes in cycles 1 and 3 of its period, low then high. Every
-        // other check takes high first, and sel holds its tap from one check to
-        // the next.
+        // A check strobes in cycles 1 and 3 of its period. Every other check
+        // takes high first, and sel holds its tap from one check to the next.
+        // Ranges 2 to 4 end with a check of their own in the last four cycles,
+        // low first; on range 1 the second check is the end check.
         conversion.length = 0;
-        sel_expected      = SEL_THR;
+        tap               = SEL_THR;
         for (int k = 0; k < cycles; k++) begin
             strobe_expected = 1'b0;
-            position        = k % period;
-            high_first      = (k / period) % 2 == 1;
-            if (conversion.code != 0 && position < 4) begin
-                sel_expected    = ((position >= 2) ^ high_first) ? SEL_HIGH : SEL_LOW;
+            if (conversion.code != 0 && k >= cycles - 4) begin
+                position   = k - (cycles - 4);
+                high_first = 1'b0;
+            end else begin
+                position   = k % period;
+                high_first = (k / period) % 2 == 1;
+            end
+            if (position < 4) begin
+                tap             = ((position >= 2) ^ high_first) ? SEL_HIGH : SEL_LOW;
                 strobe_expected = (position % 2 == 1);
             end
-            step_cycle(SW_INTEGRATE, sel_expected, strobe_expected, 1'b0, "integrate");
+            sel_expected = {conversion.cv, tap};
+            step_cycle({SW_INTEGRATE, PLATE_JOINED}, sel_expected, strobe_expected, 1'b0, "integrate");
             conversion.length++;
             if (k == 0)
                 -> integrate_started;
 
-            if (strobe_expected && sel_expected == SEL_LOW && decision == 1'b0)
-                conversion.tripped = 1'b1;
-            if (strobe_expected && sel_expected == SEL_HIGH && decision == 1'b1) begin
-                conversion.tripped  = 1'b1;
-                conversion.reversed = 1'b1;
+            if (strobe_expected && tap == SEL_LOW && decision == 1'b0) begin
+                conversion.tripped     = 1'b1;
+                conversion.tripped_low = 1'b1;
+            end
+            if (strobe_expected && tap == SEL_HIGH && decision == 1'b1) begin
+                conversion.tripped       = 1'b1;
+                conversion.reversed_seen = 1'b1;
+                conversion.reversed      = 1'b1;
             end
             if (conversion.tripped)
                 break;
         end
 
-        // isolate and re-reference
-        step_cycle(SW_ISOLATE, SEL_THR, 1'b0, 1'b0, "isolate");
+        // A CV conversion that did not over-range shifts C2b: F5 open through
+        // re-reference and release cycle 0, F6 closed in re-reference cycles 1 to 3.
+        shift       = conversion.cv && !conversion.tripped;
+        plate_reref = shift ? PLATE_FLOAT : PLATE_JOINED;
+        plate_shift = shift ? PLATE_SHIFTED : PLATE_JOINED;
+
+        // isolate and re-reference, with the thr and high checks outside CV mode
+        step_cycle({SW_ISOLATE, PLATE_JOINED}, SEL_THR, 1'b0, 1'b0, "isolate");
         check_status(conversion, "isolate");
-        step_cycle(SW_REREF, SEL_THR, 1'b0, 1'b0, "re-reference 0");
-        step_cycle(SW_REREF, SEL_THR, 1'b1, 1'b1, "re-reference 1");
+        step_cycle({SW_REREF, plate_reref}, SEL_THR, 1'b0, 1'b0, "re-reference 0");
+        step_cycle({SW_REREF, plate_shift}, SEL_THR, !conversion.cv, 1'b1, "re-reference 1");
         check_status(conversion, "re-reference 1");
         decision_thr = decision;
-        step_cycle(SW_REREF, SEL_HIGH, 1'b1, 1'b1, "re-reference 2");
+        step_cycle({SW_REREF, plate_shift}, conversion.cv ? SEL_THR : SEL_HIGH, !conversion.cv, 1'b1,
+                   "re-reference 2");
         check_status(conversion, "re-reference 2");
         decision_high = decision;
-        step_cycle(SW_REREF, SEL_THR, 1'b0, 1'b0, "re-reference 3");
-        conversion.reversed = conversion.reversed || decision_high;
-        conversion.is_small    = decision_thr && !decision_high;
+        step_cycle({SW_REREF, plate_shift}, SEL_THR, 1'b0, 1'b0, "re-reference 3");
+        if (!conversion.cv) begin
+            conversion.reversed_seen = conversion.reversed_seen || decision_high;
+            conversion.reversed      = conversion.reversed || decision_high;
+            conversion.is_small      = decision_thr && !decision_high;
+        end
         check_status(conversion, "re-reference 3");
 
-        // release and reconnect
-        step_cycle(SW_RELEASE, SEL_THR, 1'b0, 1'b0, "release 0");
-        step_cycle(SW_RELEASE, SEL_THR, 1'b0, 1'b0, "release 1");
-        step_cycle(SW_RECONNECT, SEL_THR, 1'b0, 1'b0, "reconnect 0");
-        step_cycle(SW_TRANSFER, SEL_THR, 1'b0, 1'b0, "reconnect 1");
-        step_cycle(SW_TRANSFER, SEL_THR, 1'b0, 1'b0, "reconnect 2");
+        // release, lengthened after an over-range, and reconnect
+        conversion.release_cycles = RELEASE_CYCLES + (conversion.tripped ? RECOVERY_CYCLES : 0);
+        step_cycle({SW_RELEASE, plate_reref}, SEL_THR, 1'b0, 1'b0, "release 0");
+        for (int k = 1; k < conversion.release_cycles; k++)
+            step_cycle({SW_RELEASE, PLATE_JOINED}, SEL_THR, 1'b0, 1'b0, "release");
+        step_cycle({SW_RECONNECT, PLATE_JOINED}, SEL_THR, 1'b0, 1'b0, "reconnect 0");
+        step_cycle({SW_TRANSFER, PLATE_JOINED}, SEL_THR, 1'b0, 1'b0, "reconnect 1");
+        step_cycle({SW_TRANSFER, PLATE_JOINED}, SEL_THR, 1'b0, 1'b0, "reconnect 2");
         check_status(conversion, "reconnect 2");
 
         model_search(conversion);
@@ -401,9 +529,9 @@ module tetrarange_ctrl_tb;
         while (1) begin
             @(posedge clk);
             #60;
-            if (switches === SW_RECONNECT)
+            if (switches === {SW_RECONNECT, PLATE_JOINED})
                 break;
-            if (switches !== SW_RELEASE)
+            if (switches !== {SW_RELEASE, PLATE_JOINED})
                 fail($sformatf("after reset: switches %b, expected release", switches));
             release_cycles++;
             if (release_cycles > 4) begin
@@ -415,8 +543,8 @@ module tetrarange_ctrl_tb;
             fail($sformatf("after reset: release lasts %0d cycles", release_cycles));
 
         #130;
-        step_cycle(SW_TRANSFER, SEL_THR, 1'b0, 1'b0, "first reconnect 1");
-        step_cycle(SW_TRANSFER, SEL_THR, 1'b0, 1'b0, "first reconnect 2");
+        step_cycle({SW_TRANSFER, PLATE_JOINED}, SEL_THR, 1'b0, 1'b0, "first reconnect 1");
+        step_cycle({SW_TRANSFER, PLATE_JOINED}, SEL_THR, 1'b0, 1'b0, "first reconnect 2");
         forever
             run_conversion();
     endtask
@@ -437,13 +565,13 @@ module tetrarange_ctrl_tb;
         @(negedge clk);
         #20 rst_n = 1'b0;
         #2;
-        check(switches === SW_RELEASE, "reset: switches not at the reset state without a clock edge");
+        check(switches === {SW_RELEASE, PLATE_JOINED}, "reset: switches not at the reset state without a clock edge");
         repeat (cycles) begin
             @(posedge clk);
             #60;
-            check(switches === SW_RELEASE, "reset: switches left the reset state");
+            check(switches === {SW_RELEASE, PLATE_JOINED}, "reset: switches left the reset state");
             check(strobe === 1'b0 && hold_valid === 1'b0, "reset: strobe or hold_valid asserted");
-            check({range, search_done, overrange, reversed} === 5'b0, "reset: status not cleared");
+            check({range, cv, search_done, overrange, reversed} === 6'b0, "reset: status not cleared");
         end
         @(negedge clk);
         rst_n = 1'b1;
@@ -501,21 +629,92 @@ module tetrarange_ctrl_tb;
               $sformatf("votes %b: next range %0d, expected %0d", pattern, last.code + 1, expected_code + 1));
     endtask
 
+    function automatic real abs_real(input real value);
+        return value < 0.0 ? -value : value;
+    endfunction
+
+    // Search from reset with a reversed current: it must end on the range
+    // below the first reversed trip, or on range 1, with both flags raised.
+    task automatic reversed_case(input string label, input real amperes, input int expected_code);
+        int code, taken, highest_code;
+
+        auto_range = 1'b1;
+        cv_mode    = 1'b0;
+        set_current(amperes);
+        apply_reset(4);
+        wait_search_done(40, code, taken);
+        $display("      %-18s range %0d after %0d conversions, reversed %b", label, code + 1, taken,
+                 last.reversed);
+        check(code == expected_code,
+              $sformatf("%s: search ended on range %0d, expected %0d", label, code + 1, expected_code + 1));
+        check(last.settled && last.reversed, $sformatf("%s: search_done and reversed not both set", label));
+
+        highest_code = 0;
+        repeat (40) begin
+            @(conversion_done);
+            if (last.code > highest_code)
+                highest_code = last.code;
+        end
+        check(highest_code <= expected_code + 1,
+              $sformatf("%s: search climbed to range %0d", label, highest_code + 1));
+    endtask
+
+    // Three conversions on the strap with a current past the span: each is
+    // flagged, and none is shifted. The double layer takes the step at first
+    // (2.3 us with 1 nF), so the conversion in which it starts is not counted.
+    task automatic overrange_case(input string label, input real amperes, input bit cv_wanted);
+        int tripped_count, shortest;
+
+        @(conversion_done);
+        set_current(amperes);
+        @(conversion_done);
+        tripped_count = 0;
+        shortest      = 8;
+        repeat (3) begin
+            @(conversion_done);
+            check(last.cv == cv_wanted, $sformatf("%s: cv %b", label, last.cv));
+            tripped_count += last.tripped;
+            if (last.length < shortest)
+                shortest = last.length;
+        end
+        $display("      %-18s %0d of 3 flagged, shortest integration %0d cycles", label, tripped_count,
+                 shortest);
+        check(tripped_count == 3, $sformatf("%s: %0d of 3 conversions flagged", label, tripped_count));
+        check(last.release_cycles == RELEASE_CYCLES + RECOVERY_CYCLES,
+              $sformatf("%s: release of %0d cycles after an over-range", label, last.release_cycles));
+        set_current(0.0);
+        wait_conversions(2);
+    endtask
+
+    // CV hold on range 1 against the model's own zero, vref*C2b/(C2 + Chold)
+    // below vref, less I*T/(C1 + C2). 15 mV catches a missing shift (0.5 V)
+    // and a swapped sign or a factor of two of the current.
+    task automatic cv_case(input string label, input real amperes);
+        real zero, expected;
+
+        set_current(amperes);
+        wait_conversions(6);
+        zero     = channel.vref - channel.vref * channel.c2b / (channel.c2 + channel.c_hold);
+        expected = zero - amperes * 8.0 * PERIOD * 1e-9 / (channel.c1 + channel.c2);
+        $display("      %-18s held %.4f V, expected %.4f V", label, last_held, expected);
+        check(last.cv && !last.tripped && abs_real(last_held - expected) < 15e-3,
+              $sformatf("CV %s: held %.4f V, expected %.4f V", label, last_held, expected));
+    endtask
+
     // ------------------------------------------------------------------------------
     // Scenarios
     // ------------------------------------------------------------------------------
 
     initial begin
         int  code, taken;
-        int  reversed_count, overrange_count, highest_code;
-        real unregulated;
+        real unregulated, settled_held;
         int  step_cycles[4];
 
         // reset from time zero
         rst_n = 1'b0;
         #1;
-        check(switches === SW_RELEASE, "reset: switches not at the reset state at time zero");
-        check({f1_n, f2, f3_n, f4_n, sel, strobe} === 7'b0, "reset: word not all low at time zero");
+        check(switches === {SW_RELEASE, PLATE_JOINED}, "reset: switches not at the reset state at time zero");
+        check({f1_n, f2, f3_n, f4_n, f5_n, f6, sel, strobe} === 10'b0, "reset: word not all low at time zero");
         repeat (6) @(posedge clk);
         @(negedge clk);
         rst_n = 1'b1;
@@ -596,30 +795,83 @@ module tetrarange_ctrl_tb;
         check(code == 1, "step: search did not settle on range 2");
 
         // reversed current
-        $display("test  reversed current, -1 uA");
-        auto_range = 1'b1;
-        set_current(-1e-6);
-        apply_reset(4);
-        reversed_count  = 0;
-        overrange_count = 0;
-        highest_code    = 0;
-        repeat (40) begin
-            @(conversion_done);
-            reversed_count  += last.reversed;
-            overrange_count += last.tripped;
-            if (last.code > highest_code)
-                highest_code = last.code;
-        end
-        $display("      40 conversions: %0d reversed, %0d overrange, highest range %0d",
-                 reversed_count, overrange_count, highest_code + 1);
-        check(reversed_count > 0, "reversed: flag never raised");
-        check(overrange_count > 0, "reversed: integration never ended early");
-        check(highest_code < 3, "reversed: search climbed to range 4");
+        $display("test  reversed current ends the search");
+        reversed_case("-50 nA", -50e-9, 1);
+        reversed_case("-1 uA",  -1e-6,  0);
+        reversed_case("-2 uA",  -2e-6,  0);
 
-        // reversed beyond the high tap on range 1, seen only in re-reference
-        $display("test  reversed current, -2 uA");
-        search_case("-2 uA", -2e-6, 0);
-        check(last.reversed && !last.tripped, "reversed: -2 uA on range 1 not flagged in re-reference");
+        // over-range on range 1, then the reset extension and recovery
+        $display("test  over-range on range 1");
+        auto_range  = 1'b0;
+        range_strap = 2'd0;
+        set_current(5e-6);
+        apply_reset(4);
+        wait_conversions(4);
+        settled_held = last_held;
+        overrange_case("20 uA", 20e-6, 1'b0);
+
+        // The overload ends with the integration that it tripped, so that the
+        // double layer recovers during the extension.
+        @(conversion_done);
+        set_current(20e-6);
+        wait_conversions(1);
+        @(negedge f1_n);
+        set_current(5e-6);
+        @(conversion_done);
+        check(last.tripped, "recovery: 20 uA not flagged");
+        @(integrate_started);
+        $display("      %-18s F1 closed %0d cycles before the next integration", "recovery", reset_cycles);
+        check(reset_cycles == 1 + 4 + RELEASE_CYCLES + RECOVERY_CYCLES + 3,
+              $sformatf("recovery: F1 closed %0d cycles after an over-range", reset_cycles));
+        @(conversion_done);
+        $display("      %-18s first hold %.4f V, settled %.4f V", "5 uA after it", last_held, settled_held);
+        check(!last.tripped && abs_real(last_held - settled_held) < 0.03,
+              "recovery: first conversion after the over-range more than 3 % FS from the settled hold");
+        @(integrate_started);
+        check(reset_cycles == 1 + 4 + RELEASE_CYCLES + 3,
+              $sformatf("recovery: F1 closed %0d cycles after a conversion in range", reset_cycles));
+
+        // CV mode, entered in the middle of a conversion and left at a boundary
+        $display("test  CV mode on range 1");
+        auto_range  = 1'b1;
+        range_strap = 2'd0;
+        set_current(0.0);
+        apply_reset(4);
+        wait_conversions(2);
+        @(integrate_started);
+        repeat (2) @(negedge clk);
+        cv_mode = 1'b1;
+        @(conversion_done);
+        check(!last.cv, "cv_mode: taken inside a conversion");
+        @(conversion_done);
+        check(last.cv && last.code == 0 && !last.settled, "cv_mode: not taken at the next boundary");
+        cv_case("0",        0.0);
+        cv_case("+2.45 uA", 2.45e-6);
+        cv_case("-2.45 uA", -2.45e-6);
+
+        overrange_case("CV +20 uA", 20e-6,  1'b1);
+        overrange_case("CV -20 uA", -20e-6, 1'b1);
+        overrange_case("CV +8 uA",  8e-6,   1'b1);
+        check(lowest_hold > 0.0, $sformatf("CV over-range: hold down to %.3f V", lowest_hold));
+
+        // the search stays off in CV mode, on the strap
+        range_strap = 2'd1;
+        set_current(-50e-9);
+        wait_conversions(3);
+        check(last.cv && last.code == 1 && !last.settled && !last.tripped,
+              "cv_mode: search not off, or strap range 2 not taken");
+
+        // A change just ahead of a boundary reaches the sequencer after it, so it
+        // takes effect one conversion later.
+        @(conversion_done);
+        cv_mode = 1'b0;
+        @(conversion_done);
+        check(last.cv, "cv_mode: change ahead of a boundary taken within two cycles");
+        @(conversion_done);
+        check(!last.cv && last.code == 0 && !last.settled, "cv_mode: search did not restart on range 1");
+        $display("      %0d CV conversions shifted, %0d over-ranged and not shifted", shifted_count,
+                 unshifted_count);
+        check(shifted_count > 0 && unshifted_count > 0, "cv_mode: shifted or unshifted case not run");
 
         // back to straps and into the search again
         $display("test  auto_range off and on");

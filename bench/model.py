@@ -112,7 +112,8 @@ def fit(folder, header, netlist, model, log):
     parameters.update(model_fit.ota(measure.read_table(os.path.join(folder, "ota_dc.txt"))))
     wiring_c1 = measure.plate_wiring(netlist, plates=({"out", "we"},))
     wiring_c2 = measure.plate_wiring(netlist, plates=({"hold", "x"},))
-    parameters.update(model_fit.capacitances(values, wiring_c1, wiring_c2))
+    wiring_c2b = measure.plate_wiring(netlist, plates=({"hold", "xb"},))
+    parameters.update(model_fit.capacitances(values, wiring_c1, wiring_c2, wiring_c2b))
     parameters.update(model_fit.switches(values))
     parameters.update(model_fit.taps(values))
     log(f"blocks done, gm {parameters['gm'] * 1e3:.4f} mS, C1 {parameters['c1'] * 1e12:.3f} pF")
@@ -164,6 +165,22 @@ def reference(folder, header, netlist):
     return model_fit.settled(model_fit.held_values(table)), given["icell"], given["cdl"]
 
 
+def reference_cv(folder, header, netlist):
+    """Settled CV held values of the transistors at +icell and then -icell, with the deck's parameters."""
+    deck = os.path.join(ROOT, "bench", "model_reference_cv.sp")
+    run = os.path.join(folder, "model_reference_cv.sp")
+    compose(deck, header, netlist, run)
+    ngspice(run, folder)
+    table = measure.read_table(os.path.join(folder, "reference_cv.txt"))
+    measure.reset_state(table)
+    given = model_fit.deck_parameters(deck)
+    held = model_fit.held_values(table)
+    half = int(given["conversions"]) // 2
+    if len(held) != 2 * half:
+        raise MeasureError(f"{len(held)} CV conversions in the transistor run, {2 * half} expected")
+    return model_fit.settled(held[:half]), model_fit.settled(held[half:]), given
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
@@ -191,6 +208,13 @@ def main(arguments=None):
                                                         current=current, conversions=AGREEMENT_CONVERSIONS))
         held = model_fit.settled([value for _, _, _, value in rows])
 
+        cv_positive, cv_negative, given = reference_cv(folder, options.header, options.netlist)
+        log("transistor CV reference done")
+        _, rows = model_fit.model_lines(model.run({**parameters, "cdl": given["cdl"]}, mode="cv", strap=0,
+                                        current=given["icell"], conversions=int(given["conversions"]) // 2))
+        positive, negative = model_fit.split_at_sign(rows)
+        model_cv = (model_fit.settled(positive), model_fit.settled(negative))
+
         ranges = {}
         for name, amperes in SEARCHES:
             found, _ = model_fit.model_lines(model.run(parameters, mode="search", current=amperes))
@@ -207,9 +231,19 @@ def main(arguments=None):
     print(f"agreement_mv = {(held - transistors) * 1e3:.6g}")
     print(f"model_held_v = {held:.9g}")
     print(f"transistor_held_v = {transistors:.9g}")
+    cv_errors = [(model_cv[0] - cv_positive) * 1e3, (model_cv[1] - cv_negative) * 1e3]
+    print(f"cv_agreement_mv = {model_fit.larger(*cv_errors):.6g}")
+    print(f"cv_positive_mv = {cv_errors[0]:.6g}")
+    print(f"cv_negative_mv = {cv_errors[1]:.6g}")
+    print(f"cv_model_positive_v = {model_cv[0]:.9g}")
+    print(f"cv_model_negative_v = {model_cv[1]:.9g}")
+    print(f"cv_transistor_positive_v = {cv_positive:.9g}")
+    print(f"cv_transistor_negative_v = {cv_negative:.9g}")
+    print(f"cv_zero_v = {model_fit.cv_zero(parameters):.9g}")
     print(f"gm_ms = {parameters['gm'] * 1e3:.6g}")
     print(f"gain_db = {20 * math.log10(parameters['gain']):.6g}")
     print(f"cint_pf = {(parameters['c1'] + parameters['c2']) * 1e12:.6g}")
+    print(f"c2b_pf = {parameters['c2b'] * 1e12:.6g}")
     print(f"chold_pf = {parameters['c_hold'] * 1e12:.6g}")
     print(f"cout_pf = {parameters['c_out'] * 1e12:.6g}")
     print(f"charge_residual = {residual:.6g}")

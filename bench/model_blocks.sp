@@ -27,11 +27,12 @@ Vsel1 sel1 0 0
 Vsel0 sel0 0 0
 Vstb  strobe 0 0
 
-* spare capacitor pair, the corner's cap_cmim without wiring
-Xspare c1a c1b c2a c2a c2b caps
+* spare capacitors, the corner's cap_cmim without wiring, C2b's plate apart
+Xspare c1a c1b c2a c2xb c2b caps
 Vc1a  c1a 0 dc 0 ac 0
 Vc1b  c1b 0 0
 Vc2a  c2a 0 dc 0 ac 0
+Vc2xb c2xb 0 dc 0 ac 0
 Vc2b  c2b 0 0
 
 * gate lines, every switch open; gp low and gn high close a switch
@@ -121,8 +122,13 @@ alter vc1a ac = 0
 alter vc2a ac = 1
 ac lin 1 100k 100k
 let y = imag(-i(vc2a)) / (2 * pi * 100k)
-echo "spare_c2 $&y" >> blocks.txt
+echo "spare_c2a $&y" >> blocks.txt
 alter vc2a ac = 0
+alter vc2xb ac = 1
+ac lin 1 100k 100k
+let y = imag(-i(vc2xb)) / (2 * pi * 100k)
+echo "spare_c2b $&y" >> blocks.txt
+alter vc2xb ac = 0
 
 * ------------------------------------------------------------------------------
 * Switch on-resistances

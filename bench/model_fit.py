@@ -28,6 +28,7 @@ PHYSICAL = {
     "out_high": (2.0, 3.6),
     "c1":       (8e-12, 12e-12),
     "c2":       (8e-12, 12e-12),
+    "c2b":      (2.5e-12, 4.5e-12),
     "c_we":     (0.05e-12, 3e-12),
     "c_out":    (0.02e-12, 2e-12),
     "c_hold":   (0.5e-12, 2e-12),
@@ -184,17 +185,18 @@ def ota(table, span=1.0, departure=1e-3):
 # Capacitances, switches and taps
 # ------------------------------------------------------------------------------
 
-def capacitances(values, wiring_c1, wiring_c2, tolerance=0.03):
+def capacitances(values, wiring_c1, wiring_c2, wiring_c2b=0.0, tolerance=0.03):
     """Node capacitances of the core with its hold load, from admittances at 100 kHz.
 
     With x held by F3, the we-out coupling is C1 and the rest of each row is
-    that node's own capacitance. C2 is the spare cap_cmim pair's C2 plus the
-    wiring between x and hold in the netlist; the same sum for C1 must agree
-    with the measured C1 within tolerance. With F3 open, the hold sees C2 in
-    series with x's own capacitance."""
-    (we_we, we_out, out_out, hold_hold, free_hold,
-     spare_c1, spare_c2) = need(values, "x_fixed_we_we", "x_fixed_we_out", "x_fixed_out_out",
-                                "x_fixed_hold_hold", "x_free_hold_hold", "spare_c1", "spare_c2")
+    that node's own capacitance. C2 is the spare C2a and C2b plus the wiring
+    between their plates (x, xb) and hold in the netlist, and C2b is its own
+    share; the same sum for C1 must agree with the measured C1 within
+    tolerance. With F3 open, the hold sees C2 in series with the capacitance of
+    x and xb, which F5 joins."""
+    (we_we, we_out, out_out, hold_hold, free_hold, spare_c1, spare_c2a,
+     spare_c2b) = need(values, "x_fixed_we_we", "x_fixed_we_out", "x_fixed_out_out", "x_fixed_hold_hold",
+                       "x_free_hold_hold", "spare_c1", "spare_c2a", "spare_c2b")
     c1 = -we_out
     if not c1 > 0:
         raise MeasureError(f"we and out are coupled by {c1:.4g} F, not by C1")
@@ -202,13 +204,17 @@ def capacitances(values, wiring_c1, wiring_c2, tolerance=0.03):
     if abs(c1 - expected) > tolerance * expected:
         raise MeasureError(f"C1 of the core, {c1 * 1e12:.3f} pF, differs from the cap_cmim pair with its wiring, "
                            f"{expected * 1e12:.3f} pF, by more than {tolerance:.0%}")
-    c2 = spare_c2 + wiring_c2
+    c2b = spare_c2b + wiring_c2b
+    if not 0 < c2b < spare_c2a:
+        raise MeasureError(f"C2b of {c2b * 1e12:.3f} pF is not the smaller part of C2 "
+                           f"(C2a {spare_c2a * 1e12:.3f} pF)")
+    c2 = spare_c2a + wiring_c2 + c2b
     c_hold = hold_hold - c2
     series = free_hold - c_hold
     if not 0 < series < c2:
         raise MeasureError(f"the hold with x free ({free_hold:.4g} F) does not lie between its own "
                            f"capacitance and that with x held ({hold_hold:.4g} F)")
-    return {"c1": c1, "c2": c2, "c_we": we_we - c1, "c_out": out_out - c1, "c_hold": c_hold,
+    return {"c1": c1, "c2": c2, "c2b": c2b, "c_we": we_we - c1, "c_out": out_out - c1, "c_hold": c_hold,
             "c_x": series * c2 / (c2 - series)}
 
 
@@ -222,6 +228,19 @@ def taps(values):
     if not low < thr < high:
         raise MeasureError(f"taps out of order: low {low} V, thr {thr} V, high {high} V")
     return {"tap_thr": thr, "tap_low": low, "tap_high": high}
+
+
+def cv_taps(values, least=0.5, most=0.7):
+    """The comparator's CV over-range taps, each from least to most volts from vref."""
+    low, high = need(values, "tap_cv_low", "tap_cv_high")
+    if not least <= VREF - low <= most or not least <= high - VREF <= most:
+        raise MeasureError(f"CV taps at {low} and {high} V, not {least} to {most} V either side of vref")
+    return {"tap_cv_low": low, "tap_cv_high": high}
+
+
+def cv_zero(parameters):
+    """Held value of a CV conversion at no current: vref less the shift of C2b's plate."""
+    return VREF - VREF * parameters["c2b"] / (parameters["c2"] + parameters["c_hold"])
 
 
 # ------------------------------------------------------------------------------
@@ -301,6 +320,23 @@ def held_values(table):
         if sample > times[0]:
             found.append(value_at(times, hold, sample))
     return found
+
+
+def split_at_sign(rows):
+    """Held values of the model's CV rows, those at a positive current and those at a negative one."""
+    positive = [value for _, _, current, value in rows if current > 0]
+    negative = [value for _, _, current, value in rows if current < 0]
+    if not positive or not negative or len(positive) + len(negative) != len(rows):
+        raise MeasureError(f"the CV rows hold {len(positive)} positive and {len(negative)} negative currents "
+                           f"of {len(rows)}")
+    return positive, negative
+
+
+def larger(*values):
+    """The value of larger magnitude, sign kept; the first of equals."""
+    if not values:
+        raise MeasureError("no value to compare")
+    return max(values, key=abs)
 
 
 def settled(held, least=4, tolerance=0.1e-3):

@@ -21,7 +21,7 @@ set_timing_derate -late  1.05
 # Drive, load and limits
 # ------------------------------------------------------------------------------
 
-set async_inputs [get_ports {rst_n auto_range range_strap[*]}]
+set async_inputs [get_ports {rst_n auto_range cv_mode range_strap[*]}]
 set data_inputs  [get_ports decision]
 
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
@@ -32,8 +32,9 @@ set_max_fanout 8 [current_design]
 # Asynchronous inputs
 # ------------------------------------------------------------------------------
 
-# rst_n, auto_range and range_strap enter through two-flop synchronisers, so
-# they keep a 25 ns bound from the port and no hold or removal check.
+# rst_n, auto_range, cv_mode and range_strap enter through two-flop
+# synchronisers, so they keep a 25 ns bound from the port and no hold or
+# removal check.
 set_input_delay 0.0 -clock clk $async_inputs
 set_max_delay 25.0 -ignore_clock_latency -from $async_inputs
 set_false_path -hold -from $async_inputs

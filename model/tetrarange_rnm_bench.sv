@@ -183,10 +183,11 @@ module tetrarange_rnm_bench;
         end
     endtask
 
-    // The source follows the scan in steps of one clock cycle. The charge of
-    // each window is summed over the cycles in which F1 is open, and its mean
-    // current is printed with the hold that follows.
+    // The source follows the scan in steps of one clock cycle. Its charge and
+    // potential are summed over the cycles in which F1 is open, and their means
+    // over the window are printed with the hold that follows.
     real source_charge = 0.0;
+    real potential_sum = 0.0;
     int  window_cycles = 0;
     real potential     = 0.0;
 
@@ -195,7 +196,8 @@ module tetrarange_rnm_bench;
     endfunction
 
     task automatic run_scan();
-        real value, span, elapsed, slope, window_mean;
+        real value, span, elapsed, slope, window_mean, window_potential;
+        int  window_length;
         range_strap = 2'(strap);
         cv_mode     = 1'b1;
         start(0.0);
@@ -208,6 +210,8 @@ module tetrarange_rnm_bench;
         @(posedge f1_n);
         span = e_end - e_start;
         elapsed = 0.0;
+        // The source is sampled in mid-cycle, away from the edges that move F1.
+        #(PERIOD / 2);
         fork
             forever begin
                 slope     = elapsed * rate < span ? rate : -rate;
@@ -216,6 +220,7 @@ module tetrarange_rnm_bench;
                 cell_current = sigmoid(potential) + channel.cdl * slope;
                 if (f1_n === 1'b1) begin
                     source_charge += cell_current * PERIOD * 1e-9;
+                    potential_sum += potential;
                     window_cycles++;
                 end
                 #(PERIOD);
@@ -223,12 +228,15 @@ module tetrarange_rnm_bench;
             end
             forever begin
                 @(negedge f1_n);
-                window_mean   = source_charge / (window_cycles * PERIOD * 1e-9);
-                source_charge = 0.0;
-                window_cycles = 0;
+                window_mean      = source_charge / (window_cycles * PERIOD * 1e-9);
+                window_potential = potential_sum / window_cycles;
+                window_length    = window_cycles;
+                source_charge    = 0.0;
+                potential_sum    = 0.0;
+                window_cycles    = 0;
                 next_hold(value);
-                $display("scan %.6e %.6f %.6e %.9f %0d", $realtime * 1e-9, potential, window_mean, value,
-                         overrange);
+                $display("scan %.6e %.6f %.6e %.9f %0d %0d", $realtime * 1e-9, window_potential, window_mean,
+                         value, window_length, overrange);
             end
             begin
                 #(2.0 * span / rate * 1e9);

@@ -15,6 +15,7 @@ sys.path.insert(0, os.path.join(HERE, "..", "doc"))
 
 import model  # noqa: E402
 import model_fit  # noqa: E402
+import cv_scan  # noqa: E402
 import ramp  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -160,8 +161,8 @@ class OtaTest(unittest.TestCase):
 # Capacitances, switches and taps
 # ------------------------------------------------------------------------------
 
-def admittances(c1=10e-12, c2=10.1e-12, c_we=0.5e-12, c_out=0.25e-12, c_hold=0.75e-12, c_x=0.4e-12,
-                wiring_c1=0.08e-12, wiring_c2=0.03e-12):
+def admittances(c1=10e-12, c2=10.1e-12, c2b=3.4e-12, c_we=0.5e-12, c_out=0.25e-12, c_hold=0.75e-12,
+                c_x=0.4e-12, wiring_c1=0.08e-12, wiring_c2=0.03e-12, wiring_c2b=0.02e-12):
     return {
         "x_fixed_we_we": c1 + c_we,
         "x_fixed_we_out": -c1,
@@ -169,18 +170,30 @@ def admittances(c1=10e-12, c2=10.1e-12, c_we=0.5e-12, c_out=0.25e-12, c_hold=0.7
         "x_fixed_hold_hold": c2 + c_hold,
         "x_free_hold_hold": c_hold + c2 * c_x / (c2 + c_x),
         "spare_c1": c1 - wiring_c1,
-        "spare_c2": c2 - wiring_c2,
+        "spare_c2a": c2 - c2b - wiring_c2,
+        "spare_c2b": c2b - wiring_c2b,
     }
 
 
 class CapacitanceTest(unittest.TestCase):
 
     def test_known_answer(self):
-        fitted = model_fit.capacitances(admittances(), 0.08e-12, 0.03e-12)
-        expected = {"c1": 10e-12, "c2": 10.1e-12, "c_we": 0.5e-12, "c_out": 0.25e-12, "c_hold": 0.75e-12,
-                    "c_x": 0.4e-12}
+        fitted = model_fit.capacitances(admittances(), 0.08e-12, 0.03e-12, 0.02e-12)
+        expected = {"c1": 10e-12, "c2": 10.1e-12, "c2b": 3.4e-12, "c_we": 0.5e-12, "c_out": 0.25e-12,
+                    "c_hold": 0.75e-12, "c_x": 0.4e-12}
         for name, value in expected.items():
             self.assertAlmostEqual(fitted[name], value, delta=1e-17, msg=name)
+
+    def test_c2b_wiring_counts_in_c2b_alone(self):
+        fitted = model_fit.capacitances(admittances(wiring_c2b=0.1e-12), 0.08e-12, 0.03e-12, 0.1e-12)
+        self.assertAlmostEqual(fitted["c2b"], 3.4e-12, delta=1e-17)
+        self.assertAlmostEqual(fitted["c2"], 10.1e-12, delta=1e-17)
+
+    def test_c2a_and_c2b_swapped_fails(self):
+        values = admittances()
+        values["spare_c2a"], values["spare_c2b"] = values["spare_c2b"], values["spare_c2a"]
+        with self.assertRaises(MeasureError):
+            model_fit.capacitances(values, 0.08e-12, 0.03e-12)
 
     def test_c1_unlike_its_pair_fails(self):
         with self.assertRaises(MeasureError):
@@ -201,7 +214,7 @@ class CapacitanceTest(unittest.TestCase):
 
     def test_missing_value_fails(self):
         values = admittances()
-        del values["spare_c2"]
+        del values["spare_c2b"]
         with self.assertRaises(MeasureError):
             model_fit.capacitances(values, 0.08e-12, 0.03e-12)
 
@@ -211,9 +224,45 @@ class CapacitanceTest(unittest.TestCase):
         with self.assertRaises(MeasureError):
             model_fit.taps({"tap_thr": 1.55, "tap_low": 1.75, "tap_high": 0.45})
 
+    def test_cv_taps(self):
+        self.assertEqual(model_fit.cv_taps({"tap_cv_low": 1.05, "tap_cv_high": 2.25}),
+                         {"tap_cv_low": 1.05, "tap_cv_high": 2.25})
+        for low, high in ((2.25, 1.05), (1.05, 1.75), (0.45, 2.25), (1.05, 2.40)):
+            with self.assertRaises(MeasureError, msg=(low, high)):
+                model_fit.cv_taps({"tap_cv_low": low, "tap_cv_high": high})
+        with self.assertRaises(MeasureError):
+            model_fit.cv_taps({"tap_cv_low": 1.05})
+
+    def test_cv_zero(self):
+        # 0.5 V below vref with C2b a third of C2 + Chold
+        zero = model_fit.cv_zero({"c2": 10e-12, "c2b": 3.3e-12, "c_hold": 0.0})
+        self.assertAlmostEqual(zero, VREF - 0.5445, delta=1e-9)
+        self.assertLess(model_fit.cv_zero({"c2": 10e-12, "c2b": 3.3e-12, "c_hold": 1e-12}), VREF - 0.49)
+
     def test_switches(self):
         self.assertEqual(model_fit.switches({"r_f1": 50.0, "r_f2": 70.0, "r_f4": 700.0}),
                          {"r_f1": 50.0, "r_f2": 70.0, "r_f34": 700.0})
+
+
+class AgreementTest(unittest.TestCase):
+
+    def test_split_at_sign(self):
+        rows = [(1, 1, 2.45e-6, 0.90), (2, 1, 2.45e-6, 0.899), (3, 1, -2.45e-6, 1.37), (4, 1, -2.45e-6, 1.377)]
+        self.assertEqual(model_fit.split_at_sign(rows), ([0.90, 0.899], [1.37, 1.377]))
+
+    def test_split_without_both_signs_fails(self):
+        for rows in ([(1, 1, 2.45e-6, 0.9)], [(1, 1, -2.45e-6, 1.37)], [(1, 1, 2.45e-6, 0.9), (2, 1, 0.0, 1.1),
+                                                                         (3, 1, -2.45e-6, 1.37)]):
+            with self.assertRaises(MeasureError, msg=rows):
+                model_fit.split_at_sign(rows)
+
+    def test_larger_keeps_the_sign(self):
+        self.assertEqual(model_fit.larger(1.5, -3.0), -3.0)
+        self.assertEqual(model_fit.larger(-3.0, 1.5), -3.0)
+        self.assertEqual(model_fit.larger(-1.5, 3.0), 3.0)
+        self.assertEqual(model_fit.larger(3.0, -1.5), 3.0)
+        with self.assertRaises(MeasureError):
+            model_fit.larger()
 
 
 class PhysicalTest(unittest.TestCase):
@@ -391,6 +440,63 @@ class RampParametersTest(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(MeasureError):
                 ramp.read_parameters(write(folder, "parameters.txt", self.text(c_hold=5e-12)))
+
+
+
+# ------------------------------------------------------------------------------
+# CV scan
+# ------------------------------------------------------------------------------
+
+ZERO = 1.138
+C_INT = 20e-12
+WINDOW = 4096 * model_fit.CYCLE
+
+
+def scan_text(rows, zeros=(1.1379, 1.1380)):
+    lines = [f"zero {n} range 4 held {value:.9f}" for n, value in enumerate(zeros, 1)]
+    lines += [f"scan {n * 1.03e-3:.6e} {potential:.6f} {current:.6e} {held:.9f} {cycles} {overrange}"
+              for n, (potential, current, held, cycles, overrange) in enumerate(rows, 1)]
+    return "\n".join(lines + ["- finish"]) + "\n"
+
+
+class CvScanTest(unittest.TestCase):
+
+    def test_read_back_known_answer(self):
+        # 5 nA for 1.024 ms on 20 pF is 256 mV below the zero
+        held = ZERO - 5e-9 * WINDOW / C_INT
+        zero, rows = cv_scan.read_scan(scan_text([(0.01, 5e-9, held, 4096, 0), (0.02, -5e-9, ZERO + 0.256, 4096, 0)]))
+        self.assertAlmostEqual(zero, 1.1380, delta=1e-9)
+        found = cv_scan.read_back(rows, zero, C_INT)
+        self.assertAlmostEqual(found[0][2], 5e-9, delta=1e-15)
+        self.assertAlmostEqual(found[0][3], 0.0, delta=1e-9)
+        self.assertAlmostEqual(found[1][2], -5e-9, delta=1e-15)
+        self.assertAlmostEqual(found[1][3], 0.0, delta=1e-9)
+
+    def test_read_back_uses_each_window(self):
+        # a window of half the length reads the same current from half the step
+        held = ZERO - 5e-9 * WINDOW / 2 / C_INT
+        found = cv_scan.read_back([(0.0, 0.0, 5e-9, held, 2048, 1)], ZERO, C_INT)
+        self.assertAlmostEqual(found[0][2], 5e-9, delta=1e-15)
+
+    def test_worst_error_in_both_orders_without_overranged_rows(self):
+        rows = [(0.0, 1e-9, 0.0, 2e-3, 0), (0.0, 1e-9, 0.0, -5e-3, 0), (0.0, 1e-9, 0.0, 0.3, 1)]
+        for ordered in (rows, rows[::-1]):
+            result = cv_scan.figures(ordered)
+            self.assertAlmostEqual(result["worst_error_pct"], -0.5, delta=1e-9)
+            self.assertEqual(result["overranged"], 1)
+            self.assertEqual(result["conversions"], 3)
+        with self.assertRaises(MeasureError):
+            cv_scan.figures([rows[2]])
+
+    def test_garbled_or_missing_fails(self):
+        good = (0.0, 1e-9, 1.0, 4096, 0)
+        for text in (scan_text([good]).replace("4096 0", "4096"), scan_text([good]).replace("1.000000000", "one"),
+                     scan_text([]), scan_text([good], zeros=(1.138,)), scan_text([good], zeros=(1.130, 1.138)),
+                     scan_text([good]) + "error: the scan stopped\n"):
+            with self.assertRaises(MeasureError, msg=text):
+                cv_scan.read_scan(text)
+        with self.assertRaises(MeasureError):
+            cv_scan.read_back([(0.0, 0.0, 1e-9, 1.0, 0, 0)], ZERO, C_INT)
 
 
 if __name__ == "__main__":

@@ -106,6 +106,28 @@ ramp: all
 	python3 doc/ramp.py $(RAMP)/fit/spec/model/typical/parameters.txt --out $(RAMP) --plot doc/model_ramp.png
 
 # ------------------------------------------------------------------------------
+# Model CV scan, outside CI
+# ------------------------------------------------------------------------------
+# The model bench fits the model at typical, then doc/cv_scan.py runs the model
+# with the sequencer in Verilator through a scan at 100 mV/s on range 4 and
+# redraws doc/cv_scan.png. The run's date, commit and output go to
+# build/cv/record.log.
+
+CV := build/cv
+
+.PHONY: cv
+
+cv:
+	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install -r requirements.txt
+	@mkdir -p $(CV)
+	@$(STAMP) >$(CV)/record.log
+	@status=0; \
+	signoff sim signoff/tetrarange.toml model --corner typical --out $(CV)/fit >>$(CV)/record.log 2>&1 && \
+	python3 doc/cv_scan.py $(CV)/fit/spec/model/typical/parameters.txt --out $(CV) \
+	    --plot doc/cv_scan.png >>$(CV)/record.log 2>&1 || status=1; \
+	date -u >>$(CV)/record.log; cat $(CV)/record.log; exit $$status
+
+# ------------------------------------------------------------------------------
 # Crossing runs, outside CI
 # ------------------------------------------------------------------------------
 # Each block's shortest bench at ss, 0 C, 3.6 V and ff, 70 C, 3.0 V through

@@ -245,6 +245,7 @@ def main(arguments=None):
     print(f"cint_pf = {(parameters['c1'] + parameters['c2']) * 1e12:.6g}")
     print(f"c2b_pf = {parameters['c2b'] * 1e12:.6g}")
     print(f"chold_pf = {parameters['c_hold'] * 1e12:.6g}")
+    print(f"chold_high_pf = {parameters['c_hold_high'] * 1e12:.6g}")
     print(f"cout_pf = {parameters['c_out'] * 1e12:.6g}")
     print(f"charge_residual = {residual:.6g}")
     print(f"run_s = {time.time() - started:.1f}")

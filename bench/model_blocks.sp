@@ -105,6 +105,13 @@ ac lin 1 100k 100k
 let y = imag(-i(vhold)) / (2 * pi * 100k)
 echo "x_fixed_hold_hold $&y" >> blocks.txt
 
+* the hold again at 1.65 V, where a CV shift from above vref starts
+alter vhold dc = 1.65
+ac lin 1 100k 100k
+let y = imag(-i(vhold)) / (2 * pi * 100k)
+echo "x_fixed_hold_high $&y" >> blocks.txt
+alter vhold dc = 1.15
+
 * F3 open: x floats between C2 and its own capacitance
 alter vf3p dc = $&supply
 alter vf3n dc = 0

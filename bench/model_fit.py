@@ -32,6 +32,7 @@ PHYSICAL = {
     "c_we":     (0.05e-12, 3e-12),
     "c_out":    (0.02e-12, 2e-12),
     "c_hold":   (0.5e-12, 2e-12),
+    "c_hold_high": (0.5e-12, 2e-12),
     "c_x":      (0.01e-12, 2e-12),
     "r_f1":     (5.0, 500.0),
     "r_f2":     (5.0, 1000.0),
@@ -193,10 +194,11 @@ def capacitances(values, wiring_c1, wiring_c2, wiring_c2b=0.0, tolerance=0.03):
     between their plates (x, xb) and hold in the netlist, and C2b is its own
     share; the same sum for C1 must agree with the measured C1 within
     tolerance. With F3 open, the hold sees C2 in series with the capacitance of
-    x and xb, which F5 joins."""
-    (we_we, we_out, out_out, hold_hold, free_hold, spare_c1, spare_c2a,
+    x and xb, which F5 joins. The hold's own capacitance is taken at 1.15 V
+    and again at 1.65 V."""
+    (we_we, we_out, out_out, hold_hold, hold_high, free_hold, spare_c1, spare_c2a,
      spare_c2b) = need(values, "x_fixed_we_we", "x_fixed_we_out", "x_fixed_out_out", "x_fixed_hold_hold",
-                       "x_free_hold_hold", "spare_c1", "spare_c2a", "spare_c2b")
+                       "x_fixed_hold_high", "x_free_hold_hold", "spare_c1", "spare_c2a", "spare_c2b")
     c1 = -we_out
     if not c1 > 0:
         raise MeasureError(f"we and out are coupled by {c1:.4g} F, not by C1")
@@ -215,6 +217,7 @@ def capacitances(values, wiring_c1, wiring_c2, wiring_c2b=0.0, tolerance=0.03):
         raise MeasureError(f"the hold with x free ({free_hold:.4g} F) does not lie between its own "
                            f"capacitance and that with x held ({hold_hold:.4g} F)")
     return {"c1": c1, "c2": c2, "c2b": c2b, "c_we": we_we - c1, "c_out": out_out - c1, "c_hold": c_hold,
+            "c_hold_high": hold_high - c2,
             "c_x": series * c2 / (c2 - series)}
 
 
@@ -238,9 +241,27 @@ def cv_taps(values, least=0.5, most=0.7):
     return {"tap_cv_low": low, "tap_cv_high": high}
 
 
-def cv_zero(parameters):
-    """Held value of a CV conversion at no current: vref less the shift of C2b's plate."""
-    return VREF - VREF * parameters["c2b"] / (parameters["c2"] + parameters["c_hold"])
+HOLD_KNEES = (1.15, 1.65)
+
+
+def hold_charge(parameters, volts):
+    """Charge of the hold's own capacitance at volts, linear in capacitance between the knees and flat beyond."""
+    low, high = HOLD_KNEES
+    c_low, c_high = parameters["c_hold"], parameters["c_hold_high"]
+    charge = c_low * min(volts, low) + c_high * max(volts - high, 0.0)
+    span = min(max(volts, low), high) - low
+    return charge + c_low * span + (c_high - c_low) / (high - low) * span * span / 2
+
+
+def cv_zero(parameters, iterations=4):
+    """Held value of a CV conversion at no current: vref less the shift of C2b's plate.
+
+    The shift sees C2 and the hold's chord capacitance from vref to the zero."""
+    zero = VREF - VREF * parameters["c2b"] / (parameters["c2"] + parameters["c_hold"])
+    for _ in range(iterations):
+        chord = (hold_charge(parameters, VREF) - hold_charge(parameters, zero)) / (VREF - zero)
+        zero = VREF - VREF * parameters["c2b"] / (parameters["c2"] + chord)
+    return zero
 
 
 # ------------------------------------------------------------------------------

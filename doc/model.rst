@@ -7,13 +7,14 @@ Tetrarange real-number model
 ``model/tetrarange_rnm.sv`` is a real-number SystemVerilog model of the
 channel for Icarus Verilog (``iverilog -g2012``). It is driven by the
 unchanged sequencer ``rtl/tetrarange_ctrl.sv`` through the channel's own
-control signals, and F1, F3 and F4 close on a low control and F2 on a high
-one, as in the circuit. A control that is not a defined active level leaves
-its switch in the reset state.
+control signals, and F1, F3, F4 and F5 close on a low control and F2 and F6
+on a high one, as in the circuit. A control that is not a defined active
+level leaves its switch in the reset state.
 
-The model solves the integrator as five nodes: the double layer behind Rs,
-the working electrode ``we``, C2's electrode plate ``x``, the OTA output
-``out`` and the ``hold``. Every 25 ns it takes one backward-Euler step, with
+The model solves the integrator as six nodes: the double layer behind Rs,
+the working electrode ``we``, the electrode plates ``x`` of C2a and ``xb`` of
+C2b, the OTA output ``out`` and the ``hold``. Every 25 ns it takes one
+backward-Euler step, with
 each capacitor as a conductance and a current from its last voltage, and the
 switches as their on-resistances or 1 pS. The steps fall midway between the
 clock edges. The matrix is factored again only when a switch changes, so
@@ -30,13 +31,20 @@ conversion to the next. In reset F1 closes the loop, which recharges it.
 
 After integration C2 is isolated, and F3 switches ``x`` from ``we`` to
 ``vref``, so the hold moves by d·C2/(C2 + Chold). Chold is the hold node's
-own capacitance with the ADC's 0.5 pF, the comparator and the route. Each
+own capacitance with the ADC's 0.5 pF, the comparator and the route. It
+rises by about a quarter from 1.15 V to 1.65 V, so the model takes it as
+linear between those two fitted levels and flat beyond them, and each step
+uses its chord over the step, which keeps the hold's charge exact. F5 joins
+``xb`` to ``x`` except in a CV conversion, where it opens for re-reference
+and F6 takes ``xb`` to ``vssa``: the hold then moves by a further
+vref·C2b/(C2 + Chold), about 0.51 V, the CV zero. Each
 opening switch leaves a charge on the nodes that it isolates, and F1 takes
 its whole channel charge back from the joined nodes when it closes. At an
 output rail (``out_low``, ``out_high``) the output is held there and the
 electrode is no longer regulated. The comparator latches on the rising edge
 of ``strobe``, 5 ns later, and is high when the hold lies above the tap that
-``sel`` selects (``thr``, ``low`` or ``high``).
+``sel`` selects (``thr``, ``low`` or ``high``, and with ``sel[2]`` high the CV
+pair ``cv_low`` and ``cv_high``).
 
 The ports are given in the following table.
 
@@ -47,10 +55,10 @@ The ports are given in the following table.
    * - Port
      - Direction
      - Function
-   * - ``f1_n f2 f3_n f4_n``
+   * - ``f1_n f2 f3_n f4_n f5_n f6``
      - in
      - switch controls from the sequencer
-   * - ``sel[1:0] strobe``
+   * - ``sel[2:0] strobe``
      - in
      - comparator tap and strobe
    * - ``decision``
@@ -59,7 +67,7 @@ The ports are given in the following table.
    * - ``cell_current``
      - in (real)
      - faradaic current into the double layer, in A
-   * - ``hold out we x double_layer``
+   * - ``hold out we x xb double_layer``
      - out (real)
      - node voltages, in V
 

@@ -42,7 +42,8 @@ module tetrarange_rnm (
     real c2b      = 3.339e-12;  // C2b, on xb
     real c_we     = 0.573e-12;  // node capacitances to ground
     real c_out    = 0.258e-12;
-    real c_hold   = 0.754e-12;  // ADC, comparator, wiring and switches
+    real c_hold   = 0.754e-12;  // ADC, comparator, wiring and switches, up to 1.15 V
+    real c_hold_high = 0.915e-12; // the same from 1.65 V up
     real c_x      = 0.361e-12;
     real r_f1     = 51.9;       // switch on-resistances, ohm
     real r_f2     = 73.7;
@@ -85,6 +86,7 @@ module tetrarange_rnm (
         read_plusarg("c_we",     c_we);
         read_plusarg("c_out",    c_out);
         read_plusarg("c_hold",   c_hold);
+        read_plusarg("c_hold_high", c_hold_high);
         read_plusarg("c_x",      c_x);
         read_plusarg("r_f1",     r_f1);
         read_plusarg("r_f2",     r_f2);
@@ -164,6 +166,35 @@ module tetrarange_rnm (
     // whole at the next switch change.
     real y_dl, y_c1, y_c2a, y_c2b, y_we, y_out, y_hold, y_x;
 
+    // The hold's own capacitance rises by about a quarter from 1.15 V to
+    // 1.65 V, where the comparator's input pair and the switches' junctions
+    // change, and a CV shift from above vref crosses that span. It is taken as
+    // linear between the two fitted levels and flat beyond them, and each step
+    // uses its chord over the step, so that the hold's charge is kept exactly.
+    localparam real HOLD_KNEE_LOW  = 1.15;
+    localparam real HOLD_KNEE_HIGH = 1.65;
+
+    real c_hold_step = 0.0;
+
+    function automatic real hold_charge(input real volts);
+        real slope, low, high;
+        slope = (c_hold_high - c_hold) / (HOLD_KNEE_HIGH - HOLD_KNEE_LOW);
+        low   = volts < HOLD_KNEE_LOW ? volts : HOLD_KNEE_LOW;
+        high  = volts > HOLD_KNEE_HIGH ? volts - HOLD_KNEE_HIGH : 0.0;
+        hold_charge = c_hold * low + c_hold_high * high;
+        if (volts > HOLD_KNEE_LOW) begin
+            low = (volts < HOLD_KNEE_HIGH ? volts : HOLD_KNEE_HIGH) - HOLD_KNEE_LOW;
+            hold_charge += c_hold * low + slope * low * low / 2.0;
+        end
+    endfunction
+
+    function automatic real hold_chord(input real from, input real to);
+        if (to - from < 1e-6 && from - to < 1e-6)
+            hold_chord = (hold_charge(to + 0.5e-6) - hold_charge(to - 0.5e-6)) / 1e-6;
+        else
+            hold_chord = (hold_charge(to) - hold_charge(from)) / (to - from);
+    endfunction
+
     // conductances and constant sources of the present switch state
     task automatic build_matrix();
         real dt;
@@ -174,7 +205,7 @@ module tetrarange_rnm (
         y_c2b  = c2b / dt;
         y_we   = c_we / dt;
         y_out  = c_out / dt;
-        y_hold = c_hold / dt;
+        y_hold = c_hold_step / dt;
         y_x    = c_x / dt;
         for (int r = 0; r < NODES; r++) begin
             i[r] = 0.0;
@@ -342,7 +373,8 @@ module tetrarange_rnm (
         double_layer = v[DL];
     endtask
 
-    initial begin
+    initial begin : stepping
+        real chord;
         decision = 1'b0;
         for (int r = 0; r < NODES; r++) begin
             v[r]      = vref;
@@ -351,6 +383,7 @@ module tetrarange_rnm (
         publish();
         #0.001;
         switches_last = {f1_closed, f2_closed, f3_closed, f4_closed, f5_closed, f6_closed};
+        c_hold_step   = hold_chord(vref, vref);
         build_matrix();
 
         // Steps fall midway between the 4 MHz clock edges, so that a control
@@ -364,6 +397,14 @@ module tetrarange_rnm (
             for (int r = 0; r < NODES; r++)
                 v_last[r] = v[r];
             advance();
+
+            // hold capacitance over the step
+            chord = hold_chord(v_last[HOLD], v[HOLD]);
+            if (chord - c_hold_step > 1e-3 * c_hold_step || c_hold_step - chord > 1e-3 * c_hold_step) begin
+                c_hold_step = chord;
+                build_matrix();
+                advance();
+            end
 
             // output rail
             if (rail == 0 && (v[OUT] < out_low || v[OUT] > out_high)) begin

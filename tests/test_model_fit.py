@@ -162,12 +162,13 @@ class OtaTest(unittest.TestCase):
 # ------------------------------------------------------------------------------
 
 def admittances(c1=10e-12, c2=10.1e-12, c2b=3.4e-12, c_we=0.5e-12, c_out=0.25e-12, c_hold=0.75e-12,
-                c_x=0.4e-12, wiring_c1=0.08e-12, wiring_c2=0.03e-12, wiring_c2b=0.02e-12):
+                c_hold_high=0.9e-12, c_x=0.4e-12, wiring_c1=0.08e-12, wiring_c2=0.03e-12, wiring_c2b=0.02e-12):
     return {
         "x_fixed_we_we": c1 + c_we,
         "x_fixed_we_out": -c1,
         "x_fixed_out_out": c1 + c_out,
         "x_fixed_hold_hold": c2 + c_hold,
+        "x_fixed_hold_high": c2 + c_hold_high,
         "x_free_hold_hold": c_hold + c2 * c_x / (c2 + c_x),
         "spare_c1": c1 - wiring_c1,
         "spare_c2a": c2 - c2b - wiring_c2,
@@ -180,7 +181,7 @@ class CapacitanceTest(unittest.TestCase):
     def test_known_answer(self):
         fitted = model_fit.capacitances(admittances(), 0.08e-12, 0.03e-12, 0.02e-12)
         expected = {"c1": 10e-12, "c2": 10.1e-12, "c2b": 3.4e-12, "c_we": 0.5e-12, "c_out": 0.25e-12,
-                    "c_hold": 0.75e-12, "c_x": 0.4e-12}
+                    "c_hold": 0.75e-12, "c_hold_high": 0.9e-12, "c_x": 0.4e-12}
         for name, value in expected.items():
             self.assertAlmostEqual(fitted[name], value, delta=1e-17, msg=name)
 
@@ -234,10 +235,23 @@ class CapacitanceTest(unittest.TestCase):
             model_fit.cv_taps({"tap_cv_low": 1.05})
 
     def test_cv_zero(self):
-        # 0.5 V below vref with C2b a third of C2 + Chold
-        zero = model_fit.cv_zero({"c2": 10e-12, "c2b": 3.3e-12, "c_hold": 0.0})
+        # 0.5445 V below vref with no hold capacitance
+        zero = model_fit.cv_zero({"c2": 10e-12, "c2b": 3.3e-12, "c_hold": 0.0, "c_hold_high": 0.0})
         self.assertAlmostEqual(zero, VREF - 0.5445, delta=1e-9)
-        self.assertLess(model_fit.cv_zero({"c2": 10e-12, "c2b": 3.3e-12, "c_hold": 1e-12}), VREF - 0.49)
+        # 1 pF flat: 1.65 * 3.3 / 11 = 0.495 V
+        flat = model_fit.cv_zero({"c2": 10e-12, "c2b": 3.3e-12, "c_hold": 1e-12, "c_hold_high": 1e-12})
+        self.assertAlmostEqual(flat, VREF - 0.495, delta=1e-9)
+        # rising from 1 pF at 1.15 V to 2 pF at 1.65 V: the chord from the zero to
+        # vref is 1 pF + (zero - 0.65 V) * 1 pF/V, so (vref - zero) * (10.35 + zero)
+        # = 5.445, and the zero is 1.17765 V
+        rising = model_fit.cv_zero({"c2": 10e-12, "c2b": 3.3e-12, "c_hold": 1e-12, "c_hold_high": 2e-12})
+        self.assertAlmostEqual(rising, 1.17765, delta=2e-5)
+
+    def test_hold_charge(self):
+        parameters = {"c_hold": 1e-12, "c_hold_high": 2e-12}
+        self.assertAlmostEqual(model_fit.hold_charge(parameters, 1.0), 1.0e-12, delta=1e-21)
+        # 1.15 pC, then 0.5 V averaging 1.5 pF, then 0.35 V at 2 pF
+        self.assertAlmostEqual(model_fit.hold_charge(parameters, 2.0), (1.15 + 0.75 + 0.7) * 1e-12, delta=1e-21)
 
     def test_switches(self):
         self.assertEqual(model_fit.switches({"r_f1": 50.0, "r_f2": 70.0, "r_f4": 700.0}),

@@ -77,12 +77,14 @@ The ports are given in the following table.
 Every parameter can be given at run time as a plusarg of its own name
 (``+gm=7.5e-4``). Icarus takes the first of two plusargs with the same name,
 so an override must come before a parameter file's list. The defaults in the
-source are the typical fit of the model bench, rounded.
+source are the typical fit of the model bench on the drawn core before C2 was
+split, rounded, and ``c2b`` and ``c_hold_high`` follow the core's schematic.
 
 The parameters, the block run that gives each of them, and the values that
-the model bench fitted are listed in the following table. The runs are those
-of section 3, on the drawn core's capacitance-only extraction with the rest
-of the channel from its netlists.
+the model bench fitted on 2026-12-24 are listed in the following table. The
+runs are those of section 3, on the core's schematic, which the sign-off
+simulates until the core is drawn again, with the rest of the channel from
+its netlists.
 
 .. list-table::
    :header-rows: 1
@@ -98,7 +100,7 @@ of the channel from its netlists.
      - OTA transconductance (mS)
      - OTA sweep
      - 0.7505
-     - 0.7230
+     - 0.7229
      - 0.7417
    * - ``gain``
      - OTA DC gain A (dB)
@@ -119,65 +121,84 @@ of the channel from its netlists.
      - 0.25, 2.55
      - 0.35, 3.00
    * - ``c1``, ``c2``
-     - C1 and C2 with their drawn wiring (pF)
-     - admittances, spare pair
-     - 10.070, 10.016
-     - 11.064, 11.011
-     - 9.076, 9.023
+     - C1 and C2 (C2a and C2b) with their wiring (pF)
+     - admittances, spare caps
+     - 9.987, 9.986
+     - 10.980, 10.979
+     - 8.994, 8.993
+   * - ``c2b``
+     - C2b, on ``xb`` (pF)
+     - spare caps
+     - 3.329
+     - 3.660
+     - 2.998
    * - ``c_we``
      - ``we`` to ground (pF)
      - admittances
-     - 0.573
-     - 0.572
-     - 0.573
+     - 0.535
+     - 0.527
+     - 0.541
    * - ``c_out``
      - ``out`` to ground (pF)
      - admittances
-     - 0.258
-     - 0.262
-     - 0.254
-   * - ``c_hold``
-     - Chold, hold node with ADC, comparator and route (pF)
+     - 0.118
+     - 0.121
+     - 0.116
+   * - ``c_hold``, ``c_hold_high``
+     - Chold, hold node with ADC, comparator and route, at 1.15 V and at
+       1.65 V (pF)
      - admittances
-     - 0.754
-     - 0.760
-     - 0.750
+     - 0.634, 0.795
+     - 0.635, 0.795
+     - 0.635, 0.791
    * - ``c_x``
-     - ``x`` to ground (pF)
+     - ``x`` and ``xb`` to ground (pF)
      - admittances
-     - 0.361
-     - 0.315
-     - 0.345
+     - 0.145
+     - 0.132
+     - 0.225
    * - ``r_f1``, ``r_f2``, ``r_f34``
-     - switch on-resistances (ohm)
+     - switch on-resistances, ``r_f34`` also for F5 (ohm)
      - admittances
      - 52, 74, 694
      - 81, 92, 1101
      - 43, 68, 579
+   * - ``r_f6``
+     - F6's on-resistance (ohm)
+     - design value
+     - 600
+     - 600
+     - 600
    * - ``q_f1_we``, ``q_f1_out``
      - F1's charge on opening (fC)
      - switch edges
-     - 16.9, 14.3
-     - 24.4, 26.4
-     - 9.6, 1.6
+     - 54.9, 58.2
+     - 58.1, 66.5
+     - 53.0, 49.9
    * - ``q_f2a``, ``q_f2b``
      - F2's charge on ``x`` and ``hold`` (fC)
      - switch edges
-     - -1.48, -1.47
-     - -0.49, -1.11
-     - -3.24, -2.66
+     - -0.47, 1.45
+     - 0.66, 1.51
+     - -3.87, 0.26
    * - ``q_f3``, ``q_f4``
      - F3's and F4's charge on opening (fC)
      - switch edges
-     - -1.52, -1.12
-     - 0.12, -0.06
-     - -3.22, -2.27
+     - 0.34, -0.31
+     - 1.55, 0.87
+     - -1.15, -1.51
    * - ``tap_thr``, ``tap_low``, ``tap_high``
      - comparator taps less ``vref`` (mV)
      - operating point
      - -100.0, -1200.0, 100.0
      - -100.0, -1200.0, 81.8
      - -100.0, -1200.0, 118.3
+   * - ``tap_cv_low``, ``tap_cv_high``
+     - CV taps less ``vref`` (mV)
+     - default, not yet fitted
+     - -600, 600
+     - -600, 600
+     - -600, 600
    * - ``rs``, ``cdl``, ``rct``
      - Randles cell
      - ``bench/environment.inc``
@@ -200,10 +221,11 @@ netlist that the sign-off writes there, in this order:
    OTA's sink current over ``we`` and ``out`` gives gm, A, the offset and the
    swing, fitted over the range-1 swing from ``vref`` - 1 V to ``vref``.
    Admittances at 100 kHz give the node capacitances and the switch
-   on-resistances. C2 is the corner's cap_cmim pair plus the extracted wiring
-   between ``x`` and ``hold``, and C1 found the same way must agree with the
-   measured C1 within 3 %. The comparator's taps come from its operating
-   point.
+   on-resistances. C2a and C2b are the corner's spare cap_cmim units plus the
+   extracted wiring between ``x`` or ``xb`` and ``hold``, and C1 found the
+   same way must agree with the measured C1 within 3 %. The hold's own
+   capacitance is taken at 1.15 V and at 1.65 V. The comparator's taps come
+   from its operating point.
 2. ``bench/model_steps.sp``: the core alone, with its gate lines driven
    through 2 kohm in the phases of ``bench/phases.inc``, and no cell
    current. The change of each node over each switch edge of the second
@@ -213,19 +235,26 @@ netlist that the sign-off writes there, in this order:
    1 nF, eight conversions in the phases of ``bench/phases.inc``. Its last
    held value is the transistors' figure, and the last two must agree within
    0.1 mV.
-4. The model with the sequencer in Icarus: ten strapped conversions at the
-   reference's current and double layer for ``agreement_mv``, then the
-   searches at 3 uA, 0.4 uA, 50 nA and 8 nA with ``auto_range`` on and 1 nF,
-   each read two cycles after ``search_done`` rises.
+4. ``bench/model_reference_cv.sp``: the whole channel in the phases of a CV
+   conversion on range 1, four conversions at +2.45 uA and four at -2.45 uA
+   (half of the CV half scale) with 100 pF, so that each sign settles within
+   two conversions. The last held value of each sign is the transistors'
+   figure.
+5. The model with the sequencer in Icarus: ten strapped conversions at the
+   reference's current and double layer for ``agreement_mv``, the CV run at
+   the CV reference's currents and double layer for ``cv_agreement_mv`` (the
+   sign's error of larger magnitude), then the searches at 3 uA, 0.4 uA,
+   50 nA and 8 nA with ``auto_range`` on and 1 nF, each read two cycles after
+   ``search_done`` rises.
 
 The first two runs use the core from the netlist directly, not the
 integrator assembly, so a fault in the assembly reaches only the reference
-run.
+runs.
 
 The figures of ``signoff sim signoff/tetrarange.toml model --corner CORNER``
-on 2026-12-23 (typical) and 2026-12-24 (slow_cold, fast_hot) are given in the
-following table. The held values are labelled by what made them, and the run
-time is the bench's own, with other runs sharing the machine.
+on 2026-12-24 (commit 78e2cfc) are given in the following table. The held
+values are labelled by what made them, and the run time is the bench's own,
+with other runs sharing the machine.
 
 .. list-table::
    :header-rows: 1
@@ -252,29 +281,52 @@ time is the bench's own, with other runs sharing the machine.
      - 4
      - 4
    * - held value, model (V)
-     - 1.16149
-     - 1.20479
-     - 1.10899
-   * - held value, extracted core (V)
-     - 1.16218
-     - 1.20557
-     - 1.10943
+     - 1.15662
+     - 1.20085
+     - 1.10294
+   * - held value, transistors (V)
+     - 1.15639
+     - 1.20070
+     - 1.10248
    * - ``agreement_mv``
-     - -0.698
-     - -0.777
-     - -0.441
+     - 0.224
+     - 0.145
+     - 0.454
+   * - CV held at +2.45 uA, model and transistors (V)
+     - 0.88705, 0.88562
+     - 0.90649, 0.90505
+     - 0.86322, 0.86183
+   * - CV held at -2.45 uA, model and transistors (V)
+     - 1.38095, 1.38073
+     - 1.35553, 1.35519
+     - 1.41154, 1.41163
+   * - ``cv_agreement_mv``
+     - 1.433
+     - 1.446
+     - 1.390
+   * - CV zero from the fit (V)
+     - 1.13662
+     - 1.13353
+     - 1.14032
    * - switch-edge charge left by the fit
-     - 7 %
-     - 15 %
-     - 13 %
+     - 26 %
+     - 26 %
+     - 14 %
    * - bench run time (s)
-     - 101
-     - 111
-     - 110
+     - 316
+     - 308
+     - 332
 
-The share of each part of the model in the agreement at typical was found by
-running the model again with that part taken out (model only, same
-parameters otherwise). The results are given in the following table.
+Before the hold's capacitance was taken at 1.65 V as well, the model held
+6.25 mV low at -2.45 uA at typical (``cv_agreement_mv`` = -6.25): a CV shift
+from 1.9 V down to 1.38 V sees about 0.76 pF at the hold, where the fit at
+1.15 V gave 0.634 pF. The block deck run with the hold at 0.9, 1.15, 1.4,
+1.65 and 1.9 V gave 0.634, 0.634, 0.715, 0.795 and 0.780 pF.
+
+The share of each part of the model in the agreement at typical was found on
+the drawn core before C2 was split (2026-12-23), by running the model again
+with that part taken out (model only, same parameters otherwise). The results
+are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -354,30 +406,122 @@ the double layer gives most of it (section 3). The whole record is written to
 .. image:: model_ramp.png
    :width: 90 %
 
-5. Logic testbench
+5. CV scan
+----------
+
+``make cv`` fits the model at typical through the model bench, then runs
+``doc/cv_scan.py`` on the parameters that it wrote. The script compiles the
+model bench and the sequencer with Verilator, because the scan is seconds
+long: Icarus took 77 s for 42 ms of it, Verilator 1 s. The model runs in CV
+mode on range 4 with a time step of 125 ns, where a step of 25 ns moved a
+range-4 hold by 7 uV and took about four times as long. It first converts four
+times at no current for the zero, then the source potential E sweeps from
+E0 - 0.2 V to E0 + 0.2 V and back at 100 mV/s (8 s, 7,793 conversions). The
+cell current is i_lim·(2/(1 + exp(-(E - E0)/25.7 mV)) - 1) with i_lim =
+7.5 nA, 78 % of range 4's CV half scale of 9.6 nA, plus Cdl·dE/dt (±0.1 nA
+with 1 nF), and the cell's far node stays at ``vref``. The current is read
+back from each held value as (zero - held)·(C1 + C2)/T, and each held value
+is compared with its ideal, zero - I·T/(C1 + C2), I being the source's mean
+current over that integration window.
+
+The run recorded here was made on 2026-12-24 at commit 78e2cfc (``make cv``,
+8 min 49 s, of which the fit took 321 s and the scan about 3 min). Its figures
+are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure
+     - Value
+   * - zero, held at no current (V)
+     - 1.13533
+   * - conversions in the scan
+     - 7,793
+   * - conversions over-ranged
+     - 0
+   * - peak source current (nA)
+     - 7.59
+   * - worst held value less its ideal (% of the 1 V span)
+     - 0.10
+
+``doc/cv_scan.png`` is generated by that script and is committed with it. The
+forward and reverse sweeps lie 0.2 nA apart on the plateaus, the double
+layer's current. The whole record is written to ``build/cv/cv_scan.csv``.
+
+.. image:: cv_scan.png
+   :width: 70 %
+
+6. Logic testbench
 ------------------
 
 ``tests/rtl/tetrarange_ctrl_tb.sv`` runs the sequencer around the model with
-its default parameters and keeps its checks: the phase table, the search
-outcomes at 3 uA, 0.4 uA, 50 nA and 8 nA, the vote count, the cadence of the
-over-range checks, a current step on range 4, reversed current, the reset
-word and the restart after 16 conversions. It prints ``failures`` and
-``reset_unknowns``, the second counting unknown outputs after a reset.
-``make test-rtl`` fails on either, and the sign-off's ``rtl`` bench
-(``make rtl-bench``) prints both and fails only when the run stops before its
-summary. The run of 2026-12-24 gave 0 and 0 in 35 s.
+its default parameters. A checker walks the phase table in step with the
+sequencer, takes the inputs through two flops of its own as the sequencer
+does, and keeps its own copy of the search, so every cycle's switches, taps,
+strobes and status are compared whatever the inputs do. The scenarios are
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Scenario
+     - Checked
+   * - reset from time zero and in mid-integration
+     - the all-low word, status cleared, release of two cycles after it
+   * - strapped ranges 1 to 4, straps changed inside a conversion
+     - change taken at the next boundary
+   * - searches at 3 uA, 0.4 uA, 50 nA and 8 nA
+     - ranges 1, 2, 3 and 4
+   * - votes 1010, 1101 and 0111 on range 1 (100 pF)
+     - three of four small decisions move the search on
+   * - restart after 16 settled conversions
+     - a new search from range 1
+   * - step from 10 nA to 0.4 uA on range 4, at four phases of the check period
+     - flagged within 67 cycles of the low tap, search restarted
+   * - searches at -50 nA, -1 uA and -2 uA
+     - end on ranges 2, 1 and 1 with ``search_done`` and ``reversed``, never
+       climbing past the range above
+   * - 20 uA on range 1, then 5 uA from the end of the tripped integration
+     - every conversion flagged, F1 closed for 58 cycles (10 plus the 48 of
+       the extension), the next hold within 3 % FS of the settled one
+   * - ``cv_mode`` raised in mid-integration and lowered just ahead of a
+       boundary
+     - taken at the next boundary and one conversion later, the search off in
+       CV mode and restarted on range 1 after it
+   * - CV holds at 0 and ±2.45 uA on range 1
+     - within 15 mV of the zero less I·T/(C1 + C2)
+   * - CV at +20 uA, -20 uA and +8 uA on range 1 (+8 uA trips only at the end
+       check)
+     - every conversion flagged and none shifted, the hold above ground
+   * - always
+     - F5 and F6 never closed together, F6 closed only in re-reference, F5
+       open only in re-reference and release, F2 and F3 never closed together,
+       strobe edges only on their clock edges
+
+It prints ``failures`` and ``reset_unknowns``, the second counting unknown
+outputs after a reset. ``make test-rtl`` fails on either, and the sign-off's
+``rtl`` bench (``make rtl-bench``) prints both and fails only when the run
+stops before its summary. The run of 2026-12-24 gave 0 and 0 in about 100 s.
+Mutated copies of the sequencer (a shift on an over-ranged conversion,
+``sel[2]`` taken from the synchroniser, no end check, an extension of 40
+cycles, no reversed end of the search, the reversed flag not kept in the
+settled run, and F5 open with F6 closed through release) each gave between
+57 and 16,950 failures.
 
 The vote cases switch the current between 0.2 uA and 3 uA from one
 conversion to the next. They run with a 100 pF double layer, the smallest
 that the specification names, because with 1 nF a 3 uA step leaves enough
 charge on the double layer to move the next hold by more than the step
-itself.
+itself. For the same reason a current past the span counts only from the
+second conversion after it is applied.
 
-6. Planted faults
+7. Planted faults
 -----------------
 
-The two faults of this part are listed in the following table with the
-figures of ``signoff sim`` on a patched copy (2026-12-23 and 2026-12-24).
+The faults of this part are listed in the following table with the figures
+that they gave on a patched copy.
 
 .. list-table::
    :header-rows: 1
@@ -389,13 +533,29 @@ figures of ``signoff sim`` on a patched copy (2026-12-23 and 2026-12-24).
    * - ``tests/faults/f2_gate_lines_swapped.patch``, F2's gate lines swapped
        in ``circuit/integrator.spice``
      - ``model_agreement``
-     - -492 mV (typical), -449 mV (slow_cold), -545 mV (fast_hot): the
-       transistors hold 1.654 V, the model 1.16 V
+     - -492 mV (typical), -449 mV (slow_cold), -545 mV (fast_hot) on the
+       drawn core (2026-12-23): the transistors hold 1.654 V, the model 1.16 V
    * - ``tests/faults/vote_two_of_four.patch``, move-on vote at two of four
      - ``logic_bench``
-     - ``failures`` = 43
+     - ``failures`` = 87
+   * - ``tests/faults/cv_plate_grounded_through_release.patch``, F6 kept
+       closed through release
+     - ``logic_bench``
+     - ``failures`` = 170
+   * - ``tests/faults/cv_f5_never_opened.patch``, F5 never opened
+     - ``cv_agreement``
+     - -204 mV at typical (model run with the typical fit): the model holds
+       0.682 V at +2.45 uA, the transistors 0.886 V
 
-7. Limits of the model
+F6 kept closed through release is not visible to ``cv_agreement``. Reconnect
+joins C2's plates to ``we`` and ``out`` while F1 is closed, which empties C2
+before the next integration, so the charge that release leaves on C2b never
+reaches a hold. On the model it moved the CV held values by 0.3 mV, and with
+F5 held open through release as well by 2 uV. What remains of the fault is
+the path from ``vref`` through F3, F5 and F6 to ``vssa`` in release cycle 1,
+which the model, with its ideal ``vref``, cannot show.
+
+8. Limits of the model
 ----------------------
 
 - The comparator is ideal at its taps. The taps are the divider's node
@@ -409,3 +569,10 @@ figures of ``signoff sim`` on a patched copy (2026-12-23 and 2026-12-24).
 - The output rail is a hard limit, and the OTA's sink current is not limited
   otherwise.
 - The model has no noise and no mismatch.
+- The CV taps are the defaults ``vref`` - 0.6 V and ``vref`` + 0.6 V, not
+  fitted, until the comparator brings out its nodes ``cv_low`` and
+  ``cv_high``. ``model_fit.cv_taps`` reads them once the block deck
+  measures them.
+- F5 and F6 leave no charge: each of their edges falls where ``x`` and ``xb``
+  are driven or emptied afterwards. F6's on-resistance is its design value,
+  600 ohm, which settles the shift within 2 ns.

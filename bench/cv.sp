@@ -1,19 +1,13 @@
-voltammetry mode on range 1: zero, half scale both ways and over-range
+voltammetry mode on range 1: zero and half scale both ways
 * ------------------------------------------------------------------------------
-* cv.sp  offset-binary conversions, transfer and over-range in CV mode
+* cv.sp  offset-binary conversions at zero and half scale in CV mode
 * ------------------------------------------------------------------------------
 * Range 1 is strapped. Reset ends at 1 us, and conversion k integrates from
 * 2.625 + 4.5k us, so its re-reference cycle 3 starts at 5.625 + 4.5k us and
 * its release at 5.875 + 4.5k us. cv_mode rises after conversion 0 has
 * started, so conversion 0 is a normal one and CV mode holds from conversion
 * 1. Conversions 0 to 3 run at zero current, 4 to 6 at +1/2 and 7 to 9 at
-* -1/2 of the half scale, each level switched in a release. Four over-range
-* cases follow, 25 us apart from 46.5 us: +8.5 and -8.5 uA, just past the
-* span of 5 uA (range 1 checks its taps last in cycles 6 and 7, which the
-* output must pass with wcs capacitors), then +12.5 and -12.5 uA, far past
-* it. Each case steps the current at the start of an 8 us reset, three times
-* the double layer's settling, and holds one flagged conversion and its
-* extended reset.
+* -1/2 of the half scale, each level switched in a release.
 .param cdl=1n
 .include environment.inc
 .include logic.inc
@@ -33,18 +27,11 @@ Vadc   adc 0 pwl(0 0 5.685u 0 5.688u 0.5 10.185u 0.5 10.188u 1)
 
 * cell current, each step inside a release or a reset
 .param half=2.45u
-Icell  ref0 dlm pwl(0 0 19.4u 0 19.41u {half} 32.9u {half} 32.91u {-half}
-+                   46.7u {-half} 46.71u 0 47u 0 47.01u 8.5u
-+                   71.7u 8.5u 71.71u 0 72u 0 72.01u -8.5u
-+                   96.7u -8.5u 96.71u 0 97u 0 97.01u 12.5u
-+                   121.7u 12.5u 121.71u 0 122u 0 122.01u -12.5u)
+Icell  ref0 dlm pwl(0 0 19.4u 0 19.41u {half} 32.9u {half} 32.91u {-half})
 Vicell dlm dl 0
 
 * logic inputs
-Vrst   rst_n      0 pwl(0 0 1u 0 1.001u {vddd} 46.5u {vddd} 46.501u 0 54.5u 0 54.501u {vddd}
-+                       71.5u {vddd} 71.501u 0 79.5u 0 79.501u {vddd}
-+                       96.5u {vddd} 96.501u 0 104.5u 0 104.501u {vddd}
-+                       121.5u {vddd} 121.501u 0 129.5u 0 129.501u {vddd})
+Vrst   rst_n      0 pwl(0 0 1u 0 1.001u {vddd})
 Vauto  auto_range 0 0
 Vcv    cv_mode    0 pwl(0 0 3u 0 3.003u {vddd})
 Vstr1  strap1     0 0
@@ -63,7 +50,7 @@ Vmeas3 c2b 0 0
 * The pair has no reset. On silicon it powers up either way and the first
 * strobe sets it, because the logic reads no decision before it strobes.
 .ic v(xdut.xcmp.q)=0 v(xdut.xcmp.qn)={vdd}
-.tran 1n 146.5u 0 20n
+.tran 1n 47u 0 20n
 
 * waveforms for the post step
 .save v(hold) v(hold_valid) v(range1) v(range0) v(cv) v(overrange) v(reversed) v(search_done)

@@ -2,7 +2,7 @@
 # ------------------------------------------------------------------------------
 # measure_cv.py  figures of the voltammetry and overload benches
 # ------------------------------------------------------------------------------
-"""Post step of the cv, cv_scan and overload benches. It reads the deck's
+"""Post step of the cv, cv_scan, cv_overrange and overload benches. It reads the deck's
 wrdata record and prints the figures as "name = value". A missing column, a
 short record or an absent event ends with exit status 1, never a zero."""
 
@@ -25,6 +25,7 @@ C2B_PLATES = ({"hold", "xb"},)
 LEVEL_TOLERANCE = 1e-3              # a current level holds within this share of its value
 PLATE_STEP = 0.5                    # each step of the ADC load's far plate, V
 STEP_SETTLE = 100e-9                # hold read this long after the ADC plate's step
+CASE_RESET = 8e-6                   # each over-range case starts with a reset this long
 
 
 # ------------------------------------------------------------------------------
@@ -171,21 +172,17 @@ def levels(rows):
     return runs
 
 
-def cv_steps(table, netlist, cases=5, judged=2):
-    """Zero, transfer and over-range figures of the cv deck.
+def cv_steps(table, netlist, judged=2):
+    """Zero and transfer figures of the cv deck.
 
-    The first case converts in CV mode at zero current, then at +1/2 and at
-    -1/2 of the half scale, each level for at least three conversions, and
-    the third of each is judged. Normal conversions before CV mode takes
-    effect are left out. The four cases after it each hold one over-range current
-    from the release of reset: every conversion in them must be flagged, and
-    the double layer's peak |v(dl) - vref| is taken over them."""
+    The deck converts in CV mode at zero current, then at +1/2 and at -1/2 of
+    the half scale, each level for at least three conversions, and the third
+    of each is judged. Normal conversions before CV mode takes effect are
+    left out."""
     rows, caps, c_hold = ideal_holds(table, netlist)
-    windows = case_windows(table, cases)
-    first_start, first_end = windows[0]
-    runs = levels([row for row in rows if first_start < row["start"] < first_end and row["cv"]])
+    runs = levels([row for row in rows if row["cv"]])
     if len(runs) != 3:
-        raise MeasureError(f"{len(runs)} current levels in the first case, the deck gives three")
+        raise MeasureError(f"{len(runs)} current levels in CV mode, the deck gives three")
     judged_rows = []
     for run in runs:
         if len(run) <= judged:
@@ -193,12 +190,12 @@ def cv_steps(table, netlist, cases=5, judged=2):
         judged_rows.append(run[judged])
     nil, positive, negative = judged_rows
     if not (abs(nil["current"]) < 1e-9 and positive["current"] > 0 > negative["current"]):
-        raise MeasureError("the first case's levels are not zero, positive and negative in that order")
-    if not all(row["cv"] and not row["overrange"] for row in judged_rows):
-        raise MeasureError("a judged conversion is not a CV conversion, or is flagged over-range")
+        raise MeasureError("the levels are not zero, positive and negative in that order")
+    if any(row["overrange"] for row in judged_rows):
+        raise MeasureError("a judged conversion is flagged over-range")
 
     errors = [(row["held"] - row["ideal"]) / FULL_SCALE * 100 for row in (positive, negative)]
-    figures = {
+    return {
         "zero_error_mv": (nil["held"] - nil["zero"]) * 1e3,
         "zero_v": nil["zero"],
         "transfer_pos_pct_fs": errors[0],
@@ -209,22 +206,32 @@ def cv_steps(table, netlist, cases=5, judged=2):
         "chold_pf": c_hold * 1e12,
     }
 
+
+def cv_overrange(table, netlist=None, cases=4):
+    """Over-range cases in CV mode, each from the release of a reset.
+
+    Every conversion of every case must be flagged as a CV conversion over
+    range, and the double layer's peak |v(dl) - vref| is taken over the
+    cases with the 8 us reset that leads each one. The lowest hold is
+    printed, because an over-ranged conversion must not be shifted below
+    vssa."""
     times = scale(table)
+    rows = conversions(table)
     layer = [abs(dl - ref) for dl, ref in zip(column(table, "dl"), column(table, "ref"))]
     missed, peaks, lowest = 0, [], []
-    for start, end in windows[1:]:
-        inside = [row for row in rows if start < row["start"] < end]
+    for start, end in case_windows(table, cases):
+        inside = [sample for first_edge, _, sample in rows if start < first_edge < end]
         if not inside:
             raise MeasureError(f"no conversion in the over-range case from {start:.4g} s")
-        missed += sum(not row["overrange"] for row in inside)
-        peaks.append(max(value for time, value in zip(times, layer) if start <= time <= end))
+        missed += sum(not (status(table, "overrange", sample) and status(table, "cv", sample))
+                      for sample in inside)
+        peaks.append(max(value for time, value in zip(times, layer) if start - CASE_RESET <= time <= end))
         lowest.append(min(value for time, value in zip(times, column(table, "hold")) if start <= time <= end))
-    figures.update({
-        "overrange_missed": missed,
-        "overrange_dl_peak_mv": max(peaks) * 1e3,
-        "overrange_hold_min_v": min(lowest),
-    })
-    return figures
+    return {
+        "missed": missed,
+        "dl_peak_mv": max(peaks) * 1e3,
+        "hold_min_v": min(lowest),
+    }
 
 
 def cv_scan(table, netlist, lead=2):
@@ -319,13 +326,14 @@ def overload(table, netlist):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["cv", "cv_scan", "overload"])
+    parser.add_argument("bench", choices=["cv", "cv_scan", "cv_overrange", "overload"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     options = parser.parse_args(arguments)
     netlist = os.path.join(options.folder, "cells.spice")
     try:
         table = read_table(os.path.join(options.folder, f"{options.bench}.txt"))
-        figures = {"cv": cv_steps, "cv_scan": cv_scan, "overload": overload}[options.bench](table, netlist)
+        figures = {"cv": cv_steps, "cv_scan": cv_scan, "cv_overrange": cv_overrange,
+                   "overload": overload}[options.bench](table, netlist)
         figures.update(reset_state(table))
     except MeasureError as error:
         print(f"error: {options.bench}: {error}", file=sys.stderr)

@@ -133,27 +133,36 @@ def ideal(current, zero=ZERO):
     return zero - current * 2 * US / (C1 + C2)
 
 
-def cv_record(zero_error=0.0, positive_error=0.0, negative_error=0.0, flagged=(True, True, True, True),
-              layer=0.02, half=2.45e-6, steps=None, c_normal=C_HOLD):
-    """The cv deck's pattern: a normal conversion, three CV levels of three conversions, then four over-range cases."""
-    channel = Channel(160 * US)
+def cv_record(zero_error=0.0, positive_error=0.0, negative_error=0.0, half=2.45e-6, steps=None,
+              c_normal=C_HOLD):
+    """The cv deck's pattern: a normal conversion, then three CV levels of three conversions."""
+    channel = Channel(50 * US)
     channel.c_normal = c_normal
     starts = [2.6 * US + 4.5 * US * index for index in range(10)]
-    channel.current = [(0.0, 0.0), (starts[4] - 1 * US, half), (starts[7] - 1 * US, -half),
-                       (45.5 * US, 0.0)]
+    channel.current = [(0.0, 0.0), (starts[4] - 1 * US, half), (starts[7] - 1 * US, -half)]
     for index, start in enumerate(starts):
         current = 0.0 if index < 4 else half if index < 7 else -half
         error = zero_error if index < 4 else positive_error if index < 7 else negative_error
         channel.convert(start, ideal(current) + error, cv=index > 0)
     channel.adc_steps = steps if steps is not None else [start + 2 * US + 1060 * NS for start in starts[:2]]
-    for case, amps in enumerate((7.5e-6, -7.5e-6, 12.5e-6, -12.5e-6)):
-        base = 46 * US + 28 * US * case
-        channel.resets.append((base, base + 1 * US))
-        channel.current += [(base + 0.5 * US, amps), (base + 27 * US, 0.0)]
-        for start in (base + 2.6 * US, base + 15 * US):
-            channel.convert(start, VREF - 0.6, overrange=flagged[case], window=1.5 * US)
-        channel.layer.append((base + 2 * US, base + 3 * US, layer if case == 2 else layer / 2))
     return channel.table(CV_COLUMNS)
+
+
+OVERRANGE_COLUMNS = ("hold", "hold_valid", "range1", "range0", "cv", "overrange", "icell", "vddd", "rst_n",
+                     "we", "ref", "dl", "f1gn", "f2gn")
+
+
+def overrange_record(flagged=(True, True, True, True), layer=0.02, cv=True):
+    """The cv_overrange deck's pattern: four cases, each an 8 us reset and one flagged conversion."""
+    channel = Channel(100 * US)
+    channel.resets = []
+    for case, amps in enumerate((8.5e-6, -8.5e-6, 12.5e-6, -12.5e-6)):
+        base = 25 * US * case
+        channel.resets.append((base, base + 8 * US))
+        channel.current += [(base + 0.5 * US, amps), (base + 25.2 * US, 0.0)]
+        channel.convert(base + 9.6 * US, VREF - 0.6, cv=cv, overrange=flagged[case], window=1.5 * US)
+        channel.layer.append((base + 1 * US, base + 8 * US, layer if case == 2 else layer / 2))
+    return channel.table(OVERRANGE_COLUMNS)
 
 
 # ------------------------------------------------------------------------------
@@ -253,8 +262,6 @@ class StepsTest(unittest.TestCase):
         self.assertAlmostEqual(figures["transfer_neg_pct_fs"], 0.5, places=2)
         self.assertAlmostEqual(figures["transfer_pct_fs"], 1.2, places=2)
         self.assertAlmostEqual(figures["c2b_pf"], C2B / PF, places=3)
-        self.assertEqual(figures["overrange_missed"], 0)
-        self.assertAlmostEqual(figures["overrange_dl_peak_mv"], 20.0, places=3)
 
     def test_worst_transfer_in_both_orders(self):
         figures = measure_cv.cv_steps(cv_record(positive_error=4e-3, negative_error=-9e-3), self.netlist)
@@ -262,15 +269,14 @@ class StepsTest(unittest.TestCase):
         figures = measure_cv.cv_steps(cv_record(positive_error=-9e-3, negative_error=4e-3), self.netlist)
         self.assertAlmostEqual(figures["transfer_pct_fs"], 0.9, places=2)
 
-    def test_unflagged_case_counts(self):
-        figures = measure_cv.cv_steps(cv_record(flagged=(True, False, True, True)), self.netlist)
-        self.assertEqual(figures["overrange_missed"], 2)
+    def test_zero_follows_the_mean_capacitance(self):
+        figures = measure_cv.cv_steps(cv_record(c_normal=C_HOLD + 0.4 * PF), self.netlist)
+        expected = VREF * (1 - C2B / (C_HOLD + 0.2 * PF))
+        self.assertAlmostEqual(figures["zero_v"], expected, places=5)
 
-    def test_missing_case_fails(self):
-        table = cv_record()
-        table["rst_n"] = [VDDD if time > 1 * US else 0.0 for time in table["time"]]
+    def test_swapped_levels_fail(self):
         with self.assertRaises(MeasureError):
-            measure_cv.cv_steps(table, self.netlist)
+            measure_cv.cv_steps(cv_record(half=-2.45e-6), self.netlist)
 
     def test_missing_netlist_fails(self):
         with self.assertRaises(MeasureError):
@@ -292,6 +298,31 @@ class StepsTest(unittest.TestCase):
             handle.write("1e-3 garbled\n")
         with contextlib.redirect_stdout(io.StringIO()), contextlib.redirect_stderr(io.StringIO()):
             self.assertEqual(measure_cv.main(["cv", "--folder", self.folder]), 1)
+
+
+class OverrangeCaseTest(unittest.TestCase):
+
+    def test_known_figures(self):
+        figures = measure_cv.cv_overrange(overrange_record())
+        self.assertEqual(figures["missed"], 0)
+        self.assertAlmostEqual(figures["dl_peak_mv"], 20.0, places=3)
+        self.assertAlmostEqual(figures["hold_min_v"], VREF - 0.6, places=3)
+
+    def test_peak_in_any_case(self):
+        table = overrange_record(layer=0.06)
+        self.assertAlmostEqual(measure_cv.cv_overrange(table)["dl_peak_mv"], 60.0, places=3)
+
+    def test_unflagged_case_counts(self):
+        self.assertEqual(measure_cv.cv_overrange(overrange_record(flagged=(True, False, True, False)))["missed"], 2)
+
+    def test_normal_conversions_count_as_missed(self):
+        self.assertEqual(measure_cv.cv_overrange(overrange_record(cv=False))["missed"], 4)
+
+    def test_missing_case_fails(self):
+        table = overrange_record()
+        table["rst_n"] = [VDDD if time > 8 * US else 0.0 for time in table["time"]]
+        with self.assertRaises(MeasureError):
+            measure_cv.cv_overrange(table)
 
 
 def scan_record(bow=0.0, worst=None, errors=None):

@@ -6,9 +6,16 @@ chip on IHP SG13G2. A re-referencing integrator holds the working electrode
 2, 16, 128 or 1024 us, so each of the four ranges spans 1 V below `vref` (10 uA,
 1.25 uA, 156 nA and 19.5 nA full scale). After integration C2 is isolated and
 its electrode plate is switched from `we` to `vref`, which adds back the step
-that the electrode's droop took from the held value. A comparator with three
+that the electrode's droop took from the held value. A comparator with five
 taps and a SystemVerilog sequencer run the conversions and the automatic range
 search. The held voltage and a two-bit range code go to the chip's 8-bit ADC.
+
+In cyclic-voltammetry (CV) mode the current changes sign over a scan, and the
+channel reads both signs on a strapped range. Part of C2, C2b (four of its
+twelve units), then has its plate taken to `vssa` instead of `vref` in
+re-reference, which moves the hold down by `vref`·C2b/(C2 + Chold), about
+0.5 V. The held value is then offset binary about that zero, and the `cv`
+status output marks it so.
 
 ## 1 Block diagram
 
@@ -19,13 +26,13 @@ SPICE on the kit's sg13_hv devices, cap_cmim and rhigh.
                    +----------- C1 10 pF ------------+
                    +----------- F1 reset ------------+
   we --+-----------+--(-)                            |
-       |               OTA -------- out -------------+---- F2b ----+---- hold --> ADC (0.5 pF)
-  Randles    vref -----(+)                                         |        +--> comparator in
-  cell                                                          C2 10 pF    +--- F4 --- vref
-                                                                   |  x
-  we ------------------------------- F2a --------------------------+
+       |               OTA -------- out -------------+---- F2b ----+-----------+---- hold --> ADC (0.5 pF)
+  Randles    vref -----(+)                                         |           |        +--> comparator in
+  cell                                                      C2a 6.7 pF   C2b 3.3 pF     +--- F4 --- vref
+                                                                   |  x        |  xb
+  we ------------------------------- F2a --------------------------+--- F5 ----+--- F6 --- vssa
   vref ----------------------------- F3  --------------------------+
-  vref --[taps thr, low, high]--sel--> comparator --strobe--> decision --> tetrarange_ctrl
+  vref --[taps thr, low, high, cv_low, cv_high]--sel--> comparator --strobe--> decision --> tetrarange_ctrl
 ```
 
 The files are listed in the following table. The integrator core (OTA,
@@ -43,20 +50,22 @@ typical, schematic: -97.54 mV on `thr`, -1190.8 mV on `low` and 109.3 mV on
 | OTA | `circuit/ota.spice` | `vdda vssa inp inn out ibias` |
 | F1 reset switch | `circuit/switch_reset.spice` | `a b gp gn vdda vssa` |
 | F2a, F2b transfer switches | `circuit/switch_transfer.spice` | `a b gp gn vdda vssa` |
-| F3, F4 re-reference switches | `circuit/switch_reref.spice` | `a b gp gn vdda vssa` |
-| C1, C2 | `circuit/caps.spice` | `we out x hold` |
-| integrator core (drawn) | `circuit/integrator_core.spice` | `vdda vssa vref ibias we inn out hold` and the gate lines `f1_gp f1_gn` to `f4_gp f4_gn` |
+| F3, F4 re-reference switches, F5 (C2b's plate to x) | `circuit/switch_reref.spice` | `a b gp gn vdda vssa` |
+| F6 (C2b's plate to vssa) | `circuit/switch_shift.spice` | `a gn vssa` |
+| C1, C2a, C2b | `circuit/caps.spice` | `we out x xb hold` |
+| integrator core (drawn) | `circuit/integrator_core.spice` | `vdda vssa vref ibias we inn out hold` and the gate lines `f1_gp f1_gn` to `f5_gp f5_gn`, `f6_gn` |
 | vddd detector | `circuit/vddd_detect.spice` | `absent vdda vssa vddd` |
 | level shifter | `circuit/level_shifter.spice` | `in out outb absent vdda vssa vddd` |
 | F1 driver, break-before-make | `circuit/driver_reset.spice` | `on_n absent gp gn vdda vssa vddd` |
-| F2 driver (F2a and F2b) | `circuit/driver_transfer.spice` | `on absent gp gn vdda vssa vddd` |
-| F3 and F4 drivers | `circuit/driver_reref.spice` | `on_n absent gp gn vdda vssa vddd` |
-| comparator | `circuit/comparator.spice` | `vdda vssa vddd vref ibias in sel1 sel0 strobe decision absent` |
-| integrator (assembly) | `circuit/integrator.spice` | `vdda vssa vddd vref ibias we hold f1_n f2 f3_n f4_n absent` |
-| channel (assembly) | `circuit/tetrarange.spice` | `vdda vssa vddd vref ibias we hold f1_n f2 f3_n f4_n sel1 sel0 strobe decision` |
-| sequencer and search | `rtl/tetrarange_ctrl.sv` | `clk rst_n auto_range range_strap[1:0] decision` in; `f1_n f2 f3_n f4_n sel[1:0] strobe` and status out |
+| F2 and F6 drivers | `circuit/driver_transfer.spice` | `on absent gp gn vdda vssa vddd` |
+| F3, F4 and F5 drivers | `circuit/driver_reref.spice` | `on_n absent gp gn vdda vssa vddd` |
+| cv_high tap amplifier | `circuit/tap_amplifier.spice` | `vdda vssa ibias vref out sense fb` |
+| comparator | `circuit/comparator.spice` | `vdda vssa vddd vref ibias in sel2 sel1 sel0 strobe decision absent` |
+| integrator (assembly) | `circuit/integrator.spice` | `vdda vssa vddd vref ibias we hold f1_n f2 f3_n f4_n f5_n f6 absent` |
+| channel (assembly) | `circuit/tetrarange.spice` | `vdda vssa vddd vref ibias we hold f1_n f2 f3_n f4_n f5_n f6 sel2 sel1 sel0 strobe decision` |
+| sequencer and search | `rtl/tetrarange_ctrl.sv` | `clk rst_n auto_range cv_mode range_strap[1:0] decision` in; `f1_n f2 f3_n f4_n f5_n f6 sel[2:0] strobe` and status (`range cv hold_valid search_done overrange reversed`) out |
 | d_cosim wrapper | `rtl/tetrarange_cosim.sv` | one input and one output vector |
-| real-number model | `model/tetrarange_rnm.sv` | `f1_n f2 f3_n f4_n sel[1:0] strobe`, real `cell_current` in; `decision`, real `hold out we x double_layer` out |
+| real-number model | `model/tetrarange_rnm.sv` | `f1_n f2 f3_n f4_n f5_n f6 sel[2:0] strobe`, real `cell_current` in; `decision`, real `hold out we x xb double_layer` out |
 | model runs with the sequencer | `model/tetrarange_rnm_bench.sv` | none (top of the model bench and the ramp) |
 
 One vddd detector serves the channel, and every switch driver and the
@@ -67,10 +76,10 @@ in 35.0 s before, 7,447 points in 30.7 s after). The power saved is under
 1 uW (`power` at typical, schematic: 454.8 uW before, 454.6 uW after, with
 the lengthened folding sinks in the second figure).
 
-F1, F3 and F4 close while their control is low, and F2 while its control is
-high. The all-low control word is therefore the reset state (F1, F3 and F4
-closed, F2 open), which the channel also takes before the logic has run and
-while `vddd` is absent.
+F1, F3, F4 and F5 close while their control is low, and F2 and F6 while
+their control is high. The all-low control word is therefore the reset state
+(F1, F3, F4 and F5 closed, F2 and F6 open), which the channel also takes
+before the logic has run and while `vddd` is absent.
 
 On ranges 2 to 4 the comparator checks the `low` and `high` taps during
 integration, every 16 cycles on range 2 and every 64 on ranges 3 and 4, and

@@ -39,7 +39,8 @@ test-rtl: $(TB)
 # its summary exits 0 here, and one that stops before it fails.
 rtl-bench: $(TB)
 	@$(VVP) -N $(TB) </dev/null >build/rtl/bench.log; cat build/rtl/bench.log; \
-	grep -q '^failures = [0-9]' build/rtl/bench.log && grep -q '^reset_unknowns = [0-9]' build/rtl/bench.log
+	grep -q '^failures = [0-9]' build/rtl/bench.log && grep -q '^reset_unknowns = [0-9]' build/rtl/bench.log && \
+	grep -q '^cv_failures = [0-9]' build/rtl/bench.log
 
 synth-check:
 	$(YOSYS) -q -p "read_slang $(RTL); synth -top tetrarange_ctrl; check -assert"

@@ -40,9 +40,10 @@ module tetrarange_ctrl (
         RECONNECT = 3'd4
     } phase_t;
 
-    localparam logic [2:0] SEL_THR  = 3'b000;
-    localparam logic [2:0] SEL_LOW  = 3'b001;
-    localparam logic [2:0] SEL_HIGH = 3'b010;
+    localparam logic [2:0] SEL_THR     = 3'b000;
+    localparam logic [2:0] SEL_LOW     = 3'b001;
+    localparam logic [2:0] SEL_HIGH    = 3'b010;
+    localparam logic [2:0] SEL_CV_HIGH = 3'b110;
 
     localparam int REREF_CYCLES     = 4;
     localparam int RELEASE_CYCLES   = 2;
@@ -79,6 +80,14 @@ module tetrarange_ctrl (
     // first, so that its last strobe falls in the last integrate cycle and an
     // over-range reached late is flagged before re-reference. On range 1 the
     // second periodic check is that end check.
+    //
+    // Range 1 in CV mode has a schedule of its own. The pattern above takes
+    // cv_high last in cycle 5, so a negative current whose output passes it
+    // after 1.6 us would go unflagged. A tap change needs 1.5 cycles to settle
+    // in the comparator, so cv_low is strobed in cycles 1 and 7 and cv_high in
+    // cycle 3, and cv_high is selected again through isolate and strobed in
+    // re-reference cycle 0 on the finished hold. A high decision there flags
+    // the conversion and cancels its shift.
     function automatic logic [11:0] check_mask(input logic [1:0] code);
         case (code)
             2'd0:    check_mask = 12'd3;
@@ -141,17 +150,19 @@ module tetrarange_ctrl (
     logic        boundary;
 
     logic strobe_enable;
-    logic check_low, check_high, check_thr, check_rev;
-    logic trip_low, trip_high;
+    logic check_low, check_high, check_thr, check_rev, check_end;
+    logic trip_low, trip_high, trip_end;
 
     // A strobe ends on the rising edge that samples decision.
     assign check_low  = strobe_enable && phase == INTEGRATE && sel[1:0] == SEL_LOW[1:0];
     assign check_high = strobe_enable && phase == INTEGRATE && sel[1:0] == SEL_HIGH[1:0];
     assign check_thr  = strobe_enable && phase == REREF && cycle[1:0] == 2'd1;
     assign check_rev  = strobe_enable && phase == REREF && cycle[1:0] == 2'd2;
+    assign check_end  = strobe_enable && phase == REREF && cycle[1:0] == 2'd0;
 
     assign trip_low  = check_low && !decision;
     assign trip_high = check_high && decision;
+    assign trip_end  = check_end && decision;
 
     // overrange holds the flag of the conversion in progress from the end of
     // its integration on
@@ -342,6 +353,7 @@ module tetrarange_ctrl (
 
     logic [1:0]  range_next;
     logic        cv_next;
+    logic        cv_short;
     logic        end_check;
     logic [11:0] check_cycle;
     logic        high_first;
@@ -352,14 +364,17 @@ module tetrarange_ctrl (
                                      !auto_active ? 2'd0 : search_range)
                                   : conversion_range;
     assign cv_next     = boundary ? cv_sync : conversion_cv;
+    assign cv_short    = cv_next && range_next == 2'd0;
     assign end_check   = range_next != 2'd0 && (cycle_next | 12'd3) == integrate_last(range_next);
     assign check_cycle = end_check ? {10'd0, cycle_next[1:0]} : cycle_next & check_mask(range_next);
     assign high_first  = !end_check && |(cycle_next & (check_mask(range_next) + 12'd1));
     assign tap         = ((check_cycle >= 12'd2) ^ high_first) ? SEL_HIGH[1:0] : SEL_LOW[1:0];
 
     // C2b's plate is shifted only in a CV conversion that did not over-range:
-    // out near its low tap less 0.5 V would take the hold below vssa.
-    assign shift = conversion_cv && !overrange;
+    // out near its low tap less 0.5 V would take the hold below vssa. The
+    // range-1 check in re-reference cycle 0 cancels the shift on the edge
+    // that samples it.
+    assign shift = conversion_cv && !overrange && !trip_end;
 
     // F1, F3 and F4 close on a low control, and F5 as well, so that the all-low
     // word is the reset state. The channel then sits in reset before the logic
@@ -368,7 +383,8 @@ module tetrarange_ctrl (
     // F5 opens for the whole of re-reference and the first release cycle, and
     // F6 closes inside that window only, from re-reference cycle 1 to its end,
     // so that the two are never closed together and release returns C2b to
-    // vref with the rest of C2.
+    // vref with the rest of C2. A range-1 conversion flagged in re-reference
+    // cycle 0 has F5 open in that cycle alone and F6 never closed.
 
     always_ff @(posedge clk or negedge reset_sync_n) begin
         if (!reset_sync_n) begin
@@ -394,11 +410,19 @@ module tetrarange_ctrl (
 
             case (phase_next)
                 INTEGRATE: begin
-                    f1_n          <= 1'b1;
-                    f2            <= 1'b1;
-                    sel           <= {cv_next, tap};
-                    strobe_enable <= check_cycle == 12'd1 || check_cycle == 12'd3;
+                    f1_n <= 1'b1;
+                    f2   <= 1'b1;
+                    if (cv_short) begin
+                        sel           <= {1'b1, cycle_next[2:1] == 2'd1 ? SEL_HIGH[1:0] : SEL_LOW[1:0]};
+                        strobe_enable <= cycle_next[0] && cycle_next[2:1] != 2'd2;
+                    end else begin
+                        sel           <= {cv_next, tap};
+                        strobe_enable <= check_cycle == 12'd1 || check_cycle == 12'd3;
+                    end
                 end
+                ISOLATE:
+                    if (cv_short)
+                        sel <= SEL_CV_HIGH;
                 REREF: begin
                     f3_n       <= 1'b0;
                     f5_n       <= shift;
@@ -408,10 +432,16 @@ module tetrarange_ctrl (
                     // The thr and high checks serve the search and the reversed
                     // flag. In CV mode the search is off and a hold above vref
                     // is a valid negative current, so they are left out there.
+                    // cv_high moves the isolated hold by a few millivolts while
+                    // it is selected, so thr is back from cycle 1, ahead of
+                    // hold_valid.
                     if (!conversion_cv) begin
                         if (cycle_next[1:0] == 2'd2)
                             sel <= SEL_HIGH;
                         strobe_enable <= cycle_next[1:0] == 2'd1 || cycle_next[1:0] == 2'd2;
+                    end else if (cv_short && cycle_next[1:0] == 2'd0) begin
+                        sel           <= SEL_CV_HIGH;
+                        strobe_enable <= 1'b1;
                     end
                 end
                 RELEASE: begin
@@ -456,10 +486,12 @@ module tetrarange_ctrl (
     // ------------------------------------------------------------------------------
 
     // Status is loaded on the edge that ends the integration and holds through
-    // the next integration, so it belongs to the hold that is valid. reversed is
-    // the exception: the high check in re-reference can still set it on the edge
-    // after hold_valid falls. In a settled run that a reversed current ended,
-    // reversed stays set, because its holds lie above vref.
+    // the next integration, so it belongs to the hold that is valid. The CV
+    // range-1 check sets overrange and reversed one cycle later, still ahead
+    // of hold_valid. reversed is the exception: the high check in re-reference
+    // can still set it on the edge after hold_valid falls. In a settled run
+    // that a reversed current ended, reversed stays set, because its holds lie
+    // above vref.
     always_ff @(posedge clk or negedge reset_sync_n) begin
         if (!reset_sync_n) begin
             range       <= 2'd0;
@@ -474,6 +506,9 @@ module tetrarange_ctrl (
                 overrange   <= tripped_low || tripped_high || trip_low || trip_high;
                 reversed    <= tripped_high || trip_high || conversion_reversed;
                 search_done <= conversion_settled;
+            end else if (trip_end) begin
+                overrange <= 1'b1;
+                reversed  <= 1'b1;
             end else if (check_rev && decision) begin
                 reversed <= 1'b1;
             end

@@ -16,6 +16,8 @@ module tetrarange_ctrl_tb;
     localparam logic [1:0] SEL_LOW  = 2'b01;
     localparam logic [1:0] SEL_HIGH = 2'b10;
 
+    localparam logic [2:0] SEL_CV_HIGH = 3'b110;
+
     // switch patterns {f1, f2, f3, f4}, with F5 closed and F6 open unless a
     // CV conversion shifts C2b
     localparam logic [3:0] SW_INTEGRATE = 4'b0100;
@@ -112,11 +114,17 @@ module tetrarange_ctrl_tb;
     // Error counting
     // ------------------------------------------------------------------------------
 
+    // cv_failures counts the failures of the CV scenarios and every failed
+    // F5 or F6 check, wherever it falls.
     int failures       = 0;
     int reset_unknowns = 0;
+    int cv_failures    = 0;
+    bit cv_scenario    = 1'b0;
 
-    task automatic fail(input string message);
+    task automatic fail(input string message, input bit plate = 1'b0);
         failures++;
+        if (plate || cv_scenario)
+            cv_failures++;
         if (failures <= MAX_REPORTED)
             $display("FAIL  %10.1f ns  %s", $realtime, message);
     endtask
@@ -126,7 +134,8 @@ module tetrarange_ctrl_tb;
     task automatic finish();
         $display("failures = %0d", failures);
         $display("reset_unknowns = %0d", reset_unknowns);
-        if (failures != 0 || reset_unknowns != 0)
+        $display("cv_failures = %0d", cv_failures);
+        if (failures != 0 || reset_unknowns != 0 || cv_failures != 0)
             $stop(0);
         $finish(0);
     endtask
@@ -256,11 +265,11 @@ module tetrarange_ctrl_tb;
     always @(f5_n or f6 or f1_n or f2 or f3_n or f4_n) begin
         #1;
         if (f5 === 1'b1 && f6 === 1'b1)
-            fail("F5 and F6 closed together");
+            fail("F5 and F6 closed together", 1'b1);
         if (f6 !== 1'b0 && switches[5:2] !== SW_REREF)
-            fail($sformatf("F6 closed outside re-reference, switches %b", switches));
+            fail($sformatf("F6 closed outside re-reference, switches %b", switches), 1'b1);
         if (f5 !== 1'b1 && switches[5:2] !== SW_REREF && switches[5:2] !== SW_RELEASE)
-            fail($sformatf("F5 open outside re-reference and release, switches %b", switches));
+            fail($sformatf("F5 open outside re-reference and release, switches %b", switches), 1'b1);
     end
 
     // reset word, all low while rst_n is low
@@ -296,6 +305,7 @@ module tetrarange_ctrl_tb;
         bit  cv;
         bit  tripped;
         bit  tripped_low;
+        bit  end_trip;
         bit  reversed_seen;
         bit  reversed;
         bit  settled;
@@ -327,7 +337,8 @@ module tetrarange_ctrl_tb;
         #60;
         early = outputs;
         if (switches !== switches_expected)
-            fail($sformatf("%s: switches %b, expected %b", phase_name, switches, switches_expected));
+            fail($sformatf("%s: switches %b, expected %b", phase_name, switches, switches_expected),
+                 switches[1:0] !== switches_expected[1:0]);
         if (sel !== sel_expected)
             fail($sformatf("%s: sel %b, expected %b", phase_name, sel, sel_expected));
         if (hold_valid !== hold_valid_expected)
@@ -429,16 +440,18 @@ module tetrarange_ctrl_tb;
         logic [2:0]  sel_expected;
         logic [1:0]  plate_reref, plate_shift;
         int          cycles, period, position;
-        bit          high_first, shift;
+        bit          high_first, shift, cv_short;
 
         conversion.number        = ++conversion_number;
         conversion.tripped       = 1'b0;
         conversion.tripped_low   = 1'b0;
+        conversion.end_trip      = 1'b0;
         conversion.reversed_seen = 1'b0;
         model_boundary(conversion);
         conversion.reversed = conversion.settled_reversed;
-        cycles = integrate_cycles(conversion.code);
-        period = check_period(conversion.code);
+        cycles   = integrate_cycles(conversion.code);
+        period   = check_period(conversion.code);
+        cv_short = conversion.cv && conversion.code == 0;
 
         // integrate
         // Icarus 13 ignores a break from a loop body that declares variables,
@@ -446,19 +459,23 @@ module tetrarange_ctrl_tb;
         // A check strobes in cycles 1 and 3 of its period. Every other check
         // takes high first, and sel holds its tap from one check to the next.
         // Ranges 2 to 4 end with a check of their own in the last four cycles,
-        // low first; on range 1 the second check is the end check.
+        // low first; on range 1 the second check is the end check. Range 1 in
+        // CV mode strobes cv_low in cycles 1 and 7 and cv_high in cycle 3.
         conversion.length = 0;
         tap               = SEL_THR;
         for (int k = 0; k < cycles; k++) begin
             strobe_expected = 1'b0;
-            if (conversion.code != 0 && k >= cycles - 4) begin
+            if (cv_short) begin
+                tap             = (k == 2 || k == 3) ? SEL_HIGH : SEL_LOW;
+                strobe_expected = k == 1 || k == 3 || k == 7;
+            end else if (conversion.code != 0 && k >= cycles - 4) begin
                 position   = k - (cycles - 4);
                 high_first = 1'b0;
             end else begin
                 position   = k % period;
                 high_first = (k / period) % 2 == 1;
             end
-            if (position < 4) begin
+            if (!cv_short && position < 4) begin
                 tap             = ((position >= 2) ^ high_first) ? SEL_HIGH : SEL_LOW;
                 strobe_expected = (position % 2 == 1);
             end
@@ -485,12 +502,23 @@ module tetrarange_ctrl_tb;
         // re-reference and release cycle 0, F6 closed in re-reference cycles 1 to 3.
         shift       = conversion.cv && !conversion.tripped;
         plate_reref = shift ? PLATE_FLOAT : PLATE_JOINED;
-        plate_shift = shift ? PLATE_SHIFTED : PLATE_JOINED;
 
         // isolate and re-reference, with the thr and high checks outside CV mode
-        step_cycle({SW_ISOLATE, PLATE_JOINED}, SEL_THR, 1'b0, 1'b0, "isolate");
+        // and the cv_high check in cycle 0 on CV range 1. A high decision there
+        // flags the conversion and cancels the shift from cycle 1 on.
+        step_cycle({SW_ISOLATE, PLATE_JOINED}, cv_short ? SEL_CV_HIGH : {1'b0, SEL_THR}, 1'b0, 1'b0,
+                   "isolate");
         check_status(conversion, "isolate");
-        step_cycle({SW_REREF, plate_reref}, SEL_THR, 1'b0, 1'b0, "re-reference 0");
+        step_cycle({SW_REREF, plate_reref}, cv_short ? SEL_CV_HIGH : {1'b0, SEL_THR}, cv_short, 1'b0,
+                   "re-reference 0");
+        if (cv_short && decision === 1'b1) begin
+            conversion.end_trip = !conversion.tripped;
+            conversion.tripped  = 1'b1;
+            conversion.reversed = 1'b1;
+            shift               = 1'b0;
+        end
+        plate_shift = shift ? PLATE_SHIFTED : PLATE_JOINED;
+        plate_reref = shift ? PLATE_FLOAT : PLATE_JOINED;
         step_cycle({SW_REREF, plate_shift}, SEL_THR, !conversion.cv, 1'b1, "re-reference 1");
         check_status(conversion, "re-reference 1");
         decision_thr = decision;
@@ -662,24 +690,32 @@ module tetrarange_ctrl_tb;
     // Three conversions on the strap with a current past the span: each is
     // flagged, and none is shifted. The double layer takes the step at first
     // (2.3 us with 1 nF), so the conversion in which it starts is not counted.
-    task automatic overrange_case(input string label, input real amperes, input bit cv_wanted);
-        int tripped_count, shortest;
+    // end_trips returns how many were flagged by the CV range-1 check in
+    // re-reference.
+    task automatic overrange_case(input string label, input real amperes, input bit cv_wanted,
+                                  output int end_trips);
+        int tripped_count, shortest, shifted_before;
 
         @(conversion_done);
         set_current(amperes);
         @(conversion_done);
-        tripped_count = 0;
-        shortest      = 8;
+        tripped_count  = 0;
+        end_trips      = 0;
+        shortest       = 8;
+        shifted_before = shifted_count;
         repeat (3) begin
             @(conversion_done);
             check(last.cv == cv_wanted, $sformatf("%s: cv %b", label, last.cv));
             tripped_count += last.tripped;
+            end_trips     += last.end_trip;
             if (last.length < shortest)
                 shortest = last.length;
         end
-        $display("      %-18s %0d of 3 flagged, shortest integration %0d cycles", label, tripped_count,
-                 shortest);
+        $display("      %-18s %0d of 3 flagged, %0d in re-reference, shortest integration %0d cycles",
+                 label, tripped_count, end_trips, shortest);
         check(tripped_count == 3, $sformatf("%s: %0d of 3 conversions flagged", label, tripped_count));
+        check(shifted_count == shifted_before,
+              $sformatf("%s: %0d flagged conversions shifted", label, shifted_count - shifted_before));
         check(last.release_cycles == RELEASE_CYCLES + RECOVERY_CYCLES,
               $sformatf("%s: release of %0d cycles after an over-range", label, last.release_cycles));
         set_current(0.0);
@@ -706,7 +742,7 @@ module tetrarange_ctrl_tb;
     // ------------------------------------------------------------------------------
 
     initial begin
-        int  code, taken;
+        int  code, taken, end_trips;
         real unregulated, settled_held;
         int  step_cycles[4];
 
@@ -808,7 +844,7 @@ module tetrarange_ctrl_tb;
         apply_reset(4);
         wait_conversions(4);
         settled_held = last_held;
-        overrange_case("20 uA", 20e-6, 1'b0);
+        overrange_case("20 uA", 20e-6, 1'b0, end_trips);
 
         // The overload ends with the integration that it tripped, so that the
         // double layer recovers during the extension.
@@ -833,6 +869,7 @@ module tetrarange_ctrl_tb;
 
         // CV mode, entered in the middle of a conversion and left at a boundary
         $display("test  CV mode on range 1");
+        cv_scenario = 1'b1;
         auto_range  = 1'b1;
         range_strap = 2'd0;
         set_current(0.0);
@@ -848,10 +885,16 @@ module tetrarange_ctrl_tb;
         cv_case("0",        0.0);
         cv_case("+2.45 uA", 2.45e-6);
         cv_case("-2.45 uA", -2.45e-6);
+        cv_case("+4.5 uA",  4.5e-6);
+        cv_case("-4.5 uA",  -4.5e-6);
 
-        overrange_case("CV +20 uA", 20e-6,  1'b1);
-        overrange_case("CV -20 uA", -20e-6, 1'b1);
-        overrange_case("CV +8 uA",  8e-6,   1'b1);
+        // Just past the span, out passes cv_high after the integration's last
+        // cv_high strobe in cycle 3, so only the check in re-reference flags it.
+        overrange_case("CV +20 uA",  20e-6,   1'b1, end_trips);
+        overrange_case("CV -20 uA",  -20e-6,  1'b1, end_trips);
+        overrange_case("CV +8.5 uA", 8.5e-6,  1'b1, end_trips);
+        overrange_case("CV -8.5 uA", -8.5e-6, 1'b1, end_trips);
+        check(end_trips == 3, $sformatf("CV -8.5 uA: %0d of 3 flagged in re-reference", end_trips));
         check(lowest_hold > 0.0, $sformatf("CV over-range: hold down to %.3f V", lowest_hold));
 
         // the search stays off in CV mode, on the strap
@@ -872,6 +915,7 @@ module tetrarange_ctrl_tb;
         $display("      %0d CV conversions shifted, %0d over-ranged and not shifted", shifted_count,
                  unshifted_count);
         check(shifted_count > 0 && unshifted_count > 0, "cv_mode: shifted or unshifted case not run");
+        cv_scenario = 1'b0;
 
         // back to straps and into the search again
         $display("test  auto_range off and on");

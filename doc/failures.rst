@@ -365,3 +365,73 @@ that name the drawn core, its layout or a CI run on it.
      - Their 40 us held eight range-1 conversions, and the post step judges
        settling over the last eight after the first.
      - Both runs last 60 us (twelve conversions), as the 1 nF run does.
+   * - The planted fault ``f2_gate_lines_swapped`` no longer applied after
+       F5 and F6 were added to the integrator assembly, so the fault could
+       not be planted.
+     - The patch still carried the old lines of ``circuit/integrator.spice``.
+     - The patch was made again from the new file. A fault patch is made
+       again in the change that moves the lines it touches.
+   * - The crossing and datasheet configurations would have failed their
+       LVS and netlists after F6's cell was added.
+     - They list the core's schematic files themselves, and still named the
+       old set.
+     - ``switch_shift`` and ``tap_amplifier`` were added to every
+       configuration that names the core's or the comparator's files.
+   * - In the voltammetry sequence no over-range ever tripped (the
+       testbench's CV over-range cases, model).
+     - The trip checks compared the three-bit ``sel`` with two-bit tap
+       codes, so with ``sel[2]`` high no check matched.
+     - The checks compare ``sel[1:0]``.
+   * - The model's CV holds were 6.25 mV low at -2.45 uA against the
+       transistors (``cv_agreement`` at typical, schematic core).
+     - The hold's own capacitance rises from 0.634 pF at 1.15 V to 0.795 pF
+       at 1.65 V, and the model took the value at 1.15 V for the whole
+       shift.
+     - The model bench fits the capacitance at both levels, and each model
+       step uses the chord between them. The error fell to +0.22 mV.
+   * - The zero predicted for the CV hold at zero current was 12.3 mV below
+       the held value (``cv`` deck at typical, schematic core), against
+       8 mV.
+     - The zero took the hold's capacitance from one step of the ADC load's
+       plate with the hold already shifted (1.15 V), where it is smallest.
+       The shift spans 1.15 to 1.65 V, and the held value also carries the
+       normal conversion's offset at zero current (+5.1 mV, same deck with
+       ``cv_mode`` low).
+     - The deck steps the plate at both ends of the shift and the zero uses
+       the mean capacitance. On the extracted core the error was 6.7 mV.
+   * - A voltammetry over-range just past the span (+7.5 uA and -7.5 uA on
+       range 1) went unflagged, and the first conversion after each step
+       held short by 0.3 V (``cv`` deck at typical, extracted core).
+     - On range 1 the sequencer checked ``cv_high`` last in integrate cycle
+       5, before a -7.5 uA output passes it. The deck also stepped the
+       current 1.5 us before its first conversion, while the double layer
+       still took a third of the charge.
+     - Range 1 in CV mode now checks ``cv_low`` in cycle 7 and ``cv_high``
+       on the finished hold in re-reference cycle 0, before C2b is shifted.
+       The deck steps each current at the start of an 8 us reset and uses
+       8.5 uA just past the span.
+   * - The amplifier of the ``cv_high`` tap had 51 degrees of phase margin
+       with a right-half-plane zero near crossover.
+     - Its output device, at twice the mirror's width in strong inversion,
+       had about the first stage's transconductance.
+     - A wide output device in weak inversion (16 um by 2 um) and 100 kohm
+       in series with the 1 pF Miller capacitor: 75 to 77 degrees at every
+       corner.
+   * - The amplifier's loop bench found no crossing at slow_cold.
+     - With the loop opened by 1 Tohm and 1 TF, KLU's operating point failed
+       and fell back to a transient one, which left ``cv_high`` at ``vdda``.
+     - The deck selects Sparse, as the noise deck does, and the measurement
+       rejects an output away from ``vref``·45/33.
+   * - The voltammetry scan on the model would have run for hours in Icarus.
+     - The model's 4 MHz clock and its steps cost about 70 and 180 us of CPU
+       each in Icarus.
+     - ``make cv`` runs the same sources in Verilator with a 125 ns step; the
+       results agree with Icarus to nine digits.
+   * - The recovery after a lasting 20 uA on range 1 read 4.8 % FS
+       (``overload`` at typical, schematic core).
+     - The deck dropped the current inside the last flagged conversion's
+       extended reset, 6.6 us before the next integration, so the double
+       layer had not settled from 20 uA to 5 uA (2.3 us time constant).
+     - The deck drops the current while a flagged conversion integrates, so
+       that its extended reset follows the drop, as on the chip when an
+       overload ends. The figure is then 1.48 % FS.

@@ -81,11 +81,27 @@ their control is high. The all-low control word is therefore the reset state
 (F1, F3, F4 and F5 closed, F2 and F6 open), which the channel also takes
 before the logic has run and while `vddd` is absent.
 
-On ranges 2 to 4 the comparator checks the `low` and `high` taps during
-integration, every 16 cycles on range 2 and every 64 on ranges 3 and 4, and
-swaps the tap order on every other check, so that `sel` changes once a check.
-A 0.4 uA step on range 3 or 4 then passes the low tap at most 16.5 us before
-the trip, which leaves at most 6.6 pC on a 1 nF double layer.
+On every range the comparator checks the `low` and `high` taps during
+integration, every 4 cycles on range 1, every 16 on range 2 and every 64 on
+ranges 3 and 4, and swaps the tap order on every other check, so that `sel`
+changes once a check. Ranges 2 to 4 end with a check of their own in their
+last four cycles, so a late over-range is flagged too. A 0.4 uA step on
+range 3 or 4 passes the low tap at most 16.5 us before the trip, which
+leaves at most 6.6 pC on a 1 nF double layer. A trip ends the integration,
+sets `overrange`, and adds 48 cycles (12 us) of reset, about five times
+(Rs + 1/gm)·Cdl with 1 nF, so that the double layer settles before the next
+integration. In the search a low trip restarts from range 1, and a high
+trip (a reversed current) ends the search on the last range without one,
+with `reversed` and `search_done` set.
+
+In CV mode (`cv_mode` high, taken at a conversion boundary like the straps)
+the range is strapped, the search is off, and the checks use the CV taps
+`cv_low` and `cv_high`, 0.6 V either side of `vref` (vref·21/33 from the
+tap string and vref·45/33 from a small amplifier, decided by an NMOS input
+pair of its own). On range 1, `cv_low` is checked in cycles 1 and 7 and
+`cv_high` in cycle 3 and once more on the finished hold in re-reference
+cycle 0. A conversion that trips is flagged and not shifted, so its hold
+stays above `vssa`.
 
 ## 2 Results
 

@@ -19,6 +19,7 @@ from measure import (CYCLE, FULL_SCALE, RANGE_CYCLES, SETTLE, VREF, MeasureError
 
 C_ADC = 0.5e-12                     # the ADC's load on hold, whose plate the decks step
 RCT = 10e6                          # the Randles cell's charge-transfer resistance
+RS = 1e3                            # the Randles cell's solution resistance
 C1_PLATES = ({"out", "we"},)
 C2_PLATES = ({"hold", "x"}, {"hold", "xb"})
 C2B_PLATES = ({"hold", "xb"},)
@@ -61,6 +62,13 @@ def faradaic_charge(table, start, stop, rct=RCT):
     leak = [(dl - ref) / rct for dl, ref in zip(column(table, "dl"), column(table, "ref"))]
     return (average(times, column(table, "icell"), start, stop)
             - average(times, leak, start, stop)) * (stop - start)
+
+
+def electrode_charge(table, start, stop, rs=RS):
+    """Charge that the electrode passes to the channel over [start, stop], the current through Rs."""
+    times = scale(table)
+    flow = [(dl - we) / rs for dl, we in zip(column(table, "dl"), column(table, "we"))]
+    return average(times, flow, start, stop) * (stop - start)
 
 
 def status(table, name, time):
@@ -237,17 +245,28 @@ def cv_overrange(table, netlist=None, cases=4):
 def cv_scan(table, netlist, lead=2):
     """Scan figures: the worst held value against its ideal, and the INL against the end-point line.
 
-    The first lead conversions bring the double layer into the scan and are
-    not judged. The end points are the scan's conversions of least and most
-    charge."""
+    The scan is compressed into microseconds, so the double layer's own
+    potential, which follows I*(Rs + 1/gm), moves fast enough to take
+    Cdl*(Rs + 1/gm)*dI/dt from each window, about 70 mV at the steepest
+    conversion with 1 nF. That charge never reaches the channel, and at a
+    real scan rate it is a million times smaller. The ideal of a scan
+    conversion is therefore the zero less the charge that the electrode
+    passed through Rs in its window over C1 + C2. The worst error against the
+    source's charge is printed beside it. The first lead conversions bring
+    the double layer into the scan and are not judged. The end points of the
+    INL are the scan's conversions of least and most charge."""
     rows, caps, c_hold = ideal_holds(table, netlist)
     scan = rows[lead:]
     if len(scan) < 10:
         raise MeasureError(f"{len(scan)} conversions in the scan; at least ten are needed")
     if not all(row["cv"] and not row["overrange"] for row in scan):
         raise MeasureError("a scan conversion is not a CV conversion, or is flagged over-range")
+    for row in scan:
+        row["source_ideal"] = row["ideal"]
+        row["ideal"] = row["zero"] - electrode_charge(table, row["start"], row["stop"]) / caps["cint"]
     errors = [(row["held"] - row["ideal"]) / FULL_SCALE * 100 for row in scan]
     worst = max(range(len(scan)), key=lambda index: abs(errors[index]))
+    source = max(((row["held"] - row["source_ideal"]) / FULL_SCALE * 100 for row in scan), key=abs)
 
     low, high = min(scan, key=lambda row: row["ideal"]), max(scan, key=lambda row: row["ideal"])
     slope = (high["held"] - low["held"]) / (high["ideal"] - low["ideal"])
@@ -258,6 +277,7 @@ def cv_scan(table, netlist, lead=2):
         "scan_pct_fs": abs(errors[worst]),
         "scan_signed_pct_fs": errors[worst],
         "scan_worst_current_ua": scan[worst]["current"] * 1e6,
+        "scan_source_pct_fs": source,
         "inl_pct_fs": max(abs(value) for value in bow) / FULL_SCALE * 100,
         "inl_reach_low_hs": min(reach),
         "inl_reach_high_hs": max(reach),

@@ -325,14 +325,18 @@ class OverrangeCaseTest(unittest.TestCase):
             measure_cv.cv_overrange(table)
 
 
-def scan_record(bow=0.0, worst=None, errors=None):
-    """A scan of twelve conversions with a parabolic bow of the given height at mid-scale."""
+def scan_record(bow=0.0, worst=None, errors=None, lag=1.0):
+    """A scan of twelve conversions with a parabolic bow of the given height at mid-scale.
+
+    The electrode passes lag times the source's current through Rs, as the
+    double layer's potential ahead of we shows."""
     channel = Channel(60 * US)
     currents = [-4.4e-6, -4.4e-6] + [-4.4e-6 + 0.8e-6 * index for index in range(12)]
     channel.current = []
     for index, current in enumerate(currents):
         start = 2.6 * US + 4 * US * index
         channel.current.append((start - 0.5 * US, current))
+        channel.layer.append((start - 0.5 * US, start + 3.5 * US, current * measure_cv.RS * lag))
         share = (current + 4.4e-6) / 8.8e-6 if index >= 2 else 0.0
         held = ideal(current) + bow * 4 * share * (1 - share)
         if errors and index in errors:
@@ -364,6 +368,17 @@ class ScanTest(unittest.TestCase):
         half_scale = min(ZERO - (VREF - 1), VREF - ZERO)
         self.assertAlmostEqual(figures["inl_reach_low_hs"], -4.4e-6 * 2 * US / (C1 + C2) / half_scale, places=3)
         self.assertLess(figures["inl_reach_low_hs"], 0)
+
+    def test_ideal_is_the_electrode_charge(self):
+        figures = measure_cv.cv_scan(scan_record(lag=0.9), self.netlist)
+        self.assertGreater(figures["scan_pct_fs"], 4.0)
+        self.assertAlmostEqual(figures["scan_pct_fs"], 0.1 * 4.4e-6 * 2 * US / (C1 + C2) * 100, places=2)
+        self.assertAlmostEqual(figures["scan_source_pct_fs"], 0.0, places=2)
+
+    def test_source_error_printed_beside(self):
+        figures = measure_cv.cv_scan(scan_record(errors={6: 15e-3}), self.netlist)
+        self.assertAlmostEqual(figures["scan_source_pct_fs"], 1.5, places=2)
+        self.assertAlmostEqual(figures["scan_pct_fs"], 1.5, places=2)
 
     def test_short_scan_fails(self):
         table = scan_record()

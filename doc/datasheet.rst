@@ -17,7 +17,7 @@ reset, transfer and re-reference switches (F1 to F4) with level-shifting
 drivers, the integrating capacitors C1 and C2 (10 pF each, cap_cmim), and a
 preamplified latch comparator with three taps on a resistor string from
 ``vref``. The OTA, the switches and the capacitors form the integrator core,
-which is drawn and simulated from its extraction (section 10). Every analog
+which is drawn and simulated from its extraction (section 11). Every analog
 block uses the kit's sg13_hv 3.3 V devices.
 
 While F1 is open the cell current flows into C1 + C2 and the OTA output ramps
@@ -33,7 +33,7 @@ distinguishing technique.
 
 The pins of the channel with its sequencer are given in the following table.
 The sequencer's phase and comparator outputs (``f1_n``, ``f2``, ``f3_n``,
-``f4_n``, ``sel[1:0]``, ``strobe``) and the comparator's ``decision`` run
+``f4_n``, ``f5_n``, ``f6``, ``sel[2:0]``, ``strobe``) and the comparator's ``decision`` run
 between the analog channel and the sequencer and are not brought out.
 
 .. list-table::
@@ -72,7 +72,8 @@ between the analog channel and the sequencer and are not brought out.
    * - ``hold``
      - output
      - analog
-     - Held value, below ``vref`` by the integrated charge over C1 + C2. It
+     - Held value, below ``vref`` by the integrated charge over C1 + C2, or
+       offset binary about a zero near ``vref`` - 0.5 V in CV mode. It
        drives the ADC's buffered input (0.5 pF).
    * - ``clk``
      - input
@@ -87,15 +88,24 @@ between the analog channel and the sequencer and are not brought out.
      - input
      - 1.2 V
      - Automatic range search when high, strapped range when low
+   * - ``cv_mode``
+     - input
+     - 1.2 V
+     - Cyclic-voltammetry mode when high: both signs on the strapped range,
+       search off, taken at the next conversion boundary
    * - ``range_strap[1:0]``
      - input
      - 1.2 V
-     - Range when ``auto_range`` is low (0 to 3 for ranges 1 to 4), taken at
-       the next conversion boundary
+     - Range when ``auto_range`` is low or in CV mode (0 to 3 for ranges 1
+       to 4), taken at the next conversion boundary
    * - ``range[1:0]``
      - output
      - 1.2 V
      - Range of the conversion whose hold is valid
+   * - ``cv``
+     - output
+     - 1.2 V
+     - The valid hold is offset binary (taken in CV mode)
    * - ``hold_valid``
      - output
      - 1.2 V
@@ -107,11 +117,14 @@ between the analog channel and the sequencer and are not brought out.
    * - ``overrange``
      - output
      - 1.2 V
-     - An integration tripped the ``low`` or ``high`` tap and was cut short
+     - An integration tripped an over-range tap (``low`` and ``high``, or
+       ``cv_low`` and ``cv_high`` in CV mode) and was cut short, or its end
+       check tripped. The next integration waits 48 more cycles of reset.
    * - ``reversed``
      - output
      - 1.2 V
-     - The held value lay above the ``high`` tap (current out of ``we``)
+     - The held value lay above the ``high`` tap (current out of ``we``), or
+       the search ended on a reversed trip. Never set in CV mode.
 
 3. Operating conditions
 -----------------------
@@ -823,7 +836,57 @@ c1d2301, before the over-range checks moved to every 16 cycles on range 2
 and every 64 on range 3. No check trips at these currents, so the searches'
 outcome does not depend on the checks' period.
 
-10. Layout
+10. Cyclic-voltammetry mode
+---------------------------
+
+With ``cv_mode`` high the channel reads both signs of the cell current on a
+strapped range. The input is synchronised and taken at a conversion
+boundary, as the straps are, and the search is off. C2 is split into C2a
+(eight of its twelve units, plate ``x``) and C2b (four units, plate
+``xb``). In re-reference F5 separates ``xb`` from ``x`` and F6 takes it to
+``vssa``, while F3 takes ``x`` to ``vref`` as in a normal conversion. The
+hold therefore moves down by ``vref``·C2b/(C2 + Chold), about 0.5 V, and
+reads offset binary about that zero. In release F6 opens first and F5 then
+joins ``xb`` to ``x`` on ``vref``, so that C2b starts the next integration
+empty. The ``cv`` status output marks each hold taken in CV mode.
+
+The zero is ratiometric to ``vref``. It moves with Chold, which is about
+0.9 pF (the ADC's 0.5 pF, the comparator's input, the switches and wiring)
+and is not linear, so the ADC's ±10 % moves the zero by about 2 mV. The CV
+half scale is the smaller side of the 1 V span about the zero, about 0.49 V
+or 4.9 uA on range 1, and the CV rows are given against it.
+
+Over-range in CV mode is checked against the taps ``cv_low`` and ``cv_high``,
+0.6 V either side of ``vref``: beyond the span's extreme of 0.556 V with bcs
+capacitors and within the OTA's reach at slow_cold (row ``ota_cv_reach``).
+``cv_low`` is a tap of the string (``vref``·21/33). ``cv_high``
+(``vref``·45/33) comes from a two-stage amplifier with a Miller capacitor
+(row ``tap_amplifier_pm``), and is decided by an NMOS input pair of its own,
+because the PMOS preamplifier has no headroom above about 1.85 V at
+``vdda`` = 3.0 V. An over-ranged CV conversion is flagged, gets the reset
+extension, and is not shifted, so its hold stays above ``vssa``.
+
+.. cv:begin
+
+.. cv:end
+
+The transistor scan compresses a voltammogram into 190 us, so the double
+layer's own potential, which follows I·(Rs + 1/gm), moves a million times
+faster than at 100 mV/s and takes Cdl·(Rs + 1/gm)·dI/dt from each window,
+up to 70 mV at the steepest conversion with 1 nF. That charge never reaches
+the channel. The scan rows therefore judge each held value against the
+charge that the electrode passed through Rs, and the error against the
+source's charge is printed beside them. A full scan at 100 mV/s with
+Cdl·dE/dt runs on the model (``make cv``), as the document Tetrarange
+real-number model describes (section 5).
+
+.. figure:: cv_scan.png
+
+   Current read back from the held values of the model's scan at 100 mV/s on
+   range 4 against the cell potential, beside the source's current (model,
+   ``make cv``).
+
+11. Layout
 ----------
 
 The integrator core (OTA, F1 to F4, C1 and C2 with their wiring) is drawn by
@@ -845,7 +908,7 @@ typical, -1.69 mV at slow_cold and -5.75 mV at fast_hot against -8.3 to
    The drawn integrator core (``layout/plot_layout.py``), with the array of
    C1 and C2 on the left and the OTA and switches on the right.
 
-11. Changes from the published design
+12. Changes from the published design
 -------------------------------------
 
 The channel revisits the automatic-gain-control circuit of the MSc thesis "An
@@ -934,7 +997,7 @@ each against the section of the thesis that describes the original.
        the electrode offset at most 6 mV, of the comparator at most 10 mV),
        with the devices sized from the kit's matching constants.
 
-12. Not met
+13. Not met
 -----------
 
 Every row of the specification and of the project is met in the CI run of

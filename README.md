@@ -220,7 +220,7 @@ an earlier commit took 1.8 times as long, so `ci_time` stays open.
 ## 3 Use
 
 The project needs ngspice 45 with its d_cosim and ivlng support, Icarus
-Verilog, Magic, Netgen, KLayout, Yosys, OpenROAD with OpenROAD-flow-scripts
+Verilog, Verilator (for `make cv` only), Magic, Netgen, KLayout, Yosys, OpenROAD with OpenROAD-flow-scripts
 under `$FLOW_HOME`, Python 3, the IHP SG13G2 kit under `$PDK_ROOT`, and the
 sign-off command `signoff`, which judges every row of the
 specification. Only a run whose last line reads SIGNOFF PASS is signed off.
@@ -301,6 +301,11 @@ no KLayout DRC is run on the flow's GDS.
 over a current ramp on the four ranges, as described in the document
 Tetrarange real-number model. It installs matplotlib from `requirements.txt`
 when it is missing.
+
+`make cv` fits the model at typical and runs it with the sequencer through a
+full voltammetry scan at 100 mV/s on range 4, Cdl·dE/dt included, in
+Verilator, and redraws `doc/cv_scan.png`, as described in the document
+Tetrarange real-number model.
 
 `make search-long` runs the 50 nA and 8 nA searches on transistors at typical,
 recorded in the document Tetrarange long searches. `make datasheet-runs` makes

@@ -24,6 +24,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SOURCES = ("model/tetrarange_rnm.sv", "model/tetrarange_rnm_bench.sv", "rtl/tetrarange_ctrl.sv")
 SEARCHES = (("range_3u", 3e-6), ("range_400n", 0.4e-6), ("range_50n", 50e-9), ("range_8n", 8e-9))
 AGREEMENT_CONVERSIONS = 10
+CV_CONVERSIONS = 5
 
 
 # ------------------------------------------------------------------------------
@@ -116,6 +117,7 @@ def fit(folder, header, netlist, model, log):
     parameters.update(model_fit.capacitances(values, wiring_c1, wiring_c2, wiring_c2b))
     parameters.update(model_fit.switches(values))
     parameters.update(model_fit.taps(values))
+    parameters.update(model_fit.cv_taps(values))
     log(f"blocks done, gm {parameters['gm'] * 1e3:.4f} mS, C1 {parameters['c1'] * 1e12:.3f} pF")
 
     # cell
@@ -178,7 +180,7 @@ def reference_cv(folder, header, netlist):
     half = int(given["conversions"]) // 2
     if len(held) != 2 * half:
         raise MeasureError(f"{len(held)} CV conversions in the transistor run, {2 * half} expected")
-    return model_fit.settled(held[:half]), model_fit.settled(held[half:]), given
+    return model_fit.settled(held[:half], least=3), model_fit.settled(held[half:], least=3), given
 
 
 def main(arguments=None):
@@ -211,7 +213,7 @@ def main(arguments=None):
         cv_positive, cv_negative, given = reference_cv(folder, options.header, options.netlist)
         log("transistor CV reference done")
         _, rows = model_fit.model_lines(model.run({**parameters, "cdl": given["cdl"]}, mode="cv", strap=0,
-                                        current=given["icell"], conversions=int(given["conversions"]) // 2))
+                                        current=given["icell"], conversions=CV_CONVERSIONS))
         positive, negative = model_fit.split_at_sign(rows)
         model_cv = (model_fit.settled(positive), model_fit.settled(negative))
 

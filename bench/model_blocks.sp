@@ -64,6 +64,10 @@ let high = v(xcmp.high)
 echo "tap_thr $&thr" > blocks.txt
 echo "tap_low $&low" >> blocks.txt
 echo "tap_high $&high" >> blocks.txt
+let cv_low  = v(xcmp.cv_low)
+let cv_high = v(xcmp.cv_high)
+echo "tap_cv_low $&cv_low" >> blocks.txt
+echo "tap_cv_high $&cv_high" >> blocks.txt
 
 * ------------------------------------------------------------------------------
 * OTA output current against its input and output

@@ -46,6 +46,8 @@ PHYSICAL = {
     "tap_thr":  (VREF - 0.15, VREF - 0.05),
     "tap_low":  (VREF - 1.30, VREF - 1.10),
     "tap_high": (VREF + 0.03, VREF + 0.20),
+    "tap_cv_low":  (VREF - 0.70, VREF - 0.50),
+    "tap_cv_high": (VREF + 0.50, VREF + 0.70),
 }
 
 

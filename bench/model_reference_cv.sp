@@ -2,13 +2,13 @@ channel in CV mode at plus and minus half of the CV half scale on range 1
 * ------------------------------------------------------------------------------
 * model_reference_cv.sp  CV held values that the model must agree with
 * ------------------------------------------------------------------------------
-* Four CV conversions at +icell, then four at -icell, the sign changing as
-* the fifth conversion's release starts. icell is half of the CV half scale,
+* Three CV conversions at +icell, then three at -icell, the sign changing as
+* the fourth conversion's release starts. icell is half of the CV half scale,
 * 0.49 V of the hold on 20 pF over 2 us. Each held value is read at the end
 * of re-reference cycle 2. The double layer is the smallest that the
 * specification names, 100 pF, so that each sign settles within two
 * conversions, where 1 nF takes six after the reversal.
-.param ncycles=8 icell=2.45u cdl=100p conversions=8 treset=1u
+.param ncycles=8 icell=2.45u cdl=100p conversions=6 treset=1u
 .include environment.inc
 .param tconv={(ncycles+10)*tc}
 .include ../circuit/tetrarange.spice
@@ -16,8 +16,12 @@ channel in CV mode at plus and minus half of the CV half scale on range 1
 * channel, cell and ADC load
 Xdut  vdda 0 vddd vref ibias we hold f1_n f2 f3_n f4_n f5_n f6 sel2 sel1 sel0 strobe decision tetrarange
 Xcell we dl ref0 randles cdl={cdl}
-* cell current from the end of reset, reversed half way
-Icell ref0 dl pwl(0 0 0.5u 0 0.51u {icell} {treset+conversions/2*tconv} {icell} {treset+conversions/2*tconv+10n} {-icell})
+* cell current, reversed half way
+* The phases hold the reset state at the operating point, so the current is
+* there from the start and the double layer starts settled in reset. The
+* first conversion then holds within 10 uV of the settled value, and the
+* first after the reversal about 0.25 mV off it.
+Icell ref0 dl pwl(0 {icell} {treset+conversions/2*tconv} {icell} {treset+conversions/2*tconv+10n} {-icell})
 Cadc  hold 0 0.5p
 
 * ------------------------------------------------------------------------------
@@ -54,7 +58,9 @@ Rstrobe sels strobe 2k
 
 * comparator output pair, not small through the operating point
 .ic v(xdut.xcmp.q)=0 v(xdut.xcmp.qn)={vdd}
-.tran 1n {treset+conversions*tconv+2*tc} 0 2n
+* A 20 ns step limit moves the held values by at most 10 uV from those with
+* 2 ns, which cost three times the time points.
+.tran 1n {treset+conversions*tconv+2*tc} 0 20n
 
 .save v(f4_n) v(rst_n) v(we) v(hold) v(dl) v(ref0)
 

@@ -195,10 +195,10 @@ its netlists.
      - -100.0, -1200.0, 118.3
    * - ``tap_cv_low``, ``tap_cv_high``
      - CV taps less ``vref`` (mV)
-     - default, not yet fitted
-     - -600, 600
-     - -600, 600
-     - -600, 600
+     - operating point
+     - -600.0, 600.5
+     - -600.0, 600.5
+     - -600.0, 600.6
    * - ``rs``, ``cdl``, ``rct``
      - Randles cell
      - ``bench/environment.inc``
@@ -224,26 +224,29 @@ netlist that the sign-off writes there, in this order:
    on-resistances. C2a and C2b are the corner's spare cap_cmim units plus the
    extracted wiring between ``x`` or ``xb`` and ``hold``, and C1 found the
    same way must agree with the measured C1 within 3 %. The hold's own
-   capacitance is taken at 1.15 V and at 1.65 V. The comparator's taps come
-   from its operating point.
+   capacitance is taken at 1.15 V and at 1.65 V. The comparator's taps, the
+   CV pair (``cv_low`` and ``cv_high``) with them, come from its operating
+   point.
 2. ``bench/model_steps.sp``: the core alone, with its gate lines driven
    through 2 kohm in the phases of ``bench/phases.inc``, and no cell
    current. The change of each node over each switch edge of the second
    conversion is fitted by the model's own response to a unit charge on each
    switch (the model is linear in them).
 3. ``bench/model_reference.sp``: the whole channel at 5 uA on range 1 with
-   1 nF, eight conversions in the phases of ``bench/phases.inc``. Its last
+   1 nF, five conversions in the phases of ``bench/phases.inc``. Its last
    held value is the transistors' figure, and the last two must agree within
    0.1 mV.
 4. ``bench/model_reference_cv.sp``: the whole channel in the phases of a CV
-   conversion on range 1, four conversions at +2.45 uA and four at -2.45 uA
-   (half of the CV half scale) with 100 pF, so that each sign settles within
-   two conversions. The last held value of each sign is the transistors'
-   figure.
+   conversion on range 1, three conversions at +2.45 uA and three at
+   -2.45 uA (half of the CV half scale) with 100 pF, so that each sign
+   settles within two conversions. The last held value of each sign is the
+   transistors' figure, and the last two of each sign must agree within
+   0.1 mV.
 5. The model with the sequencer in Icarus: ten strapped conversions at the
-   reference's current and double layer for ``agreement_mv``, the CV run at
-   the CV reference's currents and double layer for ``cv_agreement_mv`` (the
-   sign's error of larger magnitude), then the searches at 3 uA, 0.4 uA,
+   reference's current and double layer for ``agreement_mv``, five CV
+   conversions of each sign at the CV reference's currents and double layer
+   for ``cv_agreement_mv`` (the sign's error of larger magnitude), then the
+   searches at 3 uA, 0.4 uA,
    50 nA and 8 nA with ``auto_range`` on and 1 nF, each read two cycles after
    ``search_done`` rises.
 
@@ -251,10 +254,20 @@ The first two runs use the core from the netlist directly, not the
 integrator assembly, so a fault in the assembly reaches only the reference
 runs.
 
+The two reference runs hold the reset state at the operating point, so their
+cell current is applied there and the double layer starts settled in reset,
+I·(Rs + 1/gm) from ``vref``. Periodic operation keeps it within 0.1 mV of
+that level, so the 1 nF run settles within three conversions, where a current
+started at 0.5 us took eight. Their time step is limited to 20 ns. With 2 ns
+the held values moved by at most 10 uV and the runs took three times the
+time points, most of them the floor of the step limit. With a 10 ns limit a
+cycle with a switch edge took 110 to 240 time points, one without 25.
+
 The figures of ``signoff sim signoff/tetrarange.toml model --corner CORNER``
-on 2026-12-24 (commit 78e2cfc) are given in the following table. The held
-values are labelled by what made them, and the run time is the bench's own,
-with other runs sharing the machine.
+on 2026-12-24 (commit f20d598, drawn core extracted) are given in the
+following table. The held values are labelled by what made them, and the run
+time is the bench's own, with two to four other simulations sharing the
+machine. The CV taps of section 2 come from the same runs.
 
 .. list-table::
    :header-rows: 1
@@ -281,41 +294,47 @@ with other runs sharing the machine.
      - 4
      - 4
    * - held value, model (V)
-     - 1.15662
-     - 1.20085
-     - 1.10294
+     - 1.16247
+     - 1.20574
+     - 1.11011
    * - held value, transistors (V)
-     - 1.15639
-     - 1.20070
-     - 1.10248
+     - 1.16297
+     - 1.20626
+     - 1.11043
    * - ``agreement_mv``
-     - 0.224
-     - 0.145
-     - 0.454
+     - -0.499
+     - -0.513
+     - -0.322
    * - CV held at +2.45 uA, model and transistors (V)
-     - 0.88705, 0.88562
-     - 0.90649, 0.90505
-     - 0.86322, 0.86183
+     - 0.89674, 0.89643
+     - 0.91526, 0.91475
+     - 0.87411, 0.87402
    * - CV held at -2.45 uA, model and transistors (V)
-     - 1.38095, 1.38073
-     - 1.35553, 1.35519
-     - 1.41154, 1.41163
+     - 1.38643, 1.38614
+     - 1.36078, 1.36036
+     - 1.41732, 1.41736
    * - ``cv_agreement_mv``
-     - 1.433
-     - 1.446
-     - 1.390
+     - 0.304
+     - 0.515
+     - 0.085
    * - CV zero from the fit (V)
-     - 1.13662
-     - 1.13353
-     - 1.14032
+     - 1.14257
+     - 1.13923
+     - 1.14657
    * - switch-edge charge left by the fit
-     - 26 %
-     - 26 %
+     - 8 %
+     - 16 %
      - 14 %
    * - bench run time (s)
-     - 316
-     - 308
-     - 332
+     - 274
+     - 235
+     - 252
+
+The same bench at typical took 604 s before the reference runs started with
+the cell settled and a 20 ns step limit (eight conversions each, 2 ns). Its
+figures then were ``agreement_mv`` = -0.500 and ``cv_agreement_mv`` = 0.305.
+The reference runs took 226 s and 284 s then, and 68 s and 118 s now, with
+4,800 and 7,400 time points in place of 23,900 and 25,900.
 
 Before the hold's capacitance was taken at 1.65 V as well, the model held
 6.25 mV low at -2.45 uA at typical (``cv_agreement_mv`` = -6.25): a CV shift
@@ -490,20 +509,34 @@ listed in the following table.
        boundary
      - taken at the next boundary and one conversion later, the search off in
        CV mode and restarted on range 1 after it
-   * - CV holds at 0 and ±2.45 uA on range 1
-     - within 15 mV of the zero less I·T/(C1 + C2)
-   * - CV at +20 uA, -20 uA and +8 uA on range 1 (+8 uA trips only at the end
-       check)
-     - every conversion flagged and none shifted, the hold above ground
+   * - CV holds at 0, ±2.45 uA and ±4.5 uA on range 1
+     - within 15 mV of the zero less I·T/(C1 + C2), none flagged
+   * - CV at +20 uA, -20 uA, +8.5 uA and -8.5 uA on range 1
+     - every conversion flagged and none shifted, each followed by the
+       extension, the hold above ground; -8.5 uA flagged by the cv_high check
+       in re-reference cycle 0 in each of its three conversions
    * - always
      - F5 and F6 never closed together, F6 closed only in re-reference, F5
        open only in re-reference and release, F2 and F3 never closed together,
        strobe edges only on their clock edges
 
-It prints ``failures`` and ``reset_unknowns``, the second counting unknown
-outputs after a reset. ``make test-rtl`` fails on either, and the sign-off's
-``rtl`` bench (``make rtl-bench``) prints both and fails only when the run
-stops before its summary. The run of 2026-12-24 gave 0 and 0 in about 100 s.
+Range 1 in CV mode has a check schedule of its own, which the checker
+follows cycle by cycle. ``cv_low`` is strobed in integrate cycles 1 and 7 and
+``cv_high`` in cycle 3, with ``sel`` on ``cv_high`` in cycles 2 and 3 only.
+``cv_high`` is then selected through isolate and re-reference cycle 0 and
+strobed there on the finished hold, each tap 1.5 cycles after its selection.
+A high decision in re-reference cycle 0 sets ``overrange`` and ``reversed``
+on that edge, so F5 closes again from cycle 1, F6 stays open, and release
+takes the extension. ``thr`` is selected again from cycle 1, ahead of
+``hold_valid``. Normal mode and ranges 2 to 4 keep the schedule above.
+
+The testbench prints ``failures``, ``reset_unknowns`` and ``cv_failures``.
+The second counts unknown outputs after a reset, and the third counts the
+failures of the CV scenarios together with every failed F5 or F6 check, which
+the row ``cv_sequence`` judges. ``make test-rtl`` fails on any of them, and
+the sign-off's ``rtl`` bench (``make rtl-bench``) prints all three and fails
+only when the run stops before its summary. The run of 2026-12-24 gave 0, 0
+and 0 in about 150 s.
 Mutated copies of the sequencer (a shift on an over-ranged conversion,
 ``sel[2]`` taken from the synchroniser, no end check, an extension of 40
 cycles, no reversed end of the search, the reversed flag not kept in the
@@ -540,12 +573,8 @@ that they gave on a patched copy.
      - ``failures`` = 87
    * - ``tests/faults/cv_plate_grounded_through_release.patch``, F6 kept
        closed through release
-     - ``logic_bench``
-     - ``failures`` = 170
-   * - ``tests/faults/cv_f5_never_opened.patch``, F5 never opened
-     - ``cv_agreement``
-     - -204 mV at typical (model run with the typical fit): the model holds
-       0.682 V at +2.45 uA, the transistors 0.886 V
+     - ``cv_sequence``
+     - ``cv_failures`` = 245 (``failures`` = 245)
 
 F6 kept closed through release is not visible to ``cv_agreement``. Reconnect
 joins C2's plates to ``we`` and ``out`` while F1 is closed, which empties C2
@@ -569,10 +598,11 @@ which the model, with its ideal ``vref``, cannot show.
 - The output rail is a hard limit, and the OTA's sink current is not limited
   otherwise.
 - The model has no noise and no mismatch.
-- The CV taps are the defaults ``vref`` - 0.6 V and ``vref`` + 0.6 V, not
-  fitted, until the comparator brings out its nodes ``cv_low`` and
-  ``cv_high``. ``model_fit.cv_taps`` reads them once the block deck
-  measures them.
+- The CV taps are the comparator's nodes ``cv_low`` (the divider) and
+  ``cv_high`` (the tap amplifier's output) at the operating point, so the
+  preamplifier's offset and the 1.5-cycle settling after a tap change are
+  left out, as is the shift of 4 to 6 mV that ``cv_high`` gives an isolated
+  hold while it is selected.
 - F5 and F6 leave no charge: each of their edges falls where ``x`` and ``xb``
   are driven or emptied afterwards. F6's on-resistance is its design value,
   600 ohm, which settles the shift within 2 ns.

@@ -487,7 +487,7 @@ module tetrarange_ctrl (
 
     // Status is loaded on the edge that ends the integration and holds through
     // the next integration, so it belongs to the hold that is valid. The CV
-    // range-1 check sets overrange and reversed one cycle later, still ahead
+    // range-1 check sets overrange and reversed two cycles later, still ahead
     // of hold_valid. reversed is the exception: the high check in re-reference
     // can still set it on the edge after hold_valid falls. In a settled run
     // that a reversed current ended, reversed stays set, because its holds lie

@@ -435,3 +435,12 @@ that name the drawn core, its layout or a CI run on it.
      - The deck drops the current while a flagged conversion integrates, so
        that its extended reset follows the drop, as on the chip when an
        overload ends. The figure is then 1.48 % FS.
+   * - The model bench grew from 1.7 to 5.5 minutes a corner once it ran a
+       CV transistor reference beside the 1 nF one.
+     - Both reference decks stepped at most 2 ns, a floor of 500 points a
+       microsecond, and started the cell current at 0.5 us, so the 1 nF
+       double layer needed eight conversions to settle.
+     - A 20 ns step limit (the held values moved by at most 10 uV), the cell
+       current applied in the reset state at the operating point, and five
+       and three plus three conversions: 274 s a corner at typical with
+       other runs on the machine.

@@ -546,8 +546,12 @@ as built before the plan was changed.
        ``vref``, 6.2 pC that reconnection drives into ``we`` and ``out``.
      - C2b's plate goes to ``vssa`` only in re-reference and returns to
        ``vref`` with the rest of C2 in release.
-     - Rows ``cv_zero`` and ``cv_transfer``, the logic's testbench, and a
-       planted fault that keeps the plate on ``vssa`` through release.
+     - Rows ``cv_zero``, ``cv_transfer`` and ``cv_sequence`` (the CV
+       scenarios of the logic's testbench), and the planted fault
+       ``cv_plate_grounded_through_release``, which keeps F6 closed through
+       release and which ``cv_sequence`` catches. On the model the plate
+       left on ``vssa`` moved the CV holds by only 0.3 mV, because
+       reconnection empties C2 while F1 is closed.
    * - 35
      - A compressed scan judges the bench, not the channel
      - serious
@@ -557,7 +561,11 @@ as built before the plan was changed.
      - Only the faradaic source sees E, and the cell's far node stays at
        ``vref``. The ideal is the source's charge with Rct's current. The
        full scan with Cdl·dE/dt runs on the model.
-     - Rows ``cv_scan`` and ``cv_inl``, and ``make cv``.
+     - Rows ``cv_scan`` and ``cv_inl``, and ``make cv``. The compressed
+       scan still moves the double layer's own potential, I·(Rs + 1/gm),
+       fast enough to take up to 70 mV from a window with 1 nF, so the two
+       rows judge the charge that the electrode passed through Rs and print
+       the error against the source's charge beside it.
    * - 36
      - Lesser points of the CV plan
      - minor
@@ -566,13 +574,16 @@ as built before the plan was changed.
        INL span; no output marks an offset-binary hold; an over-ranged CV
        hold shifted by 0.5 V would go below ground; F1's break-before-make
        gap shows only with F2's gate load.
-     - A check at the end of every integration; C2b of four units in twelve,
-       which puts the zero near ``vref`` - 0.51 V; a ``cv`` status output;
-       no shift after an over-range; the gap judged in the assembly once
-       every block is drawn.
-     - Rows ``cv_overrange``, ``cv_overrange_flag``, ``cv_inl`` and the
-       logic's testbench. The row ``f1_break_before_make`` is not built yet
-       and is listed as an open item.
+     - Ranges 2 to 4 end with a check in their last four cycles. Range 1 in
+       CV mode checks ``cv_low`` in cycle 7 and ``cv_high`` on the finished
+       hold in re-reference cycle 0, before C2b is shifted. C2b is four
+       units in twelve, which puts the zero near ``vref`` - 0.5 V; a ``cv``
+       status output; no shift after an over-range; the gap judged in the
+       assembly once every block is drawn.
+     - Rows ``cv_overrange_flag`` (steps to +8.5 and -8.5 uA just past the
+       span), ``cv_overrange_hold``, ``cv_inl`` and ``cv_sequence``. The row
+       ``f1_break_before_make`` is not built yet and is listed as an open
+       item.
    * - 37
      - A Miller second stage makes the settled step worse
      - serious

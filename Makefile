@@ -242,10 +242,16 @@ datasheet-plots:
 
 # The datasheet's row and held tables, from a sign-off run folder or from
 # several signoff sim folders (RUNS="build/a build/b"), each row in one only.
+# The CV section's table by corner comes from the first folder.
 RUNS ?= build/signoff/tetrarange
+CV_ROWS = cv_zero,cv_transfer,cv_inl,cv_scan,cv_overrange,cv_overrange_flag,cv_overrange_hold,cv_agreement,\
+cv_sequence,ota_cv_reach,comparator_cv_low_tap,comparator_cv_high_tap,comparator_cv_decision,tap_amplifier_pm,\
+overrange_range1,overrange_range1_recovery,reversed_small
 
 .PHONY: datasheet-table
 
 datasheet-table:
 	python3 doc/results.py signoff/tetrarange.toml $(RUNS) --update doc/datasheet.rst
 	python3 doc/results.py signoff/tetrarange.toml $(RUNS) --held --update doc/datasheet.rst
+	python3 doc/results.py signoff/tetrarange.toml $(firstword $(RUNS)) --corners "$(CV_ROWS)" --marker cv \
+	    --update doc/datasheet.rst

@@ -889,11 +889,13 @@ real-number model describes (section 5).
 11. Layout
 ----------
 
-The integrator core (OTA, F1 to F4, C1 and C2 with their wiring) is drawn by
-``layout/integrator_core.tcl`` from the kit's device generators and
+The integrator core (OTA, F1 to F6, C1, C2a and C2b with their wiring) is
+drawn by ``layout/integrator_core.tcl`` from the kit's device generators and
 extracted for capacitance only. The input pair is common-centroid with
 dummies, the folding sinks are interdigitated, each pair and switch has its
-own guard ring, and C1 and C2 lie in rows C1 C2 C2 C1 about one centroid.
+own guard ring, and the capacitors' 24 units lie in rows C1 C2 C2 C1. In
+each C2 row the two middle units are C2b and the outer four C2a, so that
+C1, C2a and C2b share one centroid.
 The switch drivers, the vddd detector and the comparator are not drawn yet
 and are simulated from their netlists with estimated wire loads.
 
@@ -981,10 +983,12 @@ each against the section of the thesis that describes the original.
    * - Over-range and reversed current (no counterpart)
      - None.
      - Two more comparator taps, ``low`` (``vref`` - 1.2 V) and ``high``
-       (``vref`` + 100 mV), checked during integration on ranges 2 to 4. A
+       (``vref`` + 100 mV), checked during integration and at its end on
+       every range, with a fixed extension of the reset after a trip. A
        current step would otherwise saturate the output and leave the
        electrode unregulated on a long range, and reversed current would
-       drive the search to range 4.
+       drive the search to range 4. In CV mode the taps ``cv_low`` and
+       ``cv_high`` take their place (section 10).
    * - Digital block (5.6)
      - VHDL, simulated apart from the analog part.
      - SystemVerilog, cosimulated with the transistors through d_cosim in

@@ -259,6 +259,39 @@ def held_table(folders):
     return "\n".join(lines)
 
 
+def corner_table(config, folder, names):
+    """A list-table of the named rows from one run folder: limit, the worst
+    figure at each corner, the margin of the worst of them and the netlist
+    label. A named row that the configuration lacks, or that has no figure in
+    the folder, is an error."""
+    rows = limits(config)
+    found = values(os.path.join(folder, "spec", "values.csv"))
+    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 22 16 11 11 11 11 18", "",
+             "   * - Row", "     - Limit"] + [f"     - {corner}" for corner in CORNERS] + ["     - Margin",
+                                                                                     "     - Netlist"]
+    for name in names:
+        if name not in rows:
+            raise ResultsError(f"the configuration has no row {name}")
+        if name not in found:
+            raise ResultsError(f"row {name} has no figure in {folder}")
+        low, high, unit, stretch, figure = rows[name]
+        entries = found[name]
+        cells = []
+        for corner in CORNERS:
+            at = [value for where, value, _ in entries if where.split(",")[0].split(" ")[0] == corner]
+            cells.append(f"{min(at, key=lambda value: margin(value, low, high)):.4g}" if at else "not run")
+        distance = min(margin(value, low, high) for _, value, _ in entries)
+        if unit == "" and distance == 0:
+            shown = "met"
+        else:
+            shown = f"{distance:.4g}" if distance >= 0 else f"missed by {-distance:.4g}"
+        bench = figure.split(".")[0]
+        netlist = LOGIC_BENCHES.get(bench) or core_label(folder, bench)
+        lines += [f"   * - ``{name}``", f"     - {limit_text(low, high, unit)}"] + [f"     - {cell}" for cell in cells]
+        lines += [f"     - {shown}", f"     - {netlist}"]
+    return "\n".join(lines)
+
+
 def update(document, text, marker="results"):
     """Replace what lies between the results markers of a document."""
     begin, end = f".. {marker}:begin", f".. {marker}:end"
@@ -283,9 +316,20 @@ def main(arguments=None):
     parser.add_argument("--update", metavar="DOCUMENT", help="write the list-table between the results markers")
     parser.add_argument("--held", action="store_true",
                         help="the held bench's figures from one folder, between the held markers with --update")
+    parser.add_argument("--corners", metavar="ROW,ROW", help="the named rows by corner, from one folder")
+    parser.add_argument("--marker", default="results", help="the markers that --update writes between with --corners")
     options = parser.parse_args(arguments)
     try:
-        if options.held:
+        if options.corners:
+            if len(options.folder) != 1:
+                raise ResultsError("the table by corner is printed from one run folder")
+            text = corner_table(options.config, options.folder[0],
+                                [name.strip() for name in options.corners.split(",") if name.strip()])
+            if options.update:
+                update(options.update, text, options.marker)
+            else:
+                print(text)
+        elif options.held:
             text = held_table(options.folder)
             if options.update:
                 update(options.update, text, "held")

@@ -133,8 +133,38 @@ class DatasheetTableTest(unittest.TestCase):
             results.update(document, "new table")
 
 
-if __name__ == "__main__":
-    unittest.main()
+class CornerTableTest(unittest.TestCase):
+
+    def setUp(self):
+        self.root = tempfile.TemporaryDirectory()
+        self.config = os.path.join(self.root.name, "a.toml")
+        with open(self.config, "w") as handle:
+            handle.write(CONFIG)
+
+    def tearDown(self):
+        self.root.cleanup()
+
+    def test_worst_by_corner_in_both_orders(self):
+        for order in ((("held", "typical", "-0.5"), ("held", "typical", "6.0")),
+                      (("held", "typical", "6.0"), ("held", "typical", "-0.5"))):
+            folder = run_folder(self.root.name, f"run{len(os.listdir(self.root.name))}",
+                                list(order) + [("held", "slow_cold", "-7.0")], {"held": CORE_DRAWN})
+            lines = results.corner_table(self.config, folder, ["held"]).splitlines()
+            self.assertEqual(lines[11:18], ["   * - ``held``", "     - -8 to 8 mV", "     - 6", "     - -7",
+                                            "     - not run", "     - 1", "     - extracted core"])
+
+    def test_unmet_row_shows_its_miss(self):
+        folder = run_folder(self.root.name, "miss", [("pm", "typical", "50"), ("pm", "slow_cold", "60")],
+                            {"loop": ".subckt ota a b\n.ends ota\n"})
+        lines = results.corner_table(self.config, folder, ["pm"]).splitlines()
+        self.assertEqual(lines[11:18], ["   * - ``pm``", "     - at least 55 deg", "     - 50", "     - 60",
+                                        "     - not run", "     - missed by 5", "     - schematic"])
+
+    def test_unknown_or_missing_row_fails(self):
+        folder = run_folder(self.root.name, "some", [("held", "typical", "1")], {"held": CORE_DRAWN})
+        for names in (["nothing"], ["pm"]):
+            with self.assertRaises(results.ResultsError):
+                results.corner_table(self.config, folder, names)
 
 
 class HeldTableTest(unittest.TestCase):
@@ -172,3 +202,7 @@ class HeldTableTest(unittest.TestCase):
                 self.write(folder, "typical", "error_mv = 1\nerror_noreref_mv = 2\ndl_charge_pc = 0.5\n")
             with self.assertRaises(results.ResultsError):
                 results.held_table([first, second])
+
+
+if __name__ == "__main__":
+    unittest.main()

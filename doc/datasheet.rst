@@ -692,6 +692,46 @@ the cell's own charge in the run within 0.012 % FS.
    layer and with the cell current alone, and the parts at 1 nF, typical,
    extracted core (``transfer_*`` runs in build/datasheet/transfer).
 
+The transfer rows judge each corner against that corner's own integrating
+capacitance, so they leave out the spread of the capacitance itself. The
+channel has no trim, and its gain, the held volts per unit of charge, is
+1/C. The capacitance measured in the ``transfer`` runs of the CI run of
+section 4 (extracted core: the capacitor pair plus the drawn wiring in
+parallel with it) and the gain that follows are given in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Integrating capacitance (pF)
+     - Gain (mV/pC)
+     - Against typical (%)
+   * - typical
+     - 20.09
+     - 49.77
+     - 0.0
+   * - slow_cold (wcs capacitors)
+     - 22.08
+     - 45.29
+     - -9.0
+   * - fast_hot (bcs capacitors)
+     - 18.11
+     - 55.23
+     - +11.0
+
+The gain of a part therefore lies within about -9 % and +11 % of the
+typical figure, ten times the transfer rows' limit of 3 % FS. The chip must
+calibrate it, once a part, for instance from a known charge or reference
+current converted on each range it uses. The ranges share C1 and C2, so one
+factor serves all four, and the windows' ratio of 8 comes from the clock.
+The CV zero (section 10) is a ratio of capacitances: from the same run's
+``cv`` decks it lies 505.5 mV below ``vref`` at typical, 509.1 mV at
+slow_cold and 501.8 mV at fast_hot, and the held value at zero current sits
+within the ``cv_zero`` row's 8 mV of it. A chip that needs the zero to
+better than about 1.5 % of the CV half scale reads it at zero current.
+
 7. Loop stability
 -----------------
 
@@ -1015,16 +1055,23 @@ reasons recorded there.
    * - Item
      - Reason
    * - ``ci_time``
-     - The whole CI run took 25.3 minutes on this machine. An earlier commit
-       took 1.8 times as long on the slower machine recorded in the design
-       review (finding 31), where this one was not run, so CI is not shown
-       to fit 30 minutes there.
+     - The whole CI run took CITIME minutes in a clean clone on this machine,
+       over the 30 minutes that the project keeps it to. The simulations
+       alone add up to CISUM minutes on eight cores, and most of their time
+       points fall within 13 ns of a comparator strobe; the voltammetry
+       benches of section 10 added about 75 of those minutes.
    * - ``flow_lvs``
-     - The flow's ``make lvs`` fails with the kit as installed, so the routed
-       sequencer has no LVS against its netlist. The flow's routing DRC and
-       antenna checks stand.
-   * - ``overrange_range1``
-     - Over-range on range 1 is not flagged: at 20 uA the held value lies
-       past the ``low`` tap, and the first hold after the search reads
-       7 % FS high at typical (design-review finding 30). The specification
-       has no row for it, and the logic has no range-1 check yet.
+     - A limit of the tool: the flow's ``make lvs`` on the ihp-sg13g2
+       platform exits 0 but only writes that LVS is not supported, so the
+       routed sequencer has no LVS against its netlist. The flow's routing
+       DRC and antenna checks stand in.
+   * - ``cv_mode_change``
+     - Not built: a row for the double layer and the first conversion after
+       a change of ``cv_mode``. The change at a boundary and in the middle
+       of a conversion is run by the logic's testbench only.
+   * - ``f1_break_before_make``
+     - Not built: F1's break-before-make gap judged in the assembly with
+       F2's gate load, planned with every block drawn.
+   * - ``transfer_settled``
+     - Not built: the settled transfer error from 100 pF to 10 nF and at the
+       lower input resistance, planned with the settled accuracy.

@@ -444,3 +444,18 @@ that name the drawn core, its layout or a CI run on it.
        current applied in the reset state at the operating point, and five
        and three plus three conversions: 274 s a corner at typical with
        other runs on the machine.
+   * - At slow_cold the first conversion under a lasting 20 uA on range 1
+       was not flagged, and the conversion after the overload read
+       23.6 % FS off (``overload`` in the CI run of dd83c65, extracted
+       core; typical and fast_hot met).
+     - Range 1's last low strobe rose in integrate cycle 7, 125 ns before
+       the end. At slow_cold the OTA slews ``out`` at about 0.64 V/us
+       against the 1 V/us of 20 uA on 20 pF, and passed the low tap only
+       after that strobe (0.49 V at the strobe, 0.38 V held). Unflagged,
+       the conversion took no extension, and the next ones fell 3 us after
+       the drop to 5 uA, while the double layer still settled.
+     - The low strobe of range 1's end check falls in isolate, on the
+       finished hold; a trip in cycle 7 could not have ended the
+       integration sooner. ``overload`` at slow_cold (signoff sim): none
+       missed, recovery 1.11 % FS. The logic's testbench now requires the
+       20 uA conversions to be flagged in isolate.

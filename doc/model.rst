@@ -503,8 +503,9 @@ listed in the following table.
      - end on ranges 2, 1 and 1 with ``search_done`` and ``reversed``, never
        climbing past the range above
    * - 20 uA on range 1, then 5 uA from the end of the tripped integration
-     - every conversion flagged, F1 closed for 58 cycles (10 plus the 48 of
-       the extension), the next hold within 3 % FS of the settled one
+     - every conversion flagged by the low check in isolate, F1 closed for
+       58 cycles (10 plus the 48 of the extension), the next hold within
+       3 % FS of the settled one
    * - ``cv_mode`` raised in mid-integration and lowered just ahead of a
        boundary
      - taken at the next boundary and one conversion later, the search off in
@@ -528,7 +529,14 @@ strobed there on the finished hold, each tap 1.5 cycles after its selection.
 A high decision in re-reference cycle 0 sets ``overrange`` and ``reversed``
 on that edge, so F5 closes again from cycle 1, F6 stays open, and release
 takes the extension. ``thr`` is selected again from cycle 1, ahead of
-``hold_valid``. Normal mode and ranges 2 to 4 keep the schedule above.
+``hold_valid``. Ranges 2 to 4 keep the schedule above. Range 1 in normal
+mode keeps it too, except that the low strobe of its end check falls in
+isolate on the finished hold rather than in integrate cycle 7: a trip in
+cycle 7 could not end the integration sooner, and at slow_cold the OTA
+slews a 20 uA overload past the low tap only in that cycle's second half
+(``overload`` at slow_cold, extracted core). A low decision in isolate
+sets ``overrange`` one cycle later, and ``thr`` is selected from
+re-reference cycle 0, 1.5 cycles before its strobe.
 
 The testbench prints ``failures``, ``reset_unknowns`` and ``cv_failures``.
 The second counts unknown outputs after a reset, and the third counts the

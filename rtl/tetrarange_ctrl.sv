@@ -79,7 +79,11 @@ module tetrarange_ctrl (
     // Every integration also ends with a check in its last four cycles, low tap
     // first, so that its last strobe falls in the last integrate cycle and an
     // over-range reached late is flagged before re-reference. On range 1 the
-    // second periodic check is that end check.
+    // low tap is strobed in isolate instead of in the last integrate cycle, on
+    // the finished hold: a trip in that cycle could not end the integration
+    // sooner, and at slow_cold the OTA slews a 20 uA overload past the tap
+    // only in the last half cycle. thr is selected from re-reference cycle 0,
+    // 1.5 cycles ahead of its strobe.
     //
     // Range 1 in CV mode has a schedule of its own. The pattern above takes
     // cv_high last in cycle 5, so a negative current whose output passes it
@@ -150,8 +154,8 @@ module tetrarange_ctrl (
     logic        boundary;
 
     logic strobe_enable;
-    logic check_low, check_high, check_thr, check_rev, check_end;
-    logic trip_low, trip_high, trip_end;
+    logic check_low, check_high, check_thr, check_rev, check_end, check_isolate;
+    logic trip_low, trip_high, trip_end, trip_isolate;
 
     // A strobe ends on the rising edge that samples decision.
     assign check_low  = strobe_enable && phase == INTEGRATE && sel[1:0] == SEL_LOW[1:0];
@@ -159,10 +163,12 @@ module tetrarange_ctrl (
     assign check_thr  = strobe_enable && phase == REREF && cycle[1:0] == 2'd1;
     assign check_rev  = strobe_enable && phase == REREF && cycle[1:0] == 2'd2;
     assign check_end  = strobe_enable && phase == REREF && cycle[1:0] == 2'd0;
+    assign check_isolate = strobe_enable && phase == ISOLATE;
 
     assign trip_low  = check_low && !decision;
     assign trip_high = check_high && decision;
     assign trip_end  = check_end && decision;
+    assign trip_isolate = check_isolate && !decision;
 
     // overrange holds the flag of the conversion in progress from the end of
     // its integration on
@@ -276,7 +282,7 @@ module tetrarange_ctrl (
                 tripped_low  <= 1'b0;
                 tripped_high <= 1'b0;
             end else begin
-                if (trip_low)
+                if (trip_low || trip_isolate)
                     tripped_low <= 1'b1;
                 if (trip_high)
                     tripped_high <= 1'b1;
@@ -417,12 +423,17 @@ module tetrarange_ctrl (
                         strobe_enable <= cycle_next[0] && cycle_next[2:1] != 2'd2;
                     end else begin
                         sel           <= {cv_next, tap};
-                        strobe_enable <= check_cycle == 12'd1 || check_cycle == 12'd3;
+                        strobe_enable <= (check_cycle == 12'd1 || check_cycle == 12'd3)
+                                         && !(range_next == 2'd0 && cycle_next == integrate_last(2'd0));
                     end
                 end
                 ISOLATE:
-                    if (cv_short)
+                    if (cv_short) begin
                         sel <= SEL_CV_HIGH;
+                    end else if (range_next == 2'd0) begin
+                        sel           <= SEL_LOW;
+                        strobe_enable <= 1'b1;
+                    end
                 REREF: begin
                     f3_n       <= 1'b0;
                     f5_n       <= shift;
@@ -486,8 +497,9 @@ module tetrarange_ctrl (
     // ------------------------------------------------------------------------------
 
     // Status is loaded on the edge that ends the integration and holds through
-    // the next integration, so it belongs to the hold that is valid. The CV
-    // range-1 check sets overrange and reversed two cycles later, still ahead
+    // the next integration, so it belongs to the hold that is valid. The
+    // range-1 low check in isolate sets overrange one cycle later, and the CV
+    // range-1 check sets overrange and reversed two cycles later, both ahead
     // of hold_valid. reversed is the exception: the high check in re-reference
     // can still set it on the edge after hold_valid falls. In a settled run
     // that a reversed current ended, reversed stays set, because its holds lie
@@ -509,6 +521,8 @@ module tetrarange_ctrl (
             end else if (trip_end) begin
                 overrange <= 1'b1;
                 reversed  <= 1'b1;
+            end else if (trip_isolate) begin
+                overrange <= 1'b1;
             end else if (check_rev && decision) begin
                 reversed <= 1'b1;
             end

@@ -459,7 +459,8 @@ module tetrarange_ctrl_tb;
         // A check strobes in cycles 1 and 3 of its period. Every other check
         // takes high first, and sel holds its tap from one check to the next.
         // Ranges 2 to 4 end with a check of their own in the last four cycles,
-        // low first; on range 1 the second check is the end check. Range 1 in
+        // low first; on range 1 the second check is the end check, whose low
+        // strobe falls in isolate rather than in the last cycle. Range 1 in
         // CV mode strobes cv_low in cycles 1 and 7 and cv_high in cycle 3.
         conversion.length = 0;
         tap               = SEL_THR;
@@ -477,7 +478,7 @@ module tetrarange_ctrl_tb;
             end
             if (!cv_short && position < 4) begin
                 tap             = ((position >= 2) ^ high_first) ? SEL_HIGH : SEL_LOW;
-                strobe_expected = (position % 2 == 1);
+                strobe_expected = (position % 2 == 1) && !(conversion.code == 0 && k == cycles - 1);
             end
             sel_expected = {conversion.cv, tap};
             step_cycle({SW_INTEGRATE, PLATE_JOINED}, sel_expected, strobe_expected, 1'b0, "integrate");
@@ -503,12 +504,19 @@ module tetrarange_ctrl_tb;
         shift       = conversion.cv && !conversion.tripped;
         plate_reref = shift ? PLATE_FLOAT : PLATE_JOINED;
 
-        // isolate and re-reference, with the thr and high checks outside CV mode
-        // and the cv_high check in cycle 0 on CV range 1. A high decision there
-        // flags the conversion and cancels the shift from cycle 1 on.
-        step_cycle({SW_ISOLATE, PLATE_JOINED}, cv_short ? SEL_CV_HIGH : {1'b0, SEL_THR}, 1'b0, 1'b0,
-                   "isolate");
+        // isolate and re-reference, with the low check in isolate on range 1,
+        // the thr and high checks outside CV mode, and the cv_high check in
+        // cycle 0 on CV range 1. A high decision there flags the conversion
+        // and cancels the shift from cycle 1 on.
+        step_cycle({SW_ISOLATE, PLATE_JOINED},
+                   cv_short ? SEL_CV_HIGH : {1'b0, conversion.code == 0 ? SEL_LOW : SEL_THR},
+                   !conversion.cv && conversion.code == 0, 1'b0, "isolate");
         check_status(conversion, "isolate");
+        if (!conversion.cv && conversion.code == 0 && decision === 1'b0) begin
+            conversion.end_trip    = !conversion.tripped;
+            conversion.tripped     = 1'b1;
+            conversion.tripped_low = 1'b1;
+        end
         step_cycle({SW_REREF, plate_reref}, cv_short ? SEL_CV_HIGH : {1'b0, SEL_THR}, cv_short, 1'b0,
                    "re-reference 0");
         if (cv_short && decision === 1'b1) begin
@@ -690,8 +698,8 @@ module tetrarange_ctrl_tb;
     // Three conversions on the strap with a current past the span: each is
     // flagged, and none is shifted. The double layer takes the step at first
     // (2.3 us with 1 nF), so the conversion in which it starts is not counted.
-    // end_trips returns how many were flagged by the CV range-1 check in
-    // re-reference.
+    // end_trips returns how many were flagged only by the range-1 check on the
+    // finished hold, in isolate or, in CV mode, in re-reference.
     task automatic overrange_case(input string label, input real amperes, input bit cv_wanted,
                                   output int end_trips);
         int tripped_count, shortest, shifted_before;
@@ -711,7 +719,7 @@ module tetrarange_ctrl_tb;
             if (last.length < shortest)
                 shortest = last.length;
         end
-        $display("      %-18s %0d of 3 flagged, %0d in re-reference, shortest integration %0d cycles",
+        $display("      %-18s %0d of 3 flagged, %0d on the finished hold, shortest integration %0d cycles",
                  label, tripped_count, end_trips, shortest);
         check(tripped_count == 3, $sformatf("%s: %0d of 3 conversions flagged", label, tripped_count));
         check(shifted_count == shifted_before,
@@ -844,7 +852,10 @@ module tetrarange_ctrl_tb;
         apply_reset(4);
         wait_conversions(4);
         settled_held = last_held;
+        // Range 1 strobes the low tap in cycle 1 and in isolate. 20 uA passes
+        // it after cycle 1, so the check in isolate flags each conversion.
         overrange_case("20 uA", 20e-6, 1'b0, end_trips);
+        check(end_trips == 3, $sformatf("20 uA: %0d of 3 flagged in isolate", end_trips));
 
         // The overload ends with the integration that it tripped, so that the
         // double layer recovers during the extension.

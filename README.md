@@ -85,7 +85,10 @@ On every range the comparator checks the `low` and `high` taps during
 integration, every 4 cycles on range 1, every 16 on range 2 and every 64 on
 ranges 3 and 4, and swaps the tap order on every other check, so that `sel`
 changes once a check. Ranges 2 to 4 end with a check of their own in their
-last four cycles, so a late over-range is flagged too. A 0.4 uA step on
+last four cycles, so a late over-range is flagged too. On range 1 the low
+tap's last strobe falls in isolate, on the finished hold, because at
+slow_cold the OTA slews a 20 uA overload past the tap only in the last half
+cycle. A 0.4 uA step on
 range 3 or 4 passes the low tap at most 16.5 us before the trip, which
 leaves at most 6.6 pC on a 1 nF double layer. A trip ends the integration,
 sets `overrange`, and adds 48 cycles (12 us) of reset, about five times

@@ -244,7 +244,7 @@ datasheet-plots:
 # several signoff sim folders (RUNS="build/a build/b"), each row in one only.
 # The CV section's table by corner comes from the first folder.
 RUNS ?= build/signoff/tetrarange
-CV_ROWS = cv_zero,cv_transfer,cv_inl,cv_scan,cv_overrange,cv_overrange_flag,cv_overrange_hold,cv_agreement,\
+CV_ROWS = cv_zero,cv_transfer,cv_inl,cv_inl_span,cv_scan,cv_mode_change,cv_mode_change_dl,cv_overrange,cv_overrange_flag,cv_overrange_hold,cv_agreement,\
 cv_sequence,ota_cv_reach,comparator_cv_low_tap,comparator_cv_high_tap,comparator_cv_decision,tap_amplifier_pm,\
 overrange_range1,overrange_range1_recovery,reversed_small
 

@@ -6,9 +6,11 @@ voltammetry scan on range 1 across a sigmoidal wave and back
 * i = ilim*(2/(1 + exp(-(E - E0)/25.7 mV)) - 1), with E swept from -150 mV to
 * +150 mV about E0 and back while the cell's far node stays at vref. Only the
 * source sees E, so the double layer carries no Cdl*dE/dt of the compressed
-* scan. ilim is 4.55 uA, 0.93 of the half scale (4.89 uA on range 1), so the
-* electrode's current reaches about 0.9 of it either way at typical. Reset
-* ends at 1 us and conversion k integrates from 2.625 + 4.5k us. Conversions
+* scan. ilim is 4.8 uA at typical, 0.97 of the half scale (4.97 uA on range
+* 1), and scales with the kit's MIM capacitance per area (cap_carea of the
+* corner's capacitor library), as the half scale does, so that the scan
+* spans 0.9 of the half scale either way at every corner. A fixed 4.55 uA
+* spanned 0.80 at slow_cold and 0.98 at fast_hot. Reset ends at 1 us and conversion k integrates from 2.625 + 4.5k us. Conversions
 * 0 and 1 lead in at -ilim, and the sweep spans conversions 2 to 41, 20 up
 * and 20 down.
 .param cdl=1n
@@ -25,7 +27,7 @@ Cadc   hold adc 0.5p
 Vadc   adc 0 pwl(0 0 10.185u 0 10.188u 0.5)
 
 * sweep of E about E0, and the source from 0.5 us
-.param ilim=4.55u
+.param ilim={4.8u*cap_carea/1.5e-15}
 Vpot   potential 0 pwl(0 -0.15 11.625u -0.15 101.625u 0.15 191.625u -0.15)
 Venable enable 0 pwl(0 0 0.5u 0 0.51u 1)
 Bcell  ref0 dlm i = v(enable)*{ilim}*(2/(1 + exp(-v(potential)/25.7m)) - 1)

@@ -143,22 +143,24 @@ def zero(vref, c2b, c_hold):
 def ideal_holds(table, netlist):
     """Each conversion with its held value, its ideal and the corner's capacitances.
 
-    The ideal of a conversion is the zero less the faradaic charge of its
-    window over C1 + C2."""
+    The ideal of a CV conversion is the zero less the faradaic charge of its
+    window over C1 + C2, and that of a normal conversion vref less it."""
     caps = capacitors(table, netlist)
     c_hold = hold_capacitance(table)
     times = scale(table)
     rows = []
     for start, stop, sample in conversions(table):
-        reference = zero(value_at(times, column(table, "vref"), sample), caps["c2b"], c_hold)
+        vref = value_at(times, column(table, "vref"), sample)
+        reference = zero(vref, caps["c2b"], c_hold)
         charge = faradaic_charge(table, start, stop)
+        cv = status(table, "cv", sample)
         rows.append({
             "start": start, "stop": stop, "sample": sample,
             "held": value_at(times, column(table, "hold"), sample),
-            "ideal": reference - charge / caps["cint"],
+            "ideal": (reference if cv else vref) - charge / caps["cint"],
             "zero": reference,
             "current": charge / (stop - start),
-            "cv": status(table, "cv", sample),
+            "cv": cv,
             "overrange": status(table, "overrange", sample),
         })
     return rows, caps, c_hold
@@ -181,26 +183,53 @@ def levels(rows):
 
 
 def cv_steps(table, netlist, judged=2):
-    """Zero and transfer figures of the cv deck.
+    """Zero, transfer and change-of-mode figures of the cv deck.
 
-    The deck converts in CV mode at zero current, then at +1/2 and at -1/2 of
-    the half scale, each level for at least three conversions, and the third
-    of each is judged. Normal conversions before CV mode takes effect are
-    left out."""
+    The deck converts in normal mode, then in CV mode at zero current, at +1/2
+    and at -1/2 of the half scale, each level for at least three
+    conversions, and the third of each is judged. A fourth CV level, at a
+    positive current, leads into normal mode again at that current. The
+    first conversion after each change of mode is judged against its own
+    ideal, and the double layer's peak |v(dl) - vref| is taken from the end
+    of the integration before each change to the hold after it."""
     rows, caps, c_hold = ideal_holds(table, netlist)
-    runs = levels([row for row in rows if row["cv"]])
-    if len(runs) != 3:
-        raise MeasureError(f"{len(runs)} current levels in CV mode, the deck gives three")
+    modes = [row["cv"] for row in rows]
+    if True not in modes:
+        raise MeasureError("no CV conversion in the record")
+    first_cv = modes.index(True)
+    last_cv = len(modes) - 1 - modes[::-1].index(True)
+    if first_cv == 0 or last_cv == len(rows) - 1:
+        raise MeasureError("the record needs a normal conversion before CV mode and one after it")
+    if not all(modes[first_cv:last_cv + 1]):
+        raise MeasureError("CV mode is left and taken again inside the record")
+    runs = levels(rows[first_cv:last_cv + 1])
+    if len(runs) != 4:
+        raise MeasureError(f"{len(runs)} current levels in CV mode, the deck gives four")
     judged_rows = []
-    for run in runs:
+    for run in runs[:3]:
         if len(run) <= judged:
             raise MeasureError(f"a level has {len(run)} conversions, the judged one is number {judged + 1}")
         judged_rows.append(run[judged])
     nil, positive, negative = judged_rows
-    if not (abs(nil["current"]) < 1e-9 and positive["current"] > 0 > negative["current"]):
-        raise MeasureError("the levels are not zero, positive and negative in that order")
+    if not (abs(nil["current"]) < 1e-9 and positive["current"] > 0 > negative["current"]
+            and runs[3][0]["current"] > 0):
+        raise MeasureError("the levels are not zero, positive, negative and positive in that order")
     if any(row["overrange"] for row in judged_rows):
         raise MeasureError("a judged conversion is flagged over-range")
+
+    # changes of mode, each at a current held across it
+    changes = []
+    for before, after in ((rows[first_cv - 1], rows[first_cv]), (rows[last_cv], rows[last_cv + 1])):
+        if not math.isclose(before["current"], after["current"], rel_tol=LEVEL_TOLERANCE, abs_tol=1e-10):
+            raise MeasureError("the current changes with the mode; the deck holds it across each change")
+        if after["overrange"]:
+            raise MeasureError("the first conversion after a change of mode is flagged over-range")
+        changes.append((before, after))
+    change_errors = [(after["held"] - after["ideal"]) / FULL_SCALE * 100 for _, after in changes]
+    times = scale(table)
+    layer = [abs(dl - ref) for dl, ref in zip(column(table, "dl"), column(table, "ref"))]
+    change_layer = max(value for time, value in zip(times, layer)
+                       for before, after in changes if before["stop"] <= time <= after["sample"])
 
     errors = [(row["held"] - row["ideal"]) / FULL_SCALE * 100 for row in (positive, negative)]
     return {
@@ -209,6 +238,10 @@ def cv_steps(table, netlist, judged=2):
         "transfer_pos_pct_fs": errors[0],
         "transfer_neg_pct_fs": errors[1],
         "transfer_pct_fs": max(abs(error) for error in errors),
+        "mode_change_into_pct_fs": change_errors[0],
+        "mode_change_out_pct_fs": change_errors[1],
+        "mode_change_pct_fs": max(abs(error) for error in change_errors),
+        "mode_change_dl_mv": change_layer * 1e3,
         "cint_pf": caps["cint"] * 1e12,
         "c2b_pf": caps["c2b"] * 1e12,
         "chold_pf": c_hold * 1e12,
@@ -281,6 +314,7 @@ def cv_scan(table, netlist, lead=2):
         "inl_pct_fs": max(abs(value) for value in bow) / FULL_SCALE * 100,
         "inl_reach_low_hs": min(reach),
         "inl_reach_high_hs": max(reach),
+        "inl_reach_hs": min(-min(reach), max(reach)),
         "conversions": len(scan),
         "cint_pf": caps["cint"] * 1e12,
         "c2b_pf": caps["c2b"] * 1e12,

@@ -906,6 +906,17 @@ because the PMOS preamplifier has no headroom above about 1.85 V at
 ``vdda`` = 3.0 V. An over-ranged CV conversion is flagged, gets the reset
 extension, and is not shifted, so its hold stays above ``vssa``.
 
+A change of ``cv_mode`` takes effect at the next conversion boundary, and the
+first conversion after it is already in the new format. The ``cv`` deck
+raises ``cv_mode`` during a normal conversion at zero current and lowers it
+during a CV conversion at +2.45 uA; the first conversion after each change
+is judged against its own ideal (row ``cv_mode_change``) and the double
+layer over the change (row ``cv_mode_change_dl``).
+
+The CV rows at each corner of the CI run of section 4 are given in the
+following table (``make datasheet-table``; the netlist column as in
+section 4).
+
 .. cv:begin
 
 .. cv:end
@@ -1065,10 +1076,6 @@ reasons recorded there.
        platform exits 0 but only writes that LVS is not supported, so the
        routed sequencer has no LVS against its netlist. The flow's routing
        DRC and antenna checks stand in.
-   * - ``cv_mode_change``
-     - Not built: a row for the double layer and the first conversion after
-       a change of ``cv_mode``. The change at a boundary and in the middle
-       of a conversion is run by the logic's testbench only.
    * - ``f1_break_before_make``
      - Not built: F1's break-before-make gap judged in the assembly with
        F2's gate load, planned with every block drawn.

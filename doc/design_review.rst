@@ -561,7 +561,9 @@ as built before the plan was changed.
      - Only the faradaic source sees E, and the cell's far node stays at
        ``vref``. The ideal is the source's charge with Rct's current. The
        full scan with Cdl·dE/dt runs on the model.
-     - Rows ``cv_scan`` and ``cv_inl``, and ``make cv``. The compressed
+     - Rows ``cv_scan``, ``cv_inl`` and ``cv_inl_span`` (the scan spans
+       0.9 of the half scale either way at each corner, its source scaled
+       with the corner's capacitance), and ``make cv``. The compressed
        scan still moves the double layer's own potential, I·(Rs + 1/gm),
        fast enough to take up to 70 mV from a window with 1 nF, so the two
        rows judge the charge that the electrode passed through Rs and print
@@ -574,14 +576,17 @@ as built before the plan was changed.
        INL span; no output marks an offset-binary hold; an over-ranged CV
        hold shifted by 0.5 V would go below ground; F1's break-before-make
        gap shows only with F2's gate load.
-     - Ranges 2 to 4 end with a check in their last four cycles. Range 1 in
-       CV mode checks ``cv_low`` in cycle 7 and ``cv_high`` on the finished
-       hold in re-reference cycle 0, before C2b is shifted. C2b is four
+     - Ranges 2 to 4 end with a check in their last four cycles. Range 1
+       strobes ``low`` in isolate on the finished hold, and in CV mode
+       checks ``cv_low`` in cycle 7 and ``cv_high`` on the finished hold in
+       re-reference cycle 0, before C2b is shifted. C2b is four
        units in twelve, which puts the zero near ``vref`` - 0.5 V; a ``cv``
        status output; no shift after an over-range; the gap judged in the
        assembly once every block is drawn.
      - Rows ``cv_overrange_flag`` (steps to +8.5 and -8.5 uA just past the
-       span), ``cv_overrange_hold``, ``cv_inl`` and ``cv_sequence``. The row
+       span), ``overrange_range1`` (20 uA on range 1, which the OTA slews
+       past ``low`` only in the last half cycle at slow_cold),
+       ``cv_overrange_hold``, ``cv_inl`` and ``cv_sequence``. The row
        ``f1_break_before_make`` is not built yet and is listed as an open
        item.
    * - 37

@@ -459,3 +459,14 @@ that name the drawn core, its layout or a CI run on it.
        integration sooner. ``overload`` at slow_cold (signoff sim): none
        missed, recovery 1.11 % FS. The logic's testbench now requires the
        20 uA conversions to be flagged in isolate.
+   * - The voltammetry scan spanned only -0.82 to +0.80 of the CV half scale
+       at slow_cold, short of the -0.9 to +0.9 over which ``cv_inl`` is
+       asked (``cv_scan`` in the CI run of dd83c65, extracted core; 0.89 and
+       0.88 at typical, 0.98 and 0.96 at fast_hot).
+     - The source's amplitude was a fixed 4.55 uA, while the half scale in
+       current follows the corner's capacitance, 10 % more with wcs
+       capacitors and 10 % less with bcs ones.
+     - The amplitude scales with the kit's MIM capacitance per area of the
+       corner (4.8 uA at typical), and the row ``cv_inl_span`` judges the
+       shorter side of the span against 0.9. ``cv_scan`` at fast_hot
+       (signoff sim): 0.915 of the half scale.

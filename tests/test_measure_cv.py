@@ -134,16 +134,26 @@ def ideal(current, zero=ZERO):
 
 
 def cv_record(zero_error=0.0, positive_error=0.0, negative_error=0.0, half=2.45e-6, steps=None,
-              c_normal=C_HOLD):
-    """The cv deck's pattern: a normal conversion, then three CV levels of three conversions."""
-    channel = Channel(50 * US)
+              c_normal=C_HOLD, into_error=0.0, out_error=0.0, layers=(), last_half=None, last_cv=False):
+    """The cv deck's pattern: a normal conversion, three CV levels of three
+    conversions, three CV conversions at +half and a normal one at +half.
+    into_error is added to the first CV conversion and out_error to the last,
+    normal one; layers are (conversion, volts) of the double layer from the
+    end of that conversion's integration to the start of the next one's."""
+    channel = Channel(66 * US)
     channel.c_normal = c_normal
-    starts = [2.6 * US + 4.5 * US * index for index in range(10)]
-    channel.current = [(0.0, 0.0), (starts[4] - 1 * US, half), (starts[7] - 1 * US, -half)]
+    last_half = half if last_half is None else last_half
+    starts = [2.6 * US + 4.5 * US * index for index in range(14)]
+    channel.current = [(0.0, 0.0), (starts[4] - 1 * US, half), (starts[7] - 1 * US, -half),
+                       (starts[10] - 1 * US, half), (starts[13] - 1 * US, last_half)]
     for index, start in enumerate(starts):
-        current = 0.0 if index < 4 else half if index < 7 else -half
-        error = zero_error if index < 4 else positive_error if index < 7 else negative_error
-        channel.convert(start, ideal(current) + error, cv=index > 0)
+        current = 0.0 if index < 4 else half if index < 7 else -half if index < 10 else half
+        current = last_half if index == 13 else current
+        error = zero_error if index < 4 else positive_error if index < 7 else negative_error if index < 10 else 0
+        error += into_error if index == 1 else out_error if index == 13 else 0.0
+        cv = 0 < index < 13 or last_cv
+        channel.convert(start, ideal(current, ZERO if cv else VREF) + error, cv=cv)
+    channel.layer = [(starts[index] + 2 * US, starts[index + 1], volts) for index, volts in layers]
     channel.adc_steps = steps if steps is not None else [start + 2 * US + 1060 * NS for start in starts[:2]]
     return channel.table(CV_COLUMNS)
 
@@ -247,6 +257,11 @@ class ZeroTest(unittest.TestCase):
                 measure_cv.zero(1.65, c2b, c_hold)
 
 
+# ADC plate steps in conversions 0 and 2, clear of the first CV conversion's
+# sample, which the synthetic record's steps would otherwise move
+CHANGE_STEPS = [2.6 * US + 4.5 * US * index + 2 * US + 1060 * NS for index in (0, 2)]
+
+
 class StepsTest(unittest.TestCase):
 
     def setUp(self):
@@ -277,6 +292,39 @@ class StepsTest(unittest.TestCase):
     def test_swapped_levels_fail(self):
         with self.assertRaises(MeasureError):
             measure_cv.cv_steps(cv_record(half=-2.45e-6), self.netlist)
+
+    def test_mode_changes_known_figures(self):
+        figures = measure_cv.cv_steps(cv_record(into_error=-6e-3, out_error=15e-3, layers=((0, 0.012), (12, 0.031)),
+                                                steps=CHANGE_STEPS),
+                                      self.netlist)
+        self.assertAlmostEqual(figures["mode_change_into_pct_fs"], -0.6, places=2)
+        self.assertAlmostEqual(figures["mode_change_out_pct_fs"], 1.5, places=2)
+        self.assertAlmostEqual(figures["mode_change_pct_fs"], 1.5, places=2)
+        self.assertAlmostEqual(figures["mode_change_dl_mv"], 31.0, places=3)
+
+    def test_mode_change_worst_in_both_orders(self):
+        figures = measure_cv.cv_steps(cv_record(into_error=-20e-3, out_error=7e-3, layers=((0, 0.04), (12, 0.01)),
+                                                steps=CHANGE_STEPS),
+                                      self.netlist)
+        self.assertAlmostEqual(figures["mode_change_pct_fs"], 2.0, places=2)
+        self.assertAlmostEqual(figures["mode_change_dl_mv"], 40.0, places=3)
+
+    def test_normal_ideal_has_no_shift(self):
+        # a normal conversion judged against the CV zero would be 0.5 V off
+        figures = measure_cv.cv_steps(cv_record(), self.netlist)
+        self.assertLess(abs(figures["mode_change_out_pct_fs"]), 0.01)
+
+    def test_layer_outside_the_changes_is_not_counted(self):
+        figures = measure_cv.cv_steps(cv_record(layers=((5, 0.08),)), self.netlist)
+        self.assertLess(figures["mode_change_dl_mv"], 1e-6)
+
+    def test_current_changed_with_the_mode_fails(self):
+        with self.assertRaises(MeasureError):
+            measure_cv.cv_steps(cv_record(last_half=1e-6), self.netlist)
+
+    def test_no_normal_conversion_after_cv_fails(self):
+        with self.assertRaises(MeasureError):
+            measure_cv.cv_steps(cv_record(last_cv=True), self.netlist)
 
     def test_missing_netlist_fails(self):
         with self.assertRaises(MeasureError):
@@ -325,13 +373,13 @@ class OverrangeCaseTest(unittest.TestCase):
             measure_cv.cv_overrange(table)
 
 
-def scan_record(bow=0.0, worst=None, errors=None, lag=1.0):
+def scan_record(bow=0.0, worst=None, errors=None, lag=1.0, offset=0.0):
     """A scan of twelve conversions with a parabolic bow of the given height at mid-scale.
 
     The electrode passes lag times the source's current through Rs, as the
     double layer's potential ahead of we shows."""
     channel = Channel(60 * US)
-    currents = [-4.4e-6, -4.4e-6] + [-4.4e-6 + 0.8e-6 * index for index in range(12)]
+    currents = [-4.4e-6, -4.4e-6] + [-4.4e-6 + offset + 0.8e-6 * index for index in range(12)]
     channel.current = []
     for index, current in enumerate(currents):
         start = 2.6 * US + 4 * US * index
@@ -368,6 +416,14 @@ class ScanTest(unittest.TestCase):
         half_scale = min(ZERO - (VREF - 1), VREF - ZERO)
         self.assertAlmostEqual(figures["inl_reach_low_hs"], -4.4e-6 * 2 * US / (C1 + C2) / half_scale, places=3)
         self.assertLess(figures["inl_reach_low_hs"], 0)
+
+    def test_reach_is_the_shorter_side_in_both_orders(self):
+        half_scale = min(ZERO - (VREF - 1), VREF - ZERO) * (C1 + C2) / (2 * US)
+        for offset, shorter in ((0.4e-6, 4.0e-6), (-0.4e-6, 4.0e-6)):
+            figures = measure_cv.cv_scan(scan_record(offset=offset), self.netlist)
+            self.assertAlmostEqual(figures["inl_reach_hs"], shorter / half_scale, places=3)
+            self.assertAlmostEqual(figures["inl_reach_hs"], min(-figures["inl_reach_low_hs"],
+                                                                figures["inl_reach_high_hs"]), places=9)
 
     def test_ideal_is_the_electrode_charge(self):
         figures = measure_cv.cv_scan(scan_record(lag=0.9), self.netlist)

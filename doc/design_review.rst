@@ -410,8 +410,9 @@ shows the fix yet.
        range 4 before the step. Range 2 now checks for over-range every 16
        cycles and range 3 every 64, the long decks step up to 100 ns between
        clock edges, and the core's sign-off runs beside the channel's.
-     - README run times. The CI run's time is in the README, and the
-       limit of 30 minutes holds for the whole of ``.ci/run``.
+     - README run times and the open item ``ci_time``. With the voltammetry
+       benches the whole of ``.ci/run`` takes 33.1 minutes in a clean clone
+       (commit f082675), over the 30, and stays listed with that figure.
 
 Checked and held: the transfer error with 100 pF (0.12 % FS on range 1 and
 0.31 % on range 2, typical), the reset state at the end of every reset, the
@@ -464,8 +465,7 @@ layer, a small reversed current) ran to their ends at typical and fast_hot.
      - minor
      - Finding 2's coverage said that the model was not built, and finding
        11's that ``comparator_offset`` had no figure.
-     - Both lines now name the rows that cover them, and every line of this
-       table was read against the configuration and the README.
+     - Both lines now name the rows that cover them.
      - This document.
    * - 40
      - A limit of a tool listed as a design item
@@ -495,7 +495,7 @@ layer, a small reversed current) ran to their ends at typical and fast_hot.
      - The datasheet gives the integrating capacitance and the held volts
        per unit charge at each corner, untrimmed, and names the system
        calibration that removes them.
-     - The datasheet, section 5.
+     - The datasheet, section 6.
 
 5. Review of the plan for the voltammetry mode
 ----------------------------------------------

@@ -108,64 +108,102 @@ stays above `vssa`.
 
 ## 2 Results
 
-The figures below come from `.ci/run` on commit 383b42e in a clean clone with
+The figures below come from `.ci/run` on commit f082675 in a clean clone with
 an empty HOME, on 2026-12-24. `signoff run signoff/integrator_core.toml` and
 `signoff run signoff/tetrarange.toml` both ended SIGNOFF PASS: every row of
 the channel met its limit at every corner, the noise stretch row too, and
-each of the four planted faults was caught. The tables are printed by
+each of the four planted faults of the channel and the one of the core was
+caught. The tables are printed by
 `python3 doc/results.py CONFIG build/signoff/NAME` from that run's values.
 "extracted core" marks a row whose runs held the integrator core as drawn and
 extracted (capacitance only), with the rest of the channel from its SPICE
 netlists. "schematic" marks a row whose bench holds no core (the comparator
-bench, biased through the OTA). "model" marks the rows of the real-number
+benches, biased through the OTA). "model" marks the rows of the real-number
 model, fitted in the same bench to runs of the extracted core at that corner
-(`model_agreement` is the model's held value less that of a transistor run
-made by the bench). "logic" marks the sequencer's testbench around the model
-and its routed flow. The margin is the distance from the worst figure to the
-nearer limit. `we_offset` and `comparator_offset` are the larger end of the
-mean plus or minus three sigma over 30 fixed-seed mismatch samples at
-typical.
+(`model_agreement` and `cv_agreement` are the model's held value less that of
+a transistor run made by the bench). "logic" marks the sequencer's testbench
+around the model and its routed flow. The margin is the distance from the
+worst figure to the nearer limit. `we_offset` and `comparator_offset` are
+the larger end of the mean plus or minus three sigma over 30 fixed-seed
+mismatch samples at typical.
 
 | Row | Limit | typical | slow_cold | fast_hot | Worst at | Margin | Netlist |
 |---|---|---|---|---|---|---|---|
-| `comparator_threshold` | -110 to -90 mV | -97.54 | -97.54 | -97.54 | slow_cold | 7.539 | schematic |
-| `comparator_threshold_crossing` | -110 to -90 mV |  |  | -97.54 | fast_hot vdd=3.0 | 7.539 | schematic |
-| `comparator_low_tap` | -1250 to -1150 mV | -1191 | -1191 | -1191 | fast_hot | 40.74 | schematic |
+| `comparator_threshold` | -110 to -90 mV | -97.54 | -97.54 | -98.54 | slow_cold | 7.539 | schematic |
+| `comparator_threshold_crossing` | -110 to -90 mV |  |  | -97.54 | fast_hot vdd=3.0 | 7.538 | schematic |
+| `comparator_low_tap` | -1250 to -1150 mV | -1191 | -1191 | -1191 | typical | 40.75 | schematic |
 | `comparator_high_tap` | 50 to 150 mV | 109.3 | 89.25 | 129.3 | fast_hot | 20.75 | schematic |
-| `loop_operating_point` | at most 50 mV | 0.001693 | 0.001003 | 0.002234 | fast_hot | 50 | extracted core |
-| `overrange_step_we` | at most 50 mV | 1.282 | 1.147 | 2.402 | fast_hot | 47.6 | extracted core |
+| `comparator_cv_low_tap` | -650 to -556 mV | -589.3 | -589.3 | -594.3 | typical | 33.33 | schematic |
+| `comparator_cv_high_tap` | 556 to 650 mV | 596.8 | 596.8 | 596.8 | fast_hot | 40.75 | schematic |
+| `comparator_decision` | at most 120 ns | 8.283 | 9.873 | 9.982 | fast_hot | 110 | schematic |
+| `comparator_cv_decision` | at most 120 ns | 7.955 | 9.577 | 7.179 | slow_cold | 110.4 | schematic |
+| `tap_amplifier_pm` | at least 45 deg | 75.72 | 77.24 | 75.18 | fast_hot | 30.18 | schematic |
+| `loop_operating_point` | at most 50 mV | 0.0001859 | 0.001088 | 0.00105 | slow_cold | 50 | extracted core |
+| `overrange_step_we` | at most 50 mV | 1.282 | 1.148 | 2.39 | fast_hot | 47.61 | extracted core |
 | `overrange_step_flag` | at least 1 | 1 | 1 | 1 | typical | met | extracted core |
 | `overrange_step_range` | exactly 2 | 2 | 2 | 2 | typical | met | extracted core |
-| `reversed_we` | at most 50 mV | 2.409 | 2.489 | 2.338 | slow_cold | 47.51 | extracted core |
-| `reversed_range` | at most 2 | 2 | 1 | 2 | typical | met | extracted core |
-| `reversed15_we` | at most 50 mV | 3.551 | 3.701 | 3.49 | slow_cold | 46.3 | extracted core |
+| `reversed_we` | at most 50 mV | 2.401 | 2.521 | 2.342 | slow_cold | 47.48 | extracted core |
+| `reversed_range` | at most 2 | 1 | 1 | 2 | fast_hot | met | extracted core |
+| `reversed15_we` | at most 50 mV | 3.59 | 3.688 | 3.538 | slow_cold | 46.31 | extracted core |
 | `reversed15_flag` | at least 1 | 1 | 1 | 1 | typical | met | extracted core |
 | `reversed15_range` | at most 1 | 1 | 1 | 1 | typical | met | extracted core |
-| `startup_f1_closed` | at most 100 mV | 0.03085 | 0.0337 | 0.0307 | slow_cold | 99.97 | extracted core |
+| `ota_cv_reach` | at least 0.65 V | 0.9867 | 0.7517 | 1.19 | slow_cold | 0.1017 | schematic |
+| `cv_zero` | -8 to 8 mV | 6.515 | 5.838 | 7.866 | fast_hot | 0.1339 | extracted core |
+| `cv_transfer` | at most 3 % FS | 1.199 | 1.097 | 1.412 | fast_hot | 1.588 | extracted core |
+| `cv_inl` | at most 0.5 % FS | 0.1654 | 0.1326 | 0.1742 | fast_hot | 0.3258 | extracted core |
+| `cv_inl_span` | at least 0.9 | 0.9248 | 0.933 | 0.9154 | fast_hot | 0.0154 | extracted core |
+| `cv_scan` | at most 3 % FS | 0.3483 | 0.3502 | 0.3775 | fast_hot | 2.623 | extracted core |
+| `cv_mode_change` | at most 3 % FS | 1.571 | 1.363 | 1.851 | fast_hot | 1.149 | extracted core |
+| `cv_mode_change_dl` | at most 50 mV | 5.764 | 5.803 | 5.916 | fast_hot | 44.08 | extracted core |
+| `cv_overrange` | at most 50 mV | 29.52 | 30.64 | 29.77 | slow_cold | 19.36 | extracted core |
+| `cv_overrange_flag` | at most 0 | 0 | 0 | 0 | typical | met | extracted core |
+| `cv_overrange_hold` | at least 0 V | 0.4171 | 0.5385 | 0.2778 | fast_hot | 0.2778 | extracted core |
+| `overrange_range1` | at most 0 | 0 | 0 | 0 | typical | met | extracted core |
+| `overrange_range1_recovery` | at most 3 % FS | 1.356 | 1.111 | 1.665 | fast_hot | 1.335 | extracted core |
+| `reversed_small` | at least 2 | 2 | 2 | 2 | typical | met | extracted core |
+| `cv_agreement` | -4 to 4 mV | 0.3041 | 0.515 | 0.085 | slow_cold | 3.485 | model |
+| `cv_sequence` | at most 0 | 0 |  |  | typical | met | logic |
+| `startup_f1_closed` | at most 100 mV | 0.03103 | 0.0339 | 0.03087 | slow_cold | 99.97 | extracted core |
 | `startup_latch` | at most 0 | 0 | 0 | 0 | typical | met | extracted core |
-| `startup_first_conversion` | at most 3 % FS | 1.329 | 1.173 | 1.589 | fast_hot | 1.411 | extracted core |
-| `ranges_typical` | at most 3 % FS | 1.114 |  |  | typical | 1.886 | extracted core |
-| `transfer` | at most 3 % FS | 1.288 | 1.147 | 1.524 | fast_hot | 1.476 | extracted core |
-| `held_error_10u` | -8 to 8 mV | -0.5168 | 0.1322 | -1.432 | fast_hot | 6.568 | extracted core |
-| `inl_range1` | at most 0.5 % FS | 0.1297 | 0.1076 | 0.1426 | fast_hot | 0.3574 | extracted core |
-| `we_offset` | at most 6 mV | 2.195 |  |  | typical, 3sigma of 30 samples | 3.805 | extracted core |
-| `comparator_offset` | at most 10 mV | 6.876 |  |  | typical, 3sigma of 30 samples | 3.124 | schematic |
-| `ota_pm_10n` | at least 55 deg | 138.3 | 136.4 | 137.7 | slow_cold | 81.42 | extracted core |
-| `loop_stability` | at least 45 deg | 92.54 | 92.4 | 92.52 | slow_cold | 47.4 | extracted core |
+| `startup_first_conversion` | at most 3 % FS | 1.771 | 1.511 | 2.168 | fast_hot | 0.8316 | extracted core |
+| `ranges_typical` | at most 3 % FS | 1.577 |  |  | typical | 1.423 | extracted core |
+| `transfer` | at most 3 % FS | 1.755 | 1.508 | 2.131 | fast_hot | 0.8694 | extracted core |
+| `held_error_10u` | -8 to 8 mV | -0.1822 | 0.4757 | -1.052 | fast_hot | 6.948 | extracted core |
+| `inl_range1` | at most 0.5 % FS | 0.1323 | 0.1143 | 0.1436 | fast_hot | 0.3564 | extracted core |
+| `we_offset` | at most 6 mV | 2.098 |  |  | typical, 3sigma of 30 samples | 3.902 | extracted core |
+| `comparator_offset` | at most 10 mV | 5.94 |  |  | typical, 3sigma of 30 samples | 4.06 | schematic |
+| `ota_pm_10n` | at least 55 deg | 138.2 | 136.4 | 137.6 | slow_cold | 81.38 | extracted core |
+| `loop_stability` | at least 45 deg | 92.51 | 92.35 | 92.49 | slow_cold | 47.35 | extracted core |
 | `search_3u` | exactly 1 | 1 | 1 | 1 | typical | met | extracted core |
 | `search_400n` | exactly 2 | 2 | 2 | 2 | typical | met | extracted core |
 | `model_search_3u` | exactly 1 | 1 | 1 | 1 | typical | met | model |
 | `model_search_400n` | exactly 2 | 2 | 2 | 2 | typical | met | model |
 | `model_search_50n` | exactly 3 | 3 | 3 | 3 | typical | met | model |
 | `model_search_8n` | exactly 4 | 4 | 4 | 4 | typical | met | model |
-| `model_agreement` | -4 to 4 mV | -0.6951 | -0.7477 | -0.4442 | slow_cold | 3.252 | model |
-| `power` | at most 600 uW | 455.1 |  |  | typical | 144.9 | extracted core |
-| `noise_range4` (stretch) | at most 50 pA | 45.27 | 44.13 | 47.49 | fast_hot | 2.514 | extracted core |
+| `model_agreement` | -4 to 4 mV | -0.4986 | -0.5133 | -0.3216 | slow_cold | 3.487 | model |
+| `power` | at most 600 uW | 465.5 |  |  | typical | 134.5 | extracted core |
+| `noise_range4` (stretch) | at most 50 pA | 45.22 | 44.09 | 47.43 | fast_hot | 2.568 | extracted core |
 | `logic_bench` | at most 0 | 0 |  |  | typical | met | logic |
 | `logic_reset` | at most 0 | 0 |  |  | typical | met | logic |
 | `flow_violations` | at most 0 | 0 |  |  | typical | met | logic |
-| `flow_setup_slack` | at least 0 ns | 2.182 |  |  | typical | 2.182 | logic |
-| `flow_hold_slack` | at least 0 ns | 0.0933 |  |  | typical | 0.0933 | logic |
+| `flow_setup_slack` | at least 0 ns | 2.174 |  |  | typical | 2.174 | logic |
+| `flow_hold_slack` | at least 0 ns | 0.0928 |  |  | typical | 0.0928 | logic |
+
+The rows from `ota_cv_reach` to `cv_sequence` are those of the voltammetry
+mode and of over-range on range 1 (section 1). `cv_zero` meets its 8 mV at
+fast_hot by 0.13 mV: the held value at zero current sits 5.8 to 7.9 mV above
+the zero computed from the capacitances, and a normal conversion at zero
+current reads 3.9 to 7.5 mV above `vref` over the corners (conversion 0 of
+the `cv` deck, same run), so most of it is the channel's own offset at zero
+current, the same in both modes, which the chip's calibration removes
+(datasheet, section 6).
+
+The range-1 over-range checks cost transfer accuracy on range 1: `transfer`
+read 1.29, 1.15 and 1.52 % FS at the three corners in the CI run of 383b42e,
+before them, and 1.76, 1.51 and 2.13 % FS here. That is about 6 mV, or
+120 fC on 20 pF, for the three strobes in a range-1 integration, of the order
+of the charge that the preamplifier's input pair kicks back into `in` as its
+drains swing. The kickback was not run apart.
 
 The held value at 10 uA on range 1 (`held`, extracted core, same run), with
 re-referencing and without it, and the charge left on the 1 nF double layer
@@ -173,52 +211,64 @@ are given in the following table.
 
 | Corner | Error, re-referenced (mV) | Error, not re-referenced (mV) | Double-layer charge (pC) |
 |---|---|---|---|
-| typical | -0.52 | 1.18 | 0.583 |
-| slow_cold | 0.13 | 10.15 | 0.592 |
-| fast_hot | -1.43 | -10.35 | 0.619 |
+| typical | -0.18 | 5.93 | 0.592 |
+| slow_cold | 0.48 | 13.50 | 0.599 |
+| fast_hot | -1.05 | -3.86 | 0.629 |
 
 The ideal is vref less the charge that flowed through C1 and C2 in the same
 run over their capacitance, read from the two capacitors' own voltages, so it
 follows each corner's capacitors.
 
 The drawn core's own row, on its extraction alone (`signoff/integrator_core.toml`,
-same run; DRC 0, LVS match, 54,808 um2), is given below.
+same run; DRC 0, LVS match, 66,969 um2), is given below.
 
 | Row | Limit | typical | slow_cold | fast_hot | Worst at | Margin | Netlist |
 |---|---|---|---|---|---|---|---|
-| `core_f2_step` | -8.3 to 4.7 mV | -2.97 | -1.692 | -5.745 | fast_hot | 2.555 | extracted core |
+| `core_f2_step` | -8.3 to 4.7 mV | -2.536 | -1.402 | -5.324 | fast_hot | 2.976 | extracted core |
 
-The peak of `we` at the pin in the 0.4 uA step case is 143.6 mV at typical
-(116.2 at slow_cold, 163.8 at fast_hot, extracted core, same run). It is a
+The peak of `we` at the pin in the 0.4 uA step case is 148.9 mV at typical
+(121.0 at slow_cold, 170.1 at fast_hot, extracted core, same run). It is a
 spike of about a nanosecond while F1 closes and `we` shares charge with `out`.
 The double layer moves by the `overrange_step_we` figures above.
 
-Each bench's run time in the same run, from its deck being written to the end
-of its log, is given in the following table. Eight runs shared the eight
-cores, and the core's sign-off ran beside them.
+Each bench's run time in the same run, from the oldest to the newest file of
+each run folder, is given in the following table (`python3 doc/run_times.py
+build/signoff/tetrarange`). Eight runs shared the eight cores, and the core's
+sign-off ran beside them.
 
 | Bench | Runs | Longest run (min) | Sum of runs (min) |
 |---|---|---|---|
-| `overrange` | 3 | 11.3 | 33.2 |
-| `comparator` | 34 | 0.7 | 19.6 |
-| `ranges` | 1 | 14.4 | 14.4 |
-| `search` | 3 | 4.4 | 12.4 |
-| `model` | 3 | 2.8 | 7.9 |
-| `inl` | 3 | 2.7 | 7.8 |
-| `offset` | 30 | 0.3 | 6.5 |
-| `transfer` | 3 | 1.8 | 5.4 |
-| `loop` | 3 | 1.0 | 2.5 |
-| `held` | 3 | 0.7 | 2.2 |
-| `flow` | 1 | 1.7 | 1.7 |
-| `power` | 1 | 1.3 | 1.3 |
-| `startup` | 3 | 0.5 | 1.3 |
-| `rtl` | 1 | 0.8 | 0.8 |
-| `noise` | 3 | 0.1 | 0.3 |
+| `overrange` | 3 | 16.4 | 46.6 |
+| `cv_scan` | 3 | 12.0 | 35.8 |
+| `comparator` | 34 | 0.7 | 21.7 |
+| `search` | 3 | 5.3 | 15.6 |
+| `ranges` | 1 | 14.7 | 14.7 |
+| `cv` | 3 | 3.9 | 11.4 |
+| `overload` | 3 | 3.9 | 10.6 |
+| `inl` | 3 | 3.0 | 8.8 |
+| `offset` | 30 | 0.4 | 8.0 |
+| `transfer` | 3 | 2.6 | 7.7 |
+| `model` | 3 | 2.0 | 6.0 |
+| `cv_overrange` | 3 | 1.2 | 3.6 |
+| `held` | 3 | 0.9 | 2.5 |
+| `comparator_cv` | 3 | 0.9 | 2.5 |
+| `power` | 1 | 2.5 | 2.5 |
+| `startup` | 3 | 0.7 | 2.0 |
+| `flow` | 1 | 1.9 | 1.9 |
+| `loop` | 3 | 0.6 | 1.7 |
+| `ota_reach` | 3 | 0.4 | 1.1 |
+| `rtl` | 1 | 1.0 | 1.0 |
+| `noise` | 3 | 0.1 | 0.2 |
+| `tap_amplifier` | 3 | 0.0 | 0.0 |
+| all | 116 | | 206.0 |
 
-The channel's rows took 20.7 minutes and its planted faults 3.8 minutes, and
-the whole of `.ci/run` took 25.3 minutes. The same run was not made on the
-slower of the two machines recorded in the design review (finding 31), where
-an earlier commit took 1.8 times as long, so `ci_time` stays open.
+The channel's rows took 27.6 minutes and its planted faults 4.2 minutes, and
+the whole of `.ci/run` took 33.1 minutes, over the 30 minutes that the
+project keeps it to, so `ci_time` stays open. The voltammetry, overload, CV
+tap and OTA reach benches add 65 of the 206 minutes of runs. The two earlier
+CI runs of this work took 37.1 minutes (dd83c65) and 36.6 minutes (509f543)
+on the same machine with the same benches but for the `cv` deck's four
+further conversions, so the run time moves by about 10 % from run to run.
 
 ## 3 Use
 

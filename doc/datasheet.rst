@@ -1038,10 +1038,49 @@ joins ``xb`` to ``x`` on ``vref``, so that C2b starts the next integration
 empty. The ``cv`` status output marks each hold taken in CV mode.
 
 The zero is ratiometric to ``vref``. It moves with Chold, which is about
-0.9 pF (the ADC's 0.5 pF, the comparator's input, the switches and wiring)
-and is not linear, so the ADC's ±10 % moves the zero by about 2 mV. The CV
-half scale is the smaller side of the 1 V span about the zero, about 0.49 V
-or 4.9 uA on range 1, and the CV rows are given against it.
+0.9 pF beside C2 (the ADC's 0.5 pF, the comparator's input, the switches and
+wiring) and is not linear, so the ADC's ±10 % moves the zero by about 2 mV
+(computed from the hold's capacitance that the ``cv`` runs of section 4
+measure). The CV half scale is the smaller side of the 1 V span about the
+zero, and the CV rows are given against it. A held value V reads a current
+of (zero - V)·C/T, positive below the zero, with C the integrating
+capacitance of section 6 and T the range's window. The zero, the half scale
+and the current that it stands for on each range are given in the following
+table, computed from the capacitances and zeros that the ``cv`` and
+``transfer`` runs of section 4 measured (extracted core, untrimmed).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 12 12 12 12
+
+   * - Corner
+     - Zero below ``vref`` (mV)
+     - Half scale (mV)
+     - Range 1 (uA)
+     - Range 2 (nA)
+     - Range 3 (nA)
+     - Range 4 (nA)
+   * - typical
+     - 505.5
+     - 494.5
+     - 4.97
+     - 621
+     - 77.6
+     - 9.7
+   * - slow_cold
+     - 509.1
+     - 490.9
+     - 5.42
+     - 677
+     - 84.7
+     - 10.6
+   * - fast_hot
+     - 501.8
+     - 498.2
+     - 4.51
+     - 564
+     - 70.5
+     - 8.8
 
 Over-range in CV mode is checked against the taps ``cv_low`` and ``cv_high``,
 0.6 V either side of ``vref``: beyond the span's extreme of 0.556 V with bcs
@@ -1052,6 +1091,19 @@ capacitors and within the OTA's reach at slow_cold (row ``ota_cv_reach``).
 because the PMOS preamplifier has no headroom above about 1.85 V at
 ``vdda`` = 3.0 V. An over-ranged CV conversion is flagged, gets the reset
 extension, and is not shifted, so its hold stays above ``vssa``.
+
+Over-range is checked in both modes on every range. In normal mode the
+``low`` and ``high`` taps are checked during integration and once more at
+its end; on range 1 the last ``low`` strobe falls in isolate, on the
+finished hold. In CV mode range 1 checks ``cv_low`` in integrate cycles 1 and
+7 and ``cv_high`` in cycle 3 and on the finished hold in re-reference
+cycle 0. A trip ends the integration and sets ``overrange`` ahead of
+``hold_valid``, and the next integration waits an extension of the reset of
+48 cycles (12 us), about five times (Rs + 1/gm)·Cdl with 1 nF and 1 kohm, so
+that the double layer settles with F1 closed. The rows ``overrange_range1``
+and ``overrange_range1_recovery`` (a lasting 20 uA on range 1, then 5 uA)
+and ``cv_overrange``, ``cv_overrange_flag`` and ``cv_overrange_hold`` (steps
+to ±8.5 and ±12.5 uA in CV mode) are in the table below.
 
 A change of ``cv_mode`` takes effect at the next conversion boundary, and the
 first conversion after it is already in the new format. The ``cv`` deck
@@ -1234,7 +1286,7 @@ real-number model describes (section 5).
 
    Current read back from the held values of the model's scan at 100 mV/s on
    range 4 against the cell potential, beside the source's current (model,
-   ``make cv``).
+   ``make cv`` at commit 6d6132d, 2026-12-24, fitted at typical).
 
 11. Layout
 ----------
@@ -1383,3 +1435,14 @@ reasons recorded there.
    * - ``transfer_settled``
      - Not built: the settled transfer error from 100 pF to 10 nF and at the
        lower input resistance, planned with the settled accuracy.
+   * - ``blocks_drawn``
+     - Not built: the comparator, the level shifter, the three switch
+       drivers and the vddd detector drawn and extracted, each with a sign-off
+       of its own. They are simulated from their netlists with estimated wire
+       loads.
+   * - ``comparator_layout_fault``
+     - Not built: a second planted layout fault, in the comparator, for its
+       LVS to catch once it is drawn.
+   * - ``adc``
+     - Not built: the ADC behind the hold, planned after the settled
+       accuracy.

@@ -9,8 +9,8 @@ it, who had only the specification and the plan. A second reading of the plan
 added findings 13 to 15. Each finding below was shown with a concrete failing
 case. Severity is serious where a row of the specification fails or the
 channel stops doing its job. The last column names the row, bench or run that
-covers the finding, and the status column says whether that coverage exists
-now.
+covers the finding, or says that it is not built yet. Where a later finding
+changed a fix, the fix says so.
 
 .. list-table::
    :header-rows: 1
@@ -64,7 +64,10 @@ now.
      - On ranges 2 to 4 the comparator checks ``low`` and ``high`` during
        integration, every 8 cycles on range 2, 32 on range 3 and 64 on
        range 4. A trip ends the integration, flags ``overrange`` and
-       restarts the search on range 1.
+       restarts the search on range 1. Since changed: every range is checked,
+       every 4 cycles on range 1, 16 on range 2 and 64 on ranges 3 and 4,
+       and once more at the integration's end (findings 30, 31 and 36), and
+       a trip extends the next reset by 48 cycles (finding 32).
      - Deck ``overrange``, rows ``overrange_step_we`` (50 mV),
        ``overrange_step_flag`` and ``overrange_step_range``.
    * - 5
@@ -75,9 +78,12 @@ now.
        high.
      - A held value above ``high`` is flagged ``reversed`` and is not
        small. A ``high`` trip during integration ends it and restarts the
-       search.
-     - Deck ``overrange``, rows ``reversed_we`` (50 mV), ``reversed_flag``
-       and ``reversed_range`` (range 2 at most).
+       search. Since changed: a reversed trip in the search ends it on the
+       last range without one, with ``reversed`` and ``search_done`` set
+       (finding 38).
+     - Deck ``overrange``, rows ``reversed_we`` (50 mV), ``reversed_range``
+       (range 2 at most), ``reversed15_we``, ``reversed15_flag`` and
+       ``reversed15_range``; deck ``overload``, row ``reversed_small``.
    * - 6
      - The integrate phase has no operating point
      - serious
@@ -104,7 +110,7 @@ now.
        and re-referencing moves ``hold`` down. A model coded the other way
        is 1.1 mV off at 5 uA.
      - Sign stated in the plan. The model takes it from the block run.
-     - ``held.error_noreref_mv``; row ``model_agreement`` (pending).
+     - ``held.error_noreref_mv``; row ``model_agreement``.
    * - 9
      - F2 on-resistance missing from the held budget
      - minor
@@ -249,7 +255,8 @@ each.
        every 32 and range 4 every 64, with ``sel`` changed once a check,
        which leaves at most 6.6 mV on a 1 nF double layer after a 0.4 uA
        step. One vddd detector and one F2 driver for the channel cut the
-       cost of a time point by 11 %.
+       cost of a time point by 11 %. Since changed: range 2 every 16 cycles
+       and range 3 every 64 (finding 31).
      - Bench run times in the README; rows ``overrange_step_we``,
        ``overrange_step_flag``, ``overrange_step_range``.
    * - 21

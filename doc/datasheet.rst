@@ -1419,7 +1419,8 @@ reasons recorded there.
      - Reason
    * - ``ci_time``
      - The whole CI run took 33.1 minutes in a clean clone on this machine
-       (commit f082675), over the 30 minutes that the project keeps it to.
+       (commit f082675), and 38.5 minutes for the same figures on commit
+       7583810, over the 30 minutes that the project keeps it to.
        The simulations alone add up to 206 minutes on eight cores, 65 of
        them in the voltammetry, overload, CV tap and OTA reach benches of
        section 10, and in the scan about half the time points lie within

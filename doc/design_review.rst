@@ -418,8 +418,9 @@ shows the fix yet.
        cycles and range 3 every 64, the long decks step up to 100 ns between
        clock edges, and the core's sign-off runs beside the channel's.
      - README run times and the open item ``ci_time``. With the voltammetry
-       benches the whole of ``.ci/run`` takes 33.1 minutes in a clean clone
-       (commit f082675), over the 30, and stays listed with that figure.
+       benches the whole of ``.ci/run`` takes 33.1 to 38.5 minutes in clean
+       clones (commits f082675 and 7583810), over the 30, and stays listed
+       with that figure.
 
 Checked and held: the transfer error with 100 pF (0.12 % FS on range 1 and
 0.31 % on range 2, typical), the reset state at the end of every reset, the

@@ -470,10 +470,10 @@ that name the drawn core, its layout or a CI run on it.
        corner (4.8 uA at typical), and the row ``cv_inl_span`` judges the
        shorter side of the span against 0.9. ``cv_scan`` at fast_hot
        (signoff sim): 0.915 of the half scale.
-   * - With the voltammetry benches ``.ci/run`` took 37.1, 36.6 and 33.1
-       minutes in clean clones on this machine (commits dd83c65, 509f543
-       and f082675), over the 30 minutes kept to.
-     - The runs add up to 206 to 236 minutes on eight cores, of which the
+   * - With the voltammetry benches ``.ci/run`` took 37.1, 36.6, 33.1 and
+       38.5 minutes in clean clones on this machine (commits dd83c65,
+       509f543, f082675 and 7583810), over the 30 minutes kept to.
+     - The runs add up to 206 to 243 minutes on eight cores, of which the
        voltammetry, overload, CV tap and OTA reach benches are 65 to 70,
        so even a perfect packing needs 26 to 30 minutes before the planted
        faults (about 4 minutes) and the build. Most time points follow the

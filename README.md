@@ -268,7 +268,10 @@ project keeps it to, so `ci_time` stays open. The voltammetry, overload, CV
 tap and OTA reach benches add 65 of the 206 minutes of runs. The two earlier
 CI runs of this work took 37.1 minutes (dd83c65) and 36.6 minutes (509f543)
 on the same machine with the same benches but for the `cv` deck's four
-further conversions, so the run time moves by about 10 % from run to run.
+further conversions. A last CI run on commit 7583810, which changed only
+documents and the pending list, gave the same values to the last digit and
+took 38.5 minutes (243 minutes of runs), so the run time moves by 15 % or
+more from run to run on this machine.
 
 ## 3 Use
 

@@ -182,8 +182,8 @@ FIT_NEAR, FIT_FAR = 20e-9, 80e-9    # ramp fitted this far from an edge
 C2A_SHARE = 8 / 12                  # C2a's units of C2's twelve; C2b has the rest
 
 
-def held(table, cdl, judged=2):
-    """Held value against the ideal of the judged conversion (0 is the first).
+def integration(table, judged):
+    """Window, ideal and double-layer change of the judged conversion (0 is the first).
 
     The ideal window runs from F1's opening (its NMOS gate through half the
     supply) until F2's current stops (F2b's NMOS gate likewise). Over it the
@@ -194,10 +194,7 @@ def held(table, cdl, judged=2):
     capacitor's voltage at either end of the window is read on its ramp,
     fitted from 20 to 80 ns inside the window, so that the edges' own charge
     (F1's injection, the first nanoseconds of C2's lag, F2b's injection)
-    counts against the channel and not as signal. The held value is taken at
-    the end of re-reference cycle 3, and without re-referencing just before
-    F3 closes. dl_charge_pc is the charge that the double layer took over the
-    window."""
+    counts against the channel and not as signal."""
     times = scale(table)
     gate = column(table, "f1gn")
     supply = max(gate)
@@ -209,7 +206,6 @@ def held(table, cdl, judged=2):
     if stop - start < 2 * FIT_FAR:
         raise MeasureError(f"the integrate phase lasts {(stop - start) * 1e9:.0f} ns, too short for the ramp fits")
     reref = first(edges_of(table, "f3n", "fall", stop), "closing of F3")
-    release = first(edges_of(table, "f4n", "fall", reref), "closing of F4")
 
     c1 = [out - we for out, we in zip(column(table, "out"), column(table, "we"))]
     c2a = [hold - x for hold, x in zip(column(table, "hold"), column(table, "x"))]
@@ -217,16 +213,64 @@ def held(table, cdl, judged=2):
     change = [ramp_value(times, across, stop, stop - FIT_FAR, stop - FIT_NEAR)
               - ramp_value(times, across, start, start + FIT_NEAR, start + FIT_FAR) for across in (c1, c2a, c2b)]
     ideal = VREF + (change[0] + C2A_SHARE * change[1] + (1 - C2A_SHARE) * change[2]) / 2
-    hold = column(table, "hold")
-    valid = value_at(times, hold, release - CYCLE - SETTLE)
-    unreferenced = value_at(times, hold, reref - SETTLE)
-    layer = lambda time: value_at(times, column(table, "dl"), time) - value_at(times, column(table, "ref"), time)
+    layer = [dl - ref for dl, ref in zip(column(table, "dl"), column(table, "ref"))]
     return {
-        "error_mv": (valid - ideal) * 1e3,
-        "error_noreref_mv": (unreferenced - ideal) * 1e3,
-        "dl_charge_pc": (layer(stop) - layer(start)) * cdl * 1e12,
+        "start": start,
+        "stop": stop,
+        "reref": reref,
+        "ideal": ideal,
+        "layer_change": value_at(times, layer, stop) - value_at(times, layer, start),
+    }
+
+
+def held(table, cdl, judged=2):
+    """Held value against the ideal of the judged conversion, with the switch phases of phases.inc.
+
+    The held value is taken at the end of re-reference cycle 3, and without
+    re-referencing just before F3 closes. dl_charge_pc is the charge that the
+    double layer took over the window."""
+    window = integration(table, judged)
+    times, hold = scale(table), column(table, "hold")
+    release = first(edges_of(table, "f4n", "fall", window["reref"]), "closing of F4")
+    valid = value_at(times, hold, release - CYCLE - SETTLE)
+    unreferenced = value_at(times, hold, window["reref"] - SETTLE)
+    return {
+        "error_mv": (valid - window["ideal"]) * 1e3,
+        "error_noreref_mv": (unreferenced - window["ideal"]) * 1e3,
+        "dl_charge_pc": window["layer_change"] * cdl * 1e12,
         "held_v": valid,
-        "ideal_v": ideal,
+        "ideal_v": window["ideal"],
+    }
+
+
+def held_window(table, cdl, judged=3):
+    """Held value against the ideal of the judged conversion over its whole hold_valid, with the sequencer.
+
+    hold_valid is the buffered status output, and its window runs between
+    its crossings of half its swing. error_mv is the hold 5 ns before the
+    window closes, rise_error_mv the hold as it opens, and window_error_mv
+    the error of largest magnitude inside it, with its sign."""
+    window = integration(table, judged)
+    times, hold = scale(table), column(table, "hold")
+    opened = first(edges_of(table, "hold_valid", "rise", window["stop"]), "rise of hold_valid after the integration")
+    closed = first(edges_of(table, "hold_valid", "fall", opened), "fall of hold_valid")
+    if opened < window["reref"]:
+        raise MeasureError("hold_valid rises before F3 closes")
+    inside = [value_at(times, hold, opened)]
+    inside += [value for time, value in zip(times, hold) if opened < time < closed]
+    inside.append(value_at(times, hold, closed))
+    worst = max((value - window["ideal"] for value in inside), key=abs)
+    valid = value_at(times, hold, closed - SETTLE)
+    unreferenced = value_at(times, hold, window["reref"] - SETTLE)
+    return {
+        "error_mv": (valid - window["ideal"]) * 1e3,
+        "error_noreref_mv": (unreferenced - window["ideal"]) * 1e3,
+        "rise_error_mv": (inside[0] - window["ideal"]) * 1e3,
+        "window_error_mv": worst * 1e3,
+        "window_ns": (closed - opened) * 1e9,
+        "dl_charge_pc": window["layer_change"] * cdl * 1e12,
+        "held_v": valid,
+        "ideal_v": window["ideal"],
     }
 
 
@@ -837,7 +881,7 @@ def main(arguments=None):
         else:
             table = read_table(path)
             if options.bench == "held":
-                figures = held(table, options.cdl)
+                figures = held_window(table, options.cdl)
             elif options.bench == "comparator":
                 figures = trip(table)
             elif options.bench == "comparator_cv":

@@ -216,13 +216,78 @@ class HeldTest(unittest.TestCase):
         with self.assertRaises(MeasureError):
             measure.held(short, 1e-9)
 
+
+
+def sequenced_record(held_error, glitches=(), valid=(15, 17)):
+    """held_record with hold_valid high over the given cycles of each conversion.
+
+    Each glitch is (cycle, volts): a trapezoid on the hold, 1 ns flat and
+    3 ns wide at its base, centred that far into the fourth conversion."""
+    table = held_record(slope=0.1, held_error=held_error, noreref_error=0.004, layer_step=0.001)
+    reset = 1e-6
+
+    def cycle(time):
+        return conversion_phase(time - reset)[1] if time >= reset else -1.0
+
+    table["hold_valid"] = [VDDD if valid[0] <= cycle(time) < valid[1] else 0.0 for time in table["time"]]
+    for at, height in glitches:
+        centre = reset + (3 * 18 + at) * TC
+        table["hold"] = [hold + height * min(1.0, max(0.0, 1.5 - abs(time - centre) / 1e-9))
+                         for time, hold in zip(table["time"], table["hold"])]
+    return table
+
+
+class HeldWindowTest(unittest.TestCase):
+
+    def test_quiet_window(self):
+        figures = measure.held_window(sequenced_record(held_error=0.003), 1e-9)
+        self.assertAlmostEqual(figures["error_mv"], 3.0, delta=0.05)
+        self.assertAlmostEqual(figures["window_error_mv"], 3.0, delta=0.05)
+        self.assertAlmostEqual(figures["rise_error_mv"], 3.0, delta=0.05)
+        self.assertAlmostEqual(figures["error_noreref_mv"], 4.0, delta=0.05)
+        self.assertAlmostEqual(figures["window_ns"], 2 * TC * 1e9, delta=1.0)
+        self.assertAlmostEqual(figures["ideal_v"], measure.VREF - 0.8, delta=1e-4)
+
+    def test_glitch_inside_counts_with_its_sign(self):
+        figures = measure.held_window(sequenced_record(held_error=0.001, glitches=[(16.0, -0.018)]), 1e-9)
+        self.assertAlmostEqual(figures["window_error_mv"], -17.0, delta=0.1)
+        self.assertAlmostEqual(figures["error_mv"], 1.0, delta=0.05)
+
+    def test_larger_glitch_wins_in_either_order(self):
+        first = measure.held_window(sequenced_record(0.0, [(15.5, 0.006), (16.5, -0.009)]), 1e-9)
+        second = measure.held_window(sequenced_record(0.0, [(15.5, -0.006), (16.5, 0.009)]), 1e-9)
+        third = measure.held_window(sequenced_record(0.0, [(15.5, 0.009), (16.5, -0.006)]), 1e-9)
+        self.assertAlmostEqual(first["window_error_mv"], -9.0, delta=0.1)
+        self.assertAlmostEqual(second["window_error_mv"], 9.0, delta=0.1)
+        self.assertAlmostEqual(third["window_error_mv"], 9.0, delta=0.1)
+
+    def test_glitch_outside_is_left_out(self):
+        figures = measure.held_window(sequenced_record(0.002, [(14.5, -0.05), (17.2, 0.05)]), 1e-9)
+        self.assertAlmostEqual(figures["window_error_mv"], 2.0, delta=0.05)
+
+    def test_hold_valid_before_re_reference_fails(self):
+        with self.assertRaises(MeasureError):
+            measure.held_window(sequenced_record(0.0, valid=(13.5, 15)), 1e-9)
+
+    def test_missing_hold_valid_fails(self):
+        table = sequenced_record(0.0)
+        del table["hold_valid"]
+        with self.assertRaises(MeasureError):
+            measure.held_window(table, 1e-9)
+
+    def test_no_window_fails(self):
+        table = sequenced_record(0.0, valid=(30, 31))
+        with self.assertRaises(MeasureError):
+            measure.held_window(table, 1e-9)
+
     def test_through_command_line(self):
-        table = held_record(slope=0.05, held_error=0.002, noreref_error=0.004, layer_step=0.001)
+        table = sequenced_record(0.002, [(16.0, -0.012)])
         with tempfile.TemporaryDirectory() as folder:
             write_table(folder, "held.txt", table)
             status, figures = run_main(["held", "--folder", folder, "--cdl", "2e-9"])
         self.assertEqual(status, 0)
         self.assertAlmostEqual(figures["error_mv"], 2.0, delta=0.05)
+        self.assertAlmostEqual(figures["window_error_mv"], -10.0, delta=0.1)
         self.assertAlmostEqual(figures["dl_charge_pc"], 2.0, delta=0.02)
         self.assertAlmostEqual(figures["reset_we_mv"], 0.0, delta=1e-6)
 

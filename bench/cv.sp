@@ -3,8 +3,8 @@ voltammetry mode on range 1: zero and half scale both ways
 * cv.sp  offset-binary conversions at zero and half scale in CV mode
 * ------------------------------------------------------------------------------
 * Range 1 is strapped. Reset ends at 1 us, and conversion k integrates from
-* 2.625 + 4.5k us, so its re-reference cycle 3 starts at 5.625 + 4.5k us and
-* its release at 5.875 + 4.5k us. cv_mode rises after conversion 0 has
+* 2.625 + 5.25k us, so its re-reference cycle 6 starts at 6.375 + 5.25k us
+* and its release at 6.625 + 5.25k us. cv_mode rises after conversion 0 has
 * started, so conversion 0 is a normal one and CV mode holds from conversion
 * 1. Conversions 0 to 3 run at zero current, 4 to 6 at +1/2, 7 to 9 at -1/2
 * and 10 to 13 at +1/2 of the half scale again, each level switched in a
@@ -24,21 +24,21 @@ Xcell  we dl ref0 randles cdl={cdl}
 Cadc   hold adc 0.5p
 
 * ADC plate
-* The far plate of the ADC's load steps by 0.5 V in re-reference cycle 3 of
+* The far plate of the ADC's load steps by 0.5 V in re-reference cycle 6 of
 * conversion 0 (hold near vref) and again in that of conversion 1 (hold
 * shifted), which gives the hold's whole capacitance at both ends of the shift
 * and so the zero.
-Vadc   adc 0 pwl(0 0 5.685u 0 5.688u 0.5 10.185u 0.5 10.188u 1)
+Vadc   adc 0 pwl(0 0 6.435u 0 6.438u 0.5 11.685u 0.5 11.688u 1)
 
 * cell current, each step inside a release or a reset
 .param half=2.45u
-Icell  ref0 dlm pwl(0 0 19.4u 0 19.41u {half} 32.9u {half} 32.91u {-half} 46.4u {-half} 46.41u {half})
+Icell  ref0 dlm pwl(0 0 22.4u 0 22.41u {half} 38.15u {half} 38.16u {-half} 53.9u {-half} 53.91u {half})
 Vicell dlm dl 0
 
 * logic inputs
 Vrst   rst_n      0 pwl(0 0 1u 0 1.001u {vddd})
 Vauto  auto_range 0 0
-Vcv    cv_mode    0 pwl(0 0 3u 0 3.003u {vddd} 57u {vddd} 57.003u 0)
+Vcv    cv_mode    0 pwl(0 0 3u 0 3.003u {vddd} 66u {vddd} 66.003u 0)
 Vstr1  strap1     0 0
 Vstr0  strap0     0 0
 
@@ -55,7 +55,7 @@ Vmeas3 c2b 0 0
 * The pair has no reset. On silicon it powers up either way and the first
 * strobe sets it, because the logic reads no decision before it strobes.
 .ic v(xdut.xcmp.q)=0 v(xdut.xcmp.qn)={vdd}
-.tran 1n 65u 0 20n
+.tran 1n 75u 0 20n
 
 * waveforms for the post step
 .save v(hold) v(hold_valid) v(range1) v(range0) v(cv) v(overrange) v(reversed) v(search_done)

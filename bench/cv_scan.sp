@@ -10,7 +10,7 @@ voltammetry scan on range 1 across a sigmoidal wave and back
 * 1), and scales with the kit's MIM capacitance per area (cap_carea of the
 * corner's capacitor library), as the half scale does, so that the scan
 * spans 0.9 of the half scale either way at every corner. A fixed 4.55 uA
-* spanned 0.80 at slow_cold and 0.98 at fast_hot. Reset ends at 1 us and conversion k integrates from 2.625 + 4.5k us. Conversions
+* spanned 0.80 at slow_cold and 0.98 at fast_hot. Reset ends at 1 us and conversion k integrates from 2.625 + 5.25k us. Conversions
 * 0 and 1 lead in at -ilim, and the sweep spans conversions 2 to 41, 20 up
 * and 20 down.
 .param cdl=1n
@@ -24,11 +24,11 @@ Xcell  we dl ref0 randles cdl={cdl}
 Cadc   hold adc 0.5p
 
 * ADC plate, stepped by 0.5 V once in conversion 1 for the hold's capacitance
-Vadc   adc 0 pwl(0 0 10.185u 0 10.188u 0.5)
+Vadc   adc 0 pwl(0 0 11.685u 0 11.688u 0.5)
 
 * sweep of E about E0, and the source from 0.5 us
 .param ilim={4.8u*cap_carea/1.5e-15}
-Vpot   potential 0 pwl(0 -0.15 11.625u -0.15 101.625u 0.15 191.625u -0.15)
+Vpot   potential 0 pwl(0 -0.15 13.125u -0.15 118.125u 0.15 223.125u -0.15)
 Venable enable 0 pwl(0 0 0.5u 0 0.51u 1)
 Bcell  ref0 dlm i = v(enable)*{ilim}*(2/(1 + exp(-v(potential)/25.7m)) - 1)
 Vicell dlm dl 0
@@ -53,7 +53,7 @@ Vmeas3 c2b 0 0
 * The pair has no reset. On silicon it powers up either way and the first
 * strobe sets it, because the logic reads no decision before it strobes.
 .ic v(xdut.xcmp.q)=0 v(xdut.xcmp.qn)={vdd}
-.tran 1n 190.5u 0 20n
+.tran 1n 222u 0 20n
 
 * waveforms for the post step
 .save v(hold) v(hold_valid) v(range1) v(range0) v(cv) v(overrange)

@@ -32,7 +32,8 @@ Cadc  hold 0 0.5p
 * 4 + ncycles, isolate 5 + ncycles, re-reference 6 + ncycles to 9 + ncycles.
 * F5 opens for re-reference and the next release cycle 0, F6 closes for
 * re-reference cycles 1 to 3. Each signal reaches its switch through 2 kohm
-* with 3 ns edges, as from the logic.
+* with 3 ns edges, as from the logic. Re-reference is three cycles shorter
+* than the sequencer's, as in phases.inc.
 
 Vf1 f1s 0 pulse(0 {vddd} {treset+5*tc}          3n 3n {ncycles*tc-3n}     {tconv})
 Vf2 f2s 0 pulse(0 {vddd} {treset+3*tc}          3n 3n {(ncycles+2)*tc-3n} {tconv})

@@ -4,15 +4,14 @@ lasting overload on range 1, then a small reversed current in a search
 * ------------------------------------------------------------------------------
 * Range 1 is strapped and 20 uA flows from 0.5 us. Every integration ends
 * below the low tap, the last check of range 1 trips, and each over-range
-* adds 48 cycles of reset, so flagged conversions start every 16.5 us from
-* 2.63 us. The current drops to 5 uA at 20.5 us, while the second one
+* adds 48 cycles of reset, so flagged conversions start every 17.25 us from
+* 2.63 us. The current drops to 5 uA at 21.25 us, while the second one
 * integrates, which still leaves that one past the low tap at its last check.
 * Its extended reset then lets the double layer settle, and the next
-* conversion, from 35.6 us, is judged. A reset
-* pulse from 40 us starts the second case: the search at -250 nA, which holds
-* as small on range 1 (25 mV above vref) and trips the high tap on range 2
-* after 8 to 11 us. The search then ends on range 1 with its first hold near
-* 87 us.
+* conversion, from 37.1 us, is judged. A reset pulse from 41.5 us starts the
+* second case: the search at -250 nA, which holds as small on range 1 (25 mV
+* above vref) and trips the high tap on range 2 after 8 to 11 us. The search
+* then ends on range 1 with its first hold near 92 to 95 us.
 .param cdl=1n
 .include environment.inc
 .include logic.inc
@@ -24,12 +23,12 @@ Xcell  we dl ref0 randles cdl={cdl}
 Cadc   hold 0 0.5p
 
 * cell current, each step inside a reset
-Icell  ref0 dlm pwl(0 0 0.5u 0 0.51u 20u 20.5u 20u 20.51u 5u 40.2u 5u 40.21u 0 40.5u 0 40.51u -250n)
+Icell  ref0 dlm pwl(0 0 0.5u 0 0.51u 20u 21.25u 20u 21.26u 5u 41.7u 5u 41.71u 0 42u 0 42.01u -250n)
 Vicell dlm dl 0
 
 * logic inputs
-Vrst   rst_n      0 pwl(0 0 1u 0 1.001u {vddd} 40u {vddd} 40.001u 0 41u 0 41.001u {vddd})
-Vauto  auto_range 0 pwl(0 0 40u 0 40.001u {vddd})
+Vrst   rst_n      0 pwl(0 0 1u 0 1.001u {vddd} 41.5u {vddd} 41.501u 0 42.5u 0 42.501u {vddd})
+Vauto  auto_range 0 pwl(0 0 41.5u 0 41.501u {vddd})
 Vcv    cv_mode    0 0
 Vstr1  strap1     0 0
 Vstr0  strap0     0 0
@@ -45,7 +44,7 @@ Vmeas2 c2 0 pwl(0 0 0.1u 0 1.1u -1)
 * The pair has no reset. On silicon it powers up either way and the first
 * strobe sets it, because the logic reads no decision before it strobes.
 .ic v(xdut.xcmp.q)=0 v(xdut.xcmp.qn)={vdd}
-.tran 1n 94u 0 20n
+.tran 1n 102u 0 20n
 
 * waveforms for the post step
 .save v(hold) v(hold_valid) v(range1) v(range0) v(overrange) v(reversed) v(search_done)

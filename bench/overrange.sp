@@ -2,12 +2,12 @@ current step on range 4 and reversed current
 * ------------------------------------------------------------------------------
 * overrange.sp  over-range and reversed-current handling
 * ------------------------------------------------------------------------------
-* At 10 nA the search reaches range 4 at 616.6 us. The current steps to
-* 0.4 uA at 630 us, so the output passes the low tap near 690 us and a low
-* check trips near 697 us. The restarted search settles on range 2 with its
-* first hold near 808 us, and the case ends at 830 us, which leaves a check
-* period either way. The reversed cases follow, -1 uA from 831 us and
-* -1.5 uA from 871 us, each after a reset pulse.
+* At 10 nA the search reaches range 4 at 625.6 us. The current steps to
+* 0.4 uA at 639 us, so the output passes the low tap near 699 us and a low
+* check trips near 706 us. The restarted search settles on range 2 with its
+* first hold near 837 us, and the case ends at 846 us. The reversed cases
+* follow, -1 uA from 847 us and -1.5 uA from 893 us, each after a reset
+* pulse.
 .param cdl=1n
 .include environment.inc
 .include logic.inc
@@ -19,13 +19,13 @@ Xcell  we dl ref0 randles cdl={cdl}
 Cadc   hold 0 0.5p
 
 * cell current, each step inside a reset
-Icell  ref0 dlm pwl(0 0 0.5u 0 0.51u 10n 630u 10n 630.01u 400n
-+                   830.5u 400n 830.51u -1u 870.5u -1u 870.51u -1.5u)
+Icell  ref0 dlm pwl(0 0 0.5u 0 0.51u 10n 639u 10n 639.01u 400n
++                   846.5u 400n 846.51u -1u 892.5u -1u 892.51u -1.5u)
 Vicell dlm dl 0
 
 * logic inputs
-Vrst   rst_n      0 pwl(0 0 1u 0 1.001u {vddd} 830u {vddd} 830.001u 0 831u 0 831.001u {vddd}
-+                       870u {vddd} 870.001u 0 871u 0 871.001u {vddd})
+Vrst   rst_n      0 pwl(0 0 1u 0 1.001u {vddd} 846u {vddd} 846.001u 0 847u 0 847.001u {vddd}
++                       892u {vddd} 892.001u 0 893u 0 893.001u {vddd})
 Vauto  auto_range 0 {vddd}
 Vcv    cv_mode    0 0
 Vstr1  strap1     0 0
@@ -38,7 +38,7 @@ Vstr0  strap0     0 0
 * Between the clock edges the integration is a slow ramp, so the step may
 * grow to 100 ns there. A limit of 50 ns cost 8 % more time in a range-3
 * conversion at fast_hot.
-.tran 2n 905u 0 100n
+.tran 2n 933u 0 100n
 
 * waveforms for the post step
 .save v(rst_n) v(we) v(dl) v(ref0) i(vicell) v(overrange) v(reversed) v(search_done)

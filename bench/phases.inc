@@ -7,6 +7,9 @@
 * integrate 5 to 4 + ncycles, isolate 5 + ncycles, re-reference 6 + ncycles to
 * 9 + ncycles. Each phase signal reaches its switch through 2 kohm with 3 ns
 * edges, as from the logic. F1, F3 and F4 close on a low control.
+* Re-reference lasts four cycles here against the sequencer's seven, whose
+* last three move no switch, so F4 closes three cycles sooner and F1 is
+* closed three cycles less than with the logic.
 .param treset=1u
 .param tconv={(ncycles+10)*tc}
 

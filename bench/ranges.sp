@@ -5,7 +5,7 @@ whole channel on its four strapped ranges at half scale
 * The cell current starts at 0.5 us and reset ends at 8 us, three time
 * constants of the loop with the 1 nF cell, so that the first conversion
 * starts from a settled double layer. The first integration starts at
-* 9.625 us. A conversion on a range of N cycles lasts N + 10 cycles, so the
+* 9.625 us. A conversion on a range of N cycles lasts N + 13 cycles, so the
 * straps and the cell current are moved at fixed times. Each strap moves
 * during the second conversion of a range and takes effect at the next
 * boundary. Each current step falls in the release that follows the second
@@ -21,16 +21,16 @@ Xcell  we dl ref0 randles cdl={cdl}
 Cadc   hold 0 0.5p
 
 * half-scale currents of ranges 1 to 4, from 0.5 us once the reset state holds
-Icell  ref0 dlm pwl(0 0 0.5u 0 0.51u 5u 17.6u 5u 17.61u 625n 54.6u 625n 54.61u 78.125n
-+                   315.6u 78.125n 315.61u 9.765625n)
+Icell  ref0 dlm pwl(0 0 0.5u 0 0.51u 5u 19.1u 5u 19.11u 625n 57.6u 625n 57.61u 78.125n
++                   320.1u 78.125n 320.11u 9.765625n)
 Vicell dlm dl 0
 
 * logic inputs
 Vrst   rst_n      0 pwl(0 0 8u 0 8.001u {vddd})
 Vauto  auto_range 0 0
 Vcv    cv_mode    0 0
-Vstr1  strap1     0 pwl(0 0 38u 0 38.001u {vddd})
-Vstr0  strap0     0 pwl(0 0 15.1u 0 15.101u {vddd} 38u {vddd} 38.001u 0 187u 0 187.001u {vddd})
+Vstr1  strap1     0 pwl(0 0 40.4u 0 40.401u {vddd})
+Vstr0  strap0     0 pwl(0 0 15.9u 0 15.901u {vddd} 40.4u {vddd} 40.401u 0 190.9u 0 190.901u {vddd})
 
 * capacitor pair for the corner's capacitance
 * Each plate pair is driven through the swing of the integrator's output, so
@@ -46,7 +46,7 @@ Vmeas2 c2 0 pwl(0 0 0.1u 0 1.1u -1)
 * Between the clock edges the integration is a slow ramp, so the step may
 * grow to 100 ns there. A limit of 50 ns cost 8 % more time in a range-3
 * conversion at fast_hot.
-.tran 2n 2369u 0 100n
+.tran 2n 2375u 0 100n
 
 * waveforms for the post step
 .save v(hold) v(hold_valid) v(range1) v(range0) i(vicell) v(vddd) v(rst_n) v(we) v(ref0)

@@ -3,8 +3,8 @@ time points of each range before the long searches
 * search_cost.sp  one strapped conversion on ranges 1 to 3, then range 4
 * ------------------------------------------------------------------------------
 * The first integration starts at 2.625 us. The straps move during each
-* conversion and take effect at the next boundary: range 2 from 5.875 us,
-* range 3 from 24.375 us and range 4 from 154.875 us. The run ends 66 us
+* conversion and take effect at the next boundary: range 2 from 7.875 us,
+* range 3 from 27.125 us and range 4 from 158.375 us. The run ends 66 us
 * into range 4, past four of its over-range checks. 8 nA trips no tap on
 * any range.
 .param cdl=1n
@@ -31,7 +31,7 @@ Vstr0  strap0     0 pwl(0 0 3u 0 3.001u {vddd} 10u {vddd} 10.001u 0 100u 0 100.0
 * The pair has no reset. On silicon it powers up either way and the first
 * strobe sets it, because the logic reads no decision before it strobes.
 .ic v(xdut.xcmp.q)=0 v(xdut.xcmp.qn)={vdd}
-.tran 2n 222u 0 50n
+.tran 2n 224.5u 0 50n
 
 * waveforms for the post step
 .save v(f1_n) v(range1) v(range0) v(vddd) v(rst_n) v(we) v(ref0)

@@ -4,7 +4,7 @@ whole channel powered up from zero, then one range search at 5 uA
 * ------------------------------------------------------------------------------
 * The channel's vdda (node avdd) rises from 0 to 20 us with vddd absent, and
 * vddd (node dvdd) from 22 to 42 us with rst_n low. The cell current starts at 43 us and reset ends at 53 us. The
-* first conversion on range 1 holds near 57.6 us.
+* first conversion on range 1 holds near 58.4 us.
 .param cdl=1n
 * Sparse, because the run hung past 30 minutes under KLU at typical.
 .options sparse
@@ -71,7 +71,7 @@ Vmeas2 c2 0 pwl(0 0 0.1u 0 1.1u -1)
 * No .ic on the comparator's output pair. Every source starts at 0, so the
 * operating point is all zero, and the pair must come out of the ramps in a
 * valid state by itself.
-.tran 1n 58u 0 20n
+.tran 1n 58.75u 0 20n
 
 * waveforms for the post step
 .save v(avdd) v(dvdd) v(xdut.xint.f1_gn) v(xdut.xint.f1_gp) v(xdut.xcmp.q) v(xdut.xcmp.qn)

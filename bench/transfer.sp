@@ -4,7 +4,7 @@ whole channel on ranges 1 and 2 at half scale
 * ------------------------------------------------------------------------------
 * Reset ends at 1 us, and the first integration starts at 2.625 us. The strap
 * moves during the third range-1 conversion, and the current steps in the
-* release after its hold, so that range 2 starts at 16.125 us.
+* release after its hold, so that range 2 starts at 18.375 us.
 .param cdl=1n
 .include environment.inc
 .include logic.inc
@@ -17,7 +17,7 @@ Cadc   hold 0 0.5p
 
 * half-scale currents of ranges 1 and 2
 * from 0.5 us, once the reset state holds
-Icell  ref0 dlm pwl(0 0 0.5u 0 0.51u 5u 15.1u 5u 15.11u 625n)
+Icell  ref0 dlm pwl(0 0 0.5u 0 0.51u 5u 17.35u 5u 17.36u 625n)
 Vicell dlm dl 0
 
 * logic inputs
@@ -25,7 +25,7 @@ Vrst   rst_n      0 pwl(0 0 1u 0 1.001u {vddd})
 Vauto  auto_range 0 0
 Vcv    cv_mode    0 0
 Vstr1  strap1     0 0
-Vstr0  strap0     0 pwl(0 0 12.6u 0 12.601u {vddd})
+Vstr0  strap0     0 pwl(0 0 13.6u 0 13.601u {vddd})
 
 * capacitor pair for the corner's capacitance
 * Each plate pair is driven through the swing of the integrator's output, so
@@ -38,7 +38,7 @@ Vmeas2 c2 0 pwl(0 0 0.1u 0 1.1u -1)
 * The pair has no reset. On silicon it powers up either way and the first
 * strobe sets it, because the logic reads no decision before it strobes.
 .ic v(xdut.xcmp.q)=0 v(xdut.xcmp.qn)={vdd}
-.tran 1n 70.5u 0 20n
+.tran 1n 75u 0 20n
 
 * waveforms for the post step
 .save v(hold) v(hold_valid) v(range1) v(range0) i(vicell) v(vddd) v(rst_n) v(we) v(ref0)

@@ -160,9 +160,12 @@ Xbs2n   clkn     stb1    vssa vssa sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps
 * kick into the preamplifier moved the trip point 10 mV at fast_hot.
 Xlc     lsw      pbias   vdda    vdda sg13_hv_pmos w=32u l=2u as=10.9p ad=10.9p ps=64.68u pd=64.68u
 Xlt     ltail    clkn    lsw     vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* 16 um2 for matching, whose offset reaches the input divided by the gain
-Xli     xp       pre_in  ltail   vdda sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-Xlr     xn       pre_ref ltail   vdda sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* 2 um2. Their offset reaches the input divided by the preamplifier's gain
+* of about 18 (0.18 mV sigma). As a strobe falls, the tail and drains fall
+* from vdda through these gates and drive the preamplifier's outputs below
+* vssa, which kicks the hold through the input pair, so they are kept small.
+Xli     xp       pre_in  ltail   vdda sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xlr     xn       pre_ref ltail   vdda sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * regeneration
 * 4 and 2 um2 for matching, whose offset reaches the input divided by the gain

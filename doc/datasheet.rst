@@ -109,7 +109,10 @@ between the analog channel and the sequencer and are not brought out.
    * - ``hold_valid``
      - output
      - 1.2 V
-     - High while ``hold`` may be sampled by the ADC
+     - High while ``hold`` may be sampled by the ADC, for two cycles
+       (500 ns) in re-reference. No switch, tap or strobe edge falls inside
+       it or within a cycle of either of its edges, and the status outputs
+       hold still while it is high.
    * - ``search_done``
      - output
      - 1.2 V
@@ -162,7 +165,7 @@ Every specification row holds over the conditions in the following table.
 
 The sign-off corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V,
 0 C, wcs) and fast_hot (ff, 3.6 V, 70 C, bcs). The ranges are given in the
-following table. A conversion on a range of N integrate cycles lasts N + 10
+following table. A conversion on a range of N integrate cycles lasts N + 13
 cycles of the 4 MHz clock.
 
 .. list-table::
@@ -178,22 +181,85 @@ cycles of the 4 MHz clock.
      - 8
      - 2
      - 10 uA
-     - 4.5
+     - 5.25
    * - 2
      - 64
      - 16
      - 1.25 uA
-     - 18.5
+     - 19.25
    * - 3
      - 512
      - 128
      - 156 nA
-     - 130.5
+     - 131.25
    * - 4
      - 4096
      - 1024
      - 19.5 nA
-     - 1026.5
+     - 1027.25
+
+The phases of a conversion are given in the following table. A strobe rises
+on the falling clock edge in the cycle named and falls on the next rising
+edge, where the sequencer takes the decision. F5 stays closed and F6 open
+except in CV mode (section 10). The strobe's fall and a change of tap kick
+the isolated hold by about 20 mV for a few nanoseconds, so the re-reference
+phase keeps a whole cycle free of such edges on either side of
+``hold_valid``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 24 30 16
+
+   * - Phase
+     - Cycles
+     - Switches closed
+     - Comparator
+     - ``hold_valid``
+   * - integrate
+     - N
+     - F2
+     - ``low`` and ``high`` every 4, 16 or 64 cycles and in the last four
+     - low
+   * - isolate
+     - 1
+     - F1
+     - ``low`` on range 1
+     - low
+   * - re-reference 0
+     - 1
+     - F1, F3
+     - ``cv_high`` on range 1 in CV mode
+     - low
+   * - re-reference 1 and 2
+     - 2
+     - F1, F3
+     - ``thr``, then ``high`` (not in CV mode)
+     - low
+   * - re-reference 3
+     - 1
+     - F1, F3
+     - none
+     - low
+   * - re-reference 4 and 5
+     - 2
+     - F1, F3
+     - none
+     - high
+   * - re-reference 6
+     - 1
+     - F1, F3
+     - none
+     - low
+   * - release
+     - 2, or 50 after an over-range
+     - F1, F3, F4
+     - none
+     - low
+   * - reconnect
+     - 3
+     - F1, then F2 from its second cycle
+     - none
+     - low
 
 4. Specification rows
 ---------------------
@@ -1381,7 +1447,7 @@ each against the section of the thesis that describes the original.
        restart.
      - A threshold 100 mV below ``vref``. Four conversions a range and a
        move when at least three of the four are small, as the specification
-       asks, which keeps the search down to about 615 us before range 4.
+       asks, which keeps the search down to about 626 us before range 4.
        Sixteen conversions on the chosen range, then a restart.
    * - Over-range and reversed current (no counterpart)
      - None.

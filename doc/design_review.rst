@@ -504,6 +504,13 @@ layer, a small reversed current) ran to their ends at typical and fast_hot.
        per unit charge at each corner, untrimmed, and names the system
        calibration that removes them.
      - The datasheet, section 6.
+   * - 43
+     - The hold moves inside ``hold_valid``
+     - serious
+     - Strobes and a tap change inside it kicked the hold 18 to 23.5 mV
+       below ideal.
+     - Seven re-reference cycles, ``hold_valid`` a cycle clear of every edge.
+     - Row ``held_valid_window``, the logic's testbench.
 
 5. Review of the plan for the voltammetry mode
 ----------------------------------------------

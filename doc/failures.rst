@@ -485,3 +485,49 @@ that name the drawn core, its layout or a CI run on it.
        0.5 ns vertices after each strobe, put there because steps across
        the latch's flip stopped runs at fast_hot) and fewer strobes in the long
        searches of ``overrange``; neither was run here.
+   * - With the sequencer the hold left the 8 mV of ideal inside
+       ``hold_valid`` at every corner: -17.97 mV at typical, -13.81 mV at
+       slow_cold and -23.48 mV at fast_hot, about 3 ns after the clock edge
+       in the middle of the window (``held`` with the sequencer, extracted
+       core), while 5 ns before the window closed it lay within 1.2 mV. The
+       ``held`` deck had driven the switches from PWL phases with the
+       comparator idle and read the hold at one instant, so it never showed.
+     - ``hold_valid`` covered re-reference cycles 1 and 2, where the
+       comparator strobed ``thr`` and then ``high`` on the isolated hold. As
+       a strobe falls the latch's tail and inputs fall from ``vdda``, the
+       preamplifier's outputs go about 2 V below ``vssa``, and the input
+       pair's tail and the selected tap follow. The input pair's gate
+       capacitance carries that to the hold, whose plate ``x`` reaches
+       ``vref`` only through F3 and 200 ohm, so for a few nanoseconds ``x``
+       moves with it (12.6 mV of the hold's 18.2 mV at typical). A bench of
+       the channel held
+       in re-reference with the comparator strobed as in the sequence gave
+       -18.8 mV at typical, -7.6 mV with the latch's input pair cut from
+       16 to 2 um2, and -3.8 mV with a cascode under the preamplifier's
+       pair as well; the tap change still reached the hold through the
+       pair's well.
+     - The sequencer's re-reference lasts seven cycles: ``thr`` is strobed
+       in cycle 1 and ``high`` in cycle 2 as before, cycle 3 is left for the
+       kick to die away, ``hold_valid`` covers cycles 4 and 5, and F4 closes
+       a cycle after it falls. A range-1 conversion takes 21 cycles rather
+       than 18. ``held`` (signoff sim, extracted core, before the latch change
+       below) then read 0.49, 1.18 and -0.70 mV at the worst instant of the
+       window, within 0.03 mV of its end. The logic's testbench fails any switch, tap or strobe edge within
+       a cycle of ``hold_valid`` and any status change inside it.
+   * - With the new sequence ``cv_zero`` read 8.06 mV at fast_hot, against
+       8 mV (``cv`` at fast_hot, signoff sim, extracted core; 7.87 mV in
+       the CI run of f082675).
+     - The ``cv`` deck steps the ADC load's far plate in re-reference to
+       measure the hold's capacitance, from which the zero is computed. In
+       the old sequence the first step fell 60 ns after the ``high`` strobe
+       fell, while the hold still settled by 1.2 mV in 40 ns, which read
+       11.02 pF for that end against 10.93 pF on a quiet hold and put the
+       zero 2 mV high (typical). Moved to the quiet cycle 6, the step gave
+       the true figure, over the limit.
+     - The latch's input pair is cut from 16 to 2 um2. The charge that each
+       strobe leaves in the integrator falls with its kick: ``cv_zero``
+       6.91 mV at fast_hot and 6.32 mV at typical, ``cv_transfer`` 1.22 %
+       against 1.34 % FS at fast_hot. The comparator's threshold moved from
+       -97.54 to -99.54 mV at typical, because the latch's kick no longer
+       shifts the preamplifier's outputs, and its decision from 8.3 to
+       6.5 ns (``comparator``, schematic).

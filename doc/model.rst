@@ -504,7 +504,7 @@ listed in the following table.
        climbing past the range above
    * - 20 uA on range 1, then 5 uA from the end of the tripped integration
      - every conversion flagged by the low check in isolate, F1 closed for
-       58 cycles (10 plus the 48 of the extension), the next hold within
+       61 cycles (13 plus the 48 of the extension), the next hold within
        3 % FS of the settled one
    * - ``cv_mode`` raised in mid-integration and lowered just ahead of a
        boundary
@@ -519,7 +519,9 @@ listed in the following table.
    * - always
      - F5 and F6 never closed together, F6 closed only in re-reference, F5
        open only in re-reference and release, F2 and F3 never closed together,
-       strobe edges only on their clock edges
+       strobe edges only on their clock edges, no switch, tap or strobe edge
+       within a cycle of ``hold_valid`` or inside it, and the status steady
+       while ``hold_valid`` is high
 
 Range 1 in CV mode has a check schedule of its own, which the checker
 follows cycle by cycle. ``cv_low`` is strobed in integrate cycles 1 and 7 and
@@ -528,8 +530,8 @@ follows cycle by cycle. ``cv_low`` is strobed in integrate cycles 1 and 7 and
 strobed there on the finished hold, each tap 1.5 cycles after its selection.
 A high decision in re-reference cycle 0 sets ``overrange`` and ``reversed``
 on that edge, so F5 closes again from cycle 1, F6 stays open, and release
-takes the extension. ``thr`` is selected again from cycle 1, ahead of
-``hold_valid``. Ranges 2 to 4 keep the schedule above. Range 1 in normal
+takes the extension. ``thr`` is selected again from cycle 1. Ranges 2 to 4
+keep the schedule above. Range 1 in normal
 mode keeps it too, except that the low strobe of its end check falls in
 isolate on the finished hold rather than in integrate cycle 7: a trip in
 cycle 7 could not end the integration sooner, and at slow_cold the OTA

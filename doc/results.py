@@ -218,7 +218,7 @@ def rst_table(config, folders, pending_path):
     return "\n".join(lines)
 
 
-HELD_FIGURES = ("error_mv", "error_noreref_mv", "dl_charge_pc")
+HELD_FIGURES = ("error_mv", "window_error_mv", "error_noreref_mv", "dl_charge_pc")
 
 
 def post_figures(path, names):
@@ -246,8 +246,9 @@ def held_table(folders):
     if len(holding) != 1:
         raise ResultsError(f"{len(holding)} of the folders hold runs of the held bench; the table needs one")
     folder = holding[0]
-    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 22 26 26 26", "",
-             "   * - Corner", "     - Error, re-referenced (mV)", "     - Error, not re-referenced (mV)",
+    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 16 21 21 21 21", "",
+             "   * - Corner", "     - Error at the end of hold_valid (mV)",
+             "     - Worst error inside hold_valid (mV)", "     - Error, not re-referenced (mV)",
              "     - Double-layer charge (pC)"]
     corners = [corner for corner in CORNERS if os.path.isdir(os.path.join(folder, "spec", "held", corner))]
     if not corners:

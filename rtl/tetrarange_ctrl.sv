@@ -45,7 +45,13 @@ module tetrarange_ctrl (
     localparam logic [2:0] SEL_HIGH    = 3'b010;
     localparam logic [2:0] SEL_CV_HIGH = 3'b110;
 
-    localparam int REREF_CYCLES     = 4;
+    // Re-reference: F3 settles x in cycle 0, thr is strobed in cycle 1 and high
+    // in cycle 2, and hold_valid covers cycles 4 and 5. The strobe's fall and
+    // the tap's return at the start of cycle 3 kick the isolated hold by up to
+    // 25 mV for a few nanoseconds, and F4 closes after cycle 6, so a whole
+    // cycle on either side keeps every edge that moves the hold out of the
+    // window.
+    localparam int REREF_CYCLES     = 7;
     localparam int RELEASE_CYCLES   = 2;
     localparam int RECONNECT_CYCLES = 3;
     localparam int SEARCH_CYCLES    = 4;   // conversions per range while searching
@@ -160,9 +166,9 @@ module tetrarange_ctrl (
     // A strobe ends on the rising edge that samples decision.
     assign check_low  = strobe_enable && phase == INTEGRATE && sel[1:0] == SEL_LOW[1:0];
     assign check_high = strobe_enable && phase == INTEGRATE && sel[1:0] == SEL_HIGH[1:0];
-    assign check_thr  = strobe_enable && phase == REREF && cycle[1:0] == 2'd1;
-    assign check_rev  = strobe_enable && phase == REREF && cycle[1:0] == 2'd2;
-    assign check_end  = strobe_enable && phase == REREF && cycle[1:0] == 2'd0;
+    assign check_thr  = strobe_enable && phase == REREF && cycle == 12'd1;
+    assign check_rev  = strobe_enable && phase == REREF && cycle == 12'd2;
+    assign check_end  = strobe_enable && phase == REREF && cycle == 12'd0;
     assign check_isolate = strobe_enable && phase == ISOLATE;
 
     assign trip_low  = check_low && !decision;
@@ -437,20 +443,19 @@ module tetrarange_ctrl (
                 REREF: begin
                     f3_n       <= 1'b0;
                     f5_n       <= shift;
-                    f6         <= shift && cycle_next[1:0] != 2'd0;
-                    hold_valid <= cycle_next[1:0] == 2'd1 || cycle_next[1:0] == 2'd2;
+                    f6         <= shift && cycle_next != 12'd0;
+                    hold_valid <= cycle_next == 12'd4 || cycle_next == 12'd5;
 
                     // The thr and high checks serve the search and the reversed
                     // flag. In CV mode the search is off and a hold above vref
                     // is a valid negative current, so they are left out there.
                     // cv_high moves the isolated hold by a few millivolts while
-                    // it is selected, so thr is back from cycle 1, ahead of
-                    // hold_valid.
+                    // it is selected, so thr is back from cycle 1.
                     if (!conversion_cv) begin
-                        if (cycle_next[1:0] == 2'd2)
+                        if (cycle_next == 12'd2)
                             sel <= SEL_HIGH;
-                        strobe_enable <= cycle_next[1:0] == 2'd1 || cycle_next[1:0] == 2'd2;
-                    end else if (cv_short && cycle_next[1:0] == 2'd0) begin
+                        strobe_enable <= cycle_next == 12'd1 || cycle_next == 12'd2;
+                    end else if (cv_short && cycle_next == 12'd0) begin
                         sel           <= SEL_CV_HIGH;
                         strobe_enable <= 1'b1;
                     end
@@ -498,12 +503,11 @@ module tetrarange_ctrl (
 
     // Status is loaded on the edge that ends the integration and holds through
     // the next integration, so it belongs to the hold that is valid. The
-    // range-1 low check in isolate sets overrange one cycle later, and the CV
-    // range-1 check sets overrange and reversed two cycles later, both ahead
-    // of hold_valid. reversed is the exception: the high check in re-reference
-    // can still set it on the edge after hold_valid falls. In a settled run
-    // that a reversed current ended, reversed stays set, because its holds lie
-    // above vref.
+    // range-1 low check in isolate sets overrange one cycle later, the CV
+    // range-1 check sets overrange and reversed two cycles later, and the high
+    // check in re-reference sets reversed at the start of cycle 3, all ahead
+    // of hold_valid. In a settled run that a reversed current ended, reversed
+    // stays set, because its holds lie above vref.
     always_ff @(posedge clk or negedge reset_sync_n) begin
         if (!reset_sync_n) begin
             range       <= 2'd0;

@@ -177,16 +177,20 @@ class HeldTableTest(unittest.TestCase):
 
     def test_figures_by_corner(self):
         with tempfile.TemporaryDirectory() as root:
-            self.write(root, "typical", "error_mv = -0.52\nerror_noreref_mv = 1.22\ndl_charge_pc = 0.583\n")
-            self.write(root, "fast_hot", "error_mv = -1.44\nerror_noreref_mv = -10.31\ndl_charge_pc = 0.619\n")
+            self.write(root, "typical", "error_mv = -0.52\nwindow_error_mv = -3.75\nerror_noreref_mv = 1.22\n"
+                                        "dl_charge_pc = 0.583\n")
+            self.write(root, "fast_hot", "error_mv = -1.44\nwindow_error_mv = 2.5\nerror_noreref_mv = -10.31\n"
+                                         "dl_charge_pc = 0.619\n")
             text = results.held_table([root, os.path.join(root, 'other')])
         lines = text.splitlines()
-        self.assertEqual(lines[8:12], ["   * - typical", "     - -0.52", "     - 1.22", "     - 0.583"])
-        self.assertEqual(lines[12:16], ["   * - fast_hot", "     - -1.44", "     - -10.31", "     - 0.619"])
+        self.assertEqual(lines[9:14], ["   * - typical", "     - -0.52", "     - -3.75", "     - 1.22", "     - 0.583"])
+        self.assertEqual(lines[14:19], ["   * - fast_hot", "     - -1.44", "     - 2.50", "     - -10.31",
+                                        "     - 0.619"])
 
     def test_missing_or_garbled_figure_fails(self):
-        for text in ("error_mv = -0.52\ndl_charge_pc = 0.583\n",
-                     "error_mv = -0.52\nerror_noreref_mv = lots\ndl_charge_pc = 0.583\n"):
+        for text in ("error_mv = -0.52\nwindow_error_mv = 1\ndl_charge_pc = 0.583\n",
+                     "error_mv = -0.52\nerror_noreref_mv = 1\ndl_charge_pc = 0.583\n",
+                     "error_mv = -0.52\nwindow_error_mv = 1\nerror_noreref_mv = lots\ndl_charge_pc = 0.583\n"):
             with tempfile.TemporaryDirectory() as root:
                 self.write(root, "typical", text)
                 with self.assertRaises(results.ResultsError):
@@ -199,7 +203,8 @@ class HeldTableTest(unittest.TestCase):
         with tempfile.TemporaryDirectory() as root:
             first, second = os.path.join(root, "a"), os.path.join(root, "b")
             for folder in (first, second):
-                self.write(folder, "typical", "error_mv = 1\nerror_noreref_mv = 2\ndl_charge_pc = 0.5\n")
+                self.write(folder, "typical", "error_mv = 1\nwindow_error_mv = 1\nerror_noreref_mv = 2\n"
+                                              "dl_charge_pc = 0.5\n")
             with self.assertRaises(results.ResultsError):
                 results.held_table([first, second])
 

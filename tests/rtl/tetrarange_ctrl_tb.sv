@@ -31,6 +31,7 @@ module tetrarange_ctrl_tb;
     localparam logic [1:0] PLATE_FLOAT   = 2'b00;
     localparam logic [1:0] PLATE_SHIFTED = 2'b01;
 
+    localparam int REREF_CYCLES    = 7;
     localparam int RELEASE_CYCLES  = 2;
     localparam int RECOVERY_CYCLES = 48;
 
@@ -290,6 +291,48 @@ module tetrarange_ctrl_tb;
         if (clk !== 1'b1 && rst_n === 1'b1)
             fail("strobe fell while the clock was low");
 
+    // Every edge that can move the hold (a switch, the tap or the strobe) lies
+    // a whole cycle or more outside hold_valid, and the status that the ADC
+    // reads with the hold stays put while hold_valid is high. The outputs are
+    // sampled 1 ns after each clock edge, because the sequencer's default
+    // assignments give zero-width pulses in the simulator.
+    logic [9:0] moving_last;
+    logic [5:0] status_last;
+    logic       valid_last;
+    realtime    last_move = -1.0e9;
+    realtime    last_valid_fall = -1.0e9;
+
+    always @(clk) begin : window_check
+        logic [9:0] moving;
+        logic [5:0] status;
+        realtime    edge_time;
+        bit         moved;
+
+        #1;
+        edge_time = $realtime - 1.0;
+        moving    = {f1_n, f2, f3_n, f4_n, f5_n, f6, sel, strobe};
+        status    = {range, cv, overrange, reversed, search_done};
+        moved     = moving !== moving_last;
+        if (rst_n === 1'b1) begin
+            if (moved && (hold_valid === 1'b1 || valid_last === 1'b1))
+                fail($sformatf("a switch, the tap or the strobe moved at an edge of hold_valid or inside it (%b)",
+                               moving));
+            if (hold_valid === 1'b1 && valid_last !== 1'b1 && edge_time - last_move < PERIOD)
+                fail("hold_valid rose within a cycle after a switch, the tap or the strobe moved");
+            if (moved && edge_time - last_valid_fall < PERIOD)
+                fail("a switch, the tap or the strobe moved within a cycle after hold_valid fell");
+            if (hold_valid === 1'b1 && status !== status_last)
+                fail($sformatf("status changed inside hold_valid: %b, before %b", status, status_last));
+        end
+        if (moved)
+            last_move = edge_time;
+        if (valid_last === 1'b1 && hold_valid !== 1'b1)
+            last_valid_fall = edge_time;
+        moving_last = moving;
+        status_last = status;
+        valid_last  = hold_valid;
+    end
+
     // ------------------------------------------------------------------------------
     // Sequence checker
     // ------------------------------------------------------------------------------
@@ -500,7 +543,7 @@ module tetrarange_ctrl_tb;
         end
 
         // A CV conversion that did not over-range shifts C2b: F5 open through
-        // re-reference and release cycle 0, F6 closed in re-reference cycles 1 to 3.
+        // re-reference and release cycle 0, F6 closed in re-reference cycles 1 to 6.
         shift       = conversion.cv && !conversion.tripped;
         plate_reref = shift ? PLATE_FLOAT : PLATE_JOINED;
 
@@ -527,10 +570,10 @@ module tetrarange_ctrl_tb;
         end
         plate_shift = shift ? PLATE_SHIFTED : PLATE_JOINED;
         plate_reref = shift ? PLATE_FLOAT : PLATE_JOINED;
-        step_cycle({SW_REREF, plate_shift}, SEL_THR, !conversion.cv, 1'b1, "re-reference 1");
+        step_cycle({SW_REREF, plate_shift}, SEL_THR, !conversion.cv, 1'b0, "re-reference 1");
         check_status(conversion, "re-reference 1");
         decision_thr = decision;
-        step_cycle({SW_REREF, plate_shift}, conversion.cv ? SEL_THR : SEL_HIGH, !conversion.cv, 1'b1,
+        step_cycle({SW_REREF, plate_shift}, conversion.cv ? SEL_THR : SEL_HIGH, !conversion.cv, 1'b0,
                    "re-reference 2");
         check_status(conversion, "re-reference 2");
         decision_high = decision;
@@ -541,6 +584,11 @@ module tetrarange_ctrl_tb;
             conversion.is_small      = decision_thr && !decision_high;
         end
         check_status(conversion, "re-reference 3");
+        step_cycle({SW_REREF, plate_shift}, SEL_THR, 1'b0, 1'b1, "re-reference 4");
+        check_status(conversion, "re-reference 4");
+        step_cycle({SW_REREF, plate_shift}, SEL_THR, 1'b0, 1'b1, "re-reference 5");
+        check_status(conversion, "re-reference 5");
+        step_cycle({SW_REREF, plate_shift}, SEL_THR, 1'b0, 1'b0, "re-reference 6");
 
         // release, lengthened after an over-range, and reconnect
         conversion.release_cycles = RELEASE_CYCLES + (conversion.tripped ? RECOVERY_CYCLES : 0);
@@ -868,14 +916,14 @@ module tetrarange_ctrl_tb;
         check(last.tripped, "recovery: 20 uA not flagged");
         @(integrate_started);
         $display("      %-18s F1 closed %0d cycles before the next integration", "recovery", reset_cycles);
-        check(reset_cycles == 1 + 4 + RELEASE_CYCLES + RECOVERY_CYCLES + 3,
+        check(reset_cycles == 1 + REREF_CYCLES + RELEASE_CYCLES + RECOVERY_CYCLES + 3,
               $sformatf("recovery: F1 closed %0d cycles after an over-range", reset_cycles));
         @(conversion_done);
         $display("      %-18s first hold %.4f V, settled %.4f V", "5 uA after it", last_held, settled_held);
         check(!last.tripped && abs_real(last_held - settled_held) < 0.03,
               "recovery: first conversion after the over-range more than 3 % FS from the settled hold");
         @(integrate_started);
-        check(reset_cycles == 1 + 4 + RELEASE_CYCLES + 3,
+        check(reset_cycles == 1 + REREF_CYCLES + RELEASE_CYCLES + 3,
               $sformatf("recovery: F1 closed %0d cycles after a conversion in range", reset_cycles));
 
         // CV mode, entered in the middle of a conversion and left at a boundary

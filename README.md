@@ -81,6 +81,16 @@ their control is high. The all-low control word is therefore the reset state
 (F1, F3, F4 and F5 closed, F2 and F6 open), which the channel also takes
 before the logic has run and while `vddd` is absent.
 
+A conversion on a range of N integrate cycles lasts N + 13 cycles of the
+4 MHz clock: integrate, isolate (1 cycle), re-reference (7), release (2) and
+reconnect (3). In re-reference F3 takes `x` to `vref` in cycle 0, the
+comparator checks `thr` in cycle 1 and `high` in cycle 2 on the finished
+hold, and `hold_valid` is high in cycles 4 and 5. Each strobe's fall and each
+change of tap kick the isolated hold by about 20 mV for a few nanoseconds, so
+no switch, tap or strobe edge falls inside `hold_valid` or within a cycle of
+either of its edges, and the ADC may sample the hold at any instant of the
+window.
+
 On every range the comparator checks the `low` and `high` taps during
 integration, every 4 cycles on range 1, every 16 on range 2 and every 64 on
 ranges 3 and 4, and swaps the tap order on every other check, so that `sel`

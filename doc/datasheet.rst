@@ -1057,9 +1057,9 @@ and moves to the next longer range when at least three of the four held
 values lie above the threshold (``vref`` - 100 mV). It stops on range 4 in
 any case. The sign-off rows ``search_3u`` and ``search_400n`` run the 3 uA
 and 0.4 uA searches on transistors with the logic at every corner (section
-4). The 50 nA and 8 nA searches take 0.75 ms and 1.65 ms of simulated time
+4). The 50 nA and 8 nA searches take 0.76 ms and 1.65 ms of simulated time
 and run outside CI in ``make search-long``, at typical, with the results in
-the following table (extracted core, commit c1d2301, 2026-12-23). The
+the following table (extracted core, commit 99aa983, 2026-12-24). The
 document Tetrarange long searches gives their cost in time points.
 
 .. list-table::
@@ -1074,20 +1074,17 @@ document Tetrarange long searches gives their cost in time points.
    * - 50 nA
      - 3
      - 3
-     - 744.6
-     - 493
+     - 753.6
+     - 522
    * - 8 nA
      - 4
      - 4
-     - 1640.6
-     - 742
+     - 1649.6
+     - 837
 
 With the real-number model the same four currents are rows of the sign-off
 (``model_search_3u`` to ``model_search_8n``), met at every corner with the
-model fitted at that corner (section 4). The long searches ran on commit
-c1d2301, before the over-range checks moved to every 16 cycles on range 2
-and every 64 on range 3. No check trips at these currents, so the searches'
-outcome does not depend on the checks' period.
+model fitted at that corner (section 4).
 
 10. Cyclic-voltammetry mode
 ---------------------------

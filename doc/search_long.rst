@@ -5,7 +5,7 @@ Tetrarange long searches
 -------
 
 The specification asks for the 50 nA and 8 nA range searches on transistors
-with the logic at typical. They take 0.75 ms and 1.65 ms of simulated time,
+with the logic at typical. They take 0.76 ms and 1.65 ms of simulated time,
 too long for CI, so ``make search-long`` runs them outside it, from
 ``datasheet/datasheet.toml``, a configuration that lies outside ``signoff/``.
 The decks ``bench/search_50n.sp`` and ``bench/search_8n.sp`` hold the whole
@@ -16,7 +16,7 @@ with ``auto_range`` high. Each starts from the reset state, and the cell
 current (1 nF double layer) starts at 0.5 us, before reset ends at 1 us.
 
 The search spends four conversions on each of ranges 1 to 3, which end near
-615 us. At 50 nA the held value on range 3 lies 320 mV below ``vref``, so the
+626 us. At 50 nA the held value on range 3 lies 320 mV below ``vref``, so the
 search stays there, and ``search_done`` rises as the fifth range-3
 integration ends. At 8 nA it lies 51 mV below, above the 100 mV threshold, so
 the search moves on to range 4, where it stops without a vote, and
@@ -27,10 +27,10 @@ read two cycles after ``search_done`` rises.
 ----------------------
 
 ``bench/search_cost.sp`` converts once on each of ranges 1, 2 and 3 with the
-straps and then runs 66 us into a range-4 integration (222 us at 8 nA). Its
-post step counts the accepted time points in each integrate phase and
-between the phases. It ran first, at typical, on commit c1d2301, and took
-129.9 s for 26,918 accepted points (4.8 ms a point) with other runs on the
+straps and then runs 66 us into a range-4 integration (224.5 us at 8 nA).
+Its post step counts the accepted time points in each integrate phase and
+between the phases. It ran first, at typical, on commit 99aa983, and took
+125.3 s for 23,958 accepted points (5.2 ms a point) with other runs on the
 machine. The counts are given in the following table.
 
 .. list-table::
@@ -40,31 +40,30 @@ machine. The counts are given in the following table.
    * - Phase
      - Points a microsecond
      - Points a conversion
-   * - range 1 integration
-     - 114
-     - 228
-   * - range 2 integration
-     - 291
-     - 4,660
-   * - range 3 integration (check every 8 us)
-     - 101
-     - 12,980
+   * - range 1 integration (check every 1 us)
+     - 570
+     - 1,140
+   * - range 2 integration (check every 4 us)
+     - 223
+     - 3,570
+   * - range 3 integration (check every 16 us)
+     - 75
+     - 9,540
    * - range 4 integration (check every 16 us)
      - 79
-     - 80,600
+     - 81,300
    * - isolate to reconnect, each conversion
      -
-     - about 1,170
+     - 1,320 to 1,510
 
-From these counts the estimate written into the configuration before the
-searches started was about 98,000 points for 50 nA and 157,000 for 8 nA, at
-about 5 ms a point, or about 8 and 13 minutes.
+From these counts the 50 nA search needs about 84,500 points and the 8 nA
+search about 145,000, at about 5 ms a point, or about 7 and 12 minutes.
 
 3. Results
 ----------
 
-``make search-long`` ran on 2026-12-23 from 23:36:49 to 23:51:23 UTC on
-commit c1d2301, at typical, with the two searches on two cores at once and
+``make search-long`` ran on 2026-12-24 from 23:03:03 to 23:19:12 UTC on
+commit 99aa983, at typical, with the two searches on two cores at once and
 other runs sharing the machine. Both searches ended on their expected range,
 and neither stopped. The results are given in the following table.
 
@@ -82,18 +81,18 @@ and neither stopped. The results are given in the following table.
    * - 50 nA
      - 3
      - 3
-     - 744.6
-     - 100,499 (27,447)
-     - 492.8
+     - 753.6
+     - 84,847 (15,729)
+     - 521.8
      - 0.038
    * - 8 nA
      - 4
      - 4
-     - 1640.6
-     - 159,571 (36,041)
-     - 741.8
+     - 1649.6
+     - 147,266 (23,675)
+     - 836.9
      - 0.028
 
 The point counts came within 2 % of the estimate. In the searches range 1
-took 103 points a microsecond, range 2 287 to 290, range 3 101 and range 4
-70, with about 1,175 points between integrations.
+took 553 to 560 points a microsecond, range 2 220 to 222, range 3 74 and
+range 4 70, with 1,310 to 1,510 points between integrations.

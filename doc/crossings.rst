@@ -198,6 +198,42 @@ that ran to its end is met.
      - timed out
      -
 
+Once the ``held`` bench ran the sequencer and judged the hold over the whole
+of ``hold_valid``, it was run again at the four crossings on 2026-12-24, with
+the circuit, bench and logic files of commit 99aa983 (``signoff sim``,
+extracted core, schematic comparator and drivers), by the ``held`` commands
+of ``make crossings``. The figures are given in the following table, in mV.
+Inside the window the hold stays within 0.04 mV of its value at the end.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Crossing
+     - ``held_error_10u``
+     - ``held_valid_window``
+     - Not re-referenced
+   * - slow_cold at 3.6 V
+     - 0.906
+     - 0.906
+     - 0.44
+   * - fast_hot at 3.0 V
+     - 0.402
+     - 0.402
+     - 9.10
+   * - slow_hot_low
+     - 1.703
+     - 1.703
+     - 14.46
+   * - fast_cold_high
+     - -0.507
+     - -0.511
+     - -7.25
+
+The comparator bench ran at slow_cold at 3.6 V in the same run, nominal
+only: threshold -99.54 mV, ``low`` -1190.8 mV, ``high`` 129.3 mV, decision
+8.2 ns (schematic).
+
 5. OTA transconductance
 -----------------------
 
@@ -316,3 +352,10 @@ following table.
 Each ``search`` run took 172 to 205 s (36,000 time points) and each
 ``overrange`` run 607 to 632 s (132,000 time points). The whole target took
 31 minutes.
+
+After the latch's input pair was cut from 16 to 2 um² and re-reference grew
+to seven cycles (commit 99aa983), the ``search`` bench alone was run again in
+the same way on 2026-12-24, nominal and eight samples at fast_hot. None of
+the nine runs stopped, and every one ended the 3 uA search on range 1 and the
+0.4 uA search on range 2. The ``overrange`` bench was not run again with
+mismatch.

@@ -263,10 +263,10 @@ the held values moved by at most 10 uV and the runs took three times the
 time points, most of them the floor of the step limit. With a 10 ns limit a
 cycle with a switch edge took 110 to 240 time points, one without 25.
 
-The figures of ``signoff sim signoff/tetrarange.toml model --corner CORNER``
-on 2026-12-24 (commit f20d598, drawn core extracted) are given in the
-following table. The held values are labelled by what made them, and the run
-time is the bench's own, with two to four other simulations sharing the
+The figures of the ``model`` bench in the CI run of commit 98ce1f3
+(``.ci/run`` in a clean clone, 2026-12-24, drawn core extracted) are given in
+the following table. The held values are labelled by what made them, and the
+run time is the bench's own, with seven other simulations sharing the
 machine. The CV taps of section 2 come from the same runs.
 
 .. list-table::
@@ -294,29 +294,29 @@ machine. The CV taps of section 2 come from the same runs.
      - 4
      - 4
    * - held value, model (V)
-     - 1.16247
-     - 1.20574
-     - 1.11011
+     - 1.16298
+     - 1.20616
+     - 1.11076
    * - held value, transistors (V)
      - 1.16297
-     - 1.20626
+     - 1.20625
      - 1.11043
    * - ``agreement_mv``
-     - -0.499
-     - -0.513
-     - -0.322
+     - 0.008
+     - -0.091
+     - 0.326
    * - CV held at +2.45 uA, model and transistors (V)
-     - 0.89674, 0.89643
-     - 0.91526, 0.91475
+     - 0.89673, 0.89643
+     - 0.91526, 0.91474
      - 0.87411, 0.87402
    * - CV held at -2.45 uA, model and transistors (V)
      - 1.38643, 1.38614
      - 1.36078, 1.36036
-     - 1.41732, 1.41736
+     - 1.41732, 1.41735
    * - ``cv_agreement_mv``
-     - 0.304
-     - 0.515
-     - 0.085
+     - 0.306
+     - 0.520
+     - 0.086
    * - CV zero from the fit (V)
      - 1.14257
      - 1.13923
@@ -326,15 +326,15 @@ machine. The CV taps of section 2 come from the same runs.
      - 16 %
      - 14 %
    * - bench run time (s)
-     - 274
-     - 235
-     - 252
+     - 148
+     - 148
+     - 146
 
 The same bench at typical took 604 s before the reference runs started with
 the cell settled and a 20 ns step limit (eight conversions each, 2 ns). Its
 figures then were ``agreement_mv`` = -0.500 and ``cv_agreement_mv`` = 0.305.
-The reference runs took 226 s and 284 s then, and 68 s and 118 s now, with
-4,800 and 7,400 time points in place of 23,900 and 25,900.
+The reference runs took 226 s and 284 s then, and 68 s and 118 s at
+f20d598, with 4,800 and 7,400 time points in place of 23,900 and 25,900.
 
 Before the hold's capacitance was taken at 1.65 V as well, the model held
 6.25 mV low at -2.45 uA at typical (``cv_agreement_mv`` = -6.25): a CV shift

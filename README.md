@@ -43,7 +43,8 @@ level shifter and the drivers carry estimated wire loads on their inner nets
 (about 0.1 fF per um of Metal1, with the basis in each file). The loads moved
 no trip point of the comparator by the bench's 1 mV step (`comparator` at
 typical, schematic: -97.54 mV on `thr`, -1190.8 mV on `low` and 109.3 mV on
-`high`, with and without them).
+`high`, with and without them, before the latch's input pair was cut to
+2 um2).
 
 | Block | File | Ports |
 |---|---|---|
@@ -118,7 +119,7 @@ stays above `vssa`.
 
 ## 2 Results
 
-The figures below come from `.ci/run` on commit f082675 in a clean clone with
+The figures below come from `.ci/run` on commit 98ce1f3 in a clean clone with
 an empty HOME, on 2026-12-24. `signoff run signoff/integrator_core.toml` and
 `signoff run signoff/tetrarange.toml` both ended SIGNOFF PASS: every row of
 the channel met its limit at every corner, the noise stretch row too, and
@@ -139,49 +140,50 @@ mismatch samples at typical.
 
 | Row | Limit | typical | slow_cold | fast_hot | Worst at | Margin | Netlist |
 |---|---|---|---|---|---|---|---|
-| `comparator_threshold` | -110 to -90 mV | -97.54 | -97.54 | -98.54 | slow_cold | 7.539 | schematic |
-| `comparator_threshold_crossing` | -110 to -90 mV |  |  | -97.54 | fast_hot vdd=3.0 | 7.538 | schematic |
-| `comparator_low_tap` | -1250 to -1150 mV | -1191 | -1191 | -1191 | typical | 40.75 | schematic |
-| `comparator_high_tap` | 50 to 150 mV | 109.3 | 89.25 | 129.3 | fast_hot | 20.75 | schematic |
-| `comparator_cv_low_tap` | -650 to -556 mV | -589.3 | -589.3 | -594.3 | typical | 33.33 | schematic |
+| `comparator_threshold` | -110 to -90 mV | -99.54 | -99.54 | -100.5 | fast_hot | 9.463 | schematic |
+| `comparator_threshold_crossing` | -110 to -90 mV |  |  | -100.5 | fast_hot vdd=3.0 | 9.463 | schematic |
+| `comparator_low_tap` | -1250 to -1150 mV | -1191 | -1191 | -1191 | fast_hot | 40.74 | schematic |
+| `comparator_high_tap` | 50 to 150 mV | 109.3 | 89.25 | 109.3 | slow_cold | 39.25 | schematic |
+| `comparator_cv_low_tap` | -650 to -556 mV | -594.3 | -589.3 | -594.3 | slow_cold | 33.33 | schematic |
 | `comparator_cv_high_tap` | 556 to 650 mV | 596.8 | 596.8 | 596.8 | fast_hot | 40.75 | schematic |
-| `comparator_decision` | at most 120 ns | 8.283 | 9.873 | 9.982 | fast_hot | 110 | schematic |
-| `comparator_cv_decision` | at most 120 ns | 7.955 | 9.577 | 7.179 | slow_cold | 110.4 | schematic |
+| `comparator_decision` | at most 120 ns | 6.545 | 8.068 | 6.328 | slow_cold | 111.9 | schematic |
+| `comparator_cv_decision` | at most 120 ns | 6.426 | 7.947 | 5.704 | slow_cold | 112.1 | schematic |
 | `tap_amplifier_pm` | at least 45 deg | 75.72 | 77.24 | 75.18 | fast_hot | 30.18 | schematic |
 | `loop_operating_point` | at most 50 mV | 0.0001859 | 0.001088 | 0.00105 | slow_cold | 50 | extracted core |
-| `overrange_step_we` | at most 50 mV | 1.282 | 1.148 | 2.39 | fast_hot | 47.61 | extracted core |
+| `overrange_step_we` | at most 50 mV | 1.274 | 1.139 | 2.397 | fast_hot | 47.6 | extracted core |
 | `overrange_step_flag` | at least 1 | 1 | 1 | 1 | typical | met | extracted core |
 | `overrange_step_range` | exactly 2 | 2 | 2 | 2 | typical | met | extracted core |
-| `reversed_we` | at most 50 mV | 2.401 | 2.521 | 2.342 | slow_cold | 47.48 | extracted core |
+| `reversed_we` | at most 50 mV | 2.396 | 2.517 | 2.334 | slow_cold | 47.48 | extracted core |
 | `reversed_range` | at most 2 | 1 | 1 | 2 | fast_hot | met | extracted core |
-| `reversed15_we` | at most 50 mV | 3.59 | 3.688 | 3.538 | slow_cold | 46.31 | extracted core |
+| `reversed15_we` | at most 50 mV | 3.586 | 3.682 | 3.533 | slow_cold | 46.32 | extracted core |
 | `reversed15_flag` | at least 1 | 1 | 1 | 1 | typical | met | extracted core |
 | `reversed15_range` | at most 1 | 1 | 1 | 1 | typical | met | extracted core |
 | `ota_cv_reach` | at least 0.65 V | 0.9867 | 0.7517 | 1.19 | slow_cold | 0.1017 | schematic |
-| `cv_zero` | -8 to 8 mV | 6.515 | 5.838 | 7.866 | fast_hot | 0.1339 | extracted core |
-| `cv_transfer` | at most 3 % FS | 1.199 | 1.097 | 1.412 | fast_hot | 1.588 | extracted core |
-| `cv_inl` | at most 0.5 % FS | 0.1654 | 0.1326 | 0.1742 | fast_hot | 0.3258 | extracted core |
-| `cv_inl_span` | at least 0.9 | 0.9248 | 0.933 | 0.9154 | fast_hot | 0.0154 | extracted core |
-| `cv_scan` | at most 3 % FS | 0.3483 | 0.3502 | 0.3775 | fast_hot | 2.623 | extracted core |
-| `cv_mode_change` | at most 3 % FS | 1.571 | 1.363 | 1.851 | fast_hot | 1.149 | extracted core |
-| `cv_mode_change_dl` | at most 50 mV | 5.764 | 5.803 | 5.916 | fast_hot | 44.08 | extracted core |
-| `cv_overrange` | at most 50 mV | 29.52 | 30.64 | 29.77 | slow_cold | 19.36 | extracted core |
+| `held_valid_window` | -8 to 8 mV | 0.5219 | 1.201 | -0.6445 | slow_cold | 6.799 | extracted core |
+| `cv_zero` | -8 to 8 mV | 6.317 | 5.786 | 6.912 | fast_hot | 1.088 | extracted core |
+| `cv_transfer` | at most 3 % FS | 1.092 | 0.9988 | 1.223 | fast_hot | 1.777 | extracted core |
+| `cv_inl` | at most 0.5 % FS | 0.1622 | 0.1391 | 0.1707 | fast_hot | 0.3293 | extracted core |
+| `cv_inl_span` | at least 0.9 | 0.9267 | 0.9349 | 0.917 | fast_hot | 0.01704 | extracted core |
+| `cv_scan` | at most 3 % FS | 0.4652 | 0.4257 | 0.458 | typical | 2.535 | extracted core |
+| `cv_mode_change` | at most 3 % FS | 1.399 | 1.19 | 1.676 | fast_hot | 1.324 | extracted core |
+| `cv_mode_change_dl` | at most 50 mV | 5.79 | 5.832 | 5.94 | fast_hot | 44.06 | extracted core |
+| `cv_overrange` | at most 50 mV | 29.51 | 30.63 | 29.77 | slow_cold | 19.37 | extracted core |
 | `cv_overrange_flag` | at most 0 | 0 | 0 | 0 | typical | met | extracted core |
-| `cv_overrange_hold` | at least 0 V | 0.4171 | 0.5385 | 0.2778 | fast_hot | 0.2778 | extracted core |
+| `cv_overrange_hold` | at least 0 V | 0.4298 | 0.5461 | 0.2937 | fast_hot | 0.2937 | extracted core |
 | `overrange_range1` | at most 0 | 0 | 0 | 0 | typical | met | extracted core |
-| `overrange_range1_recovery` | at most 3 % FS | 1.356 | 1.111 | 1.665 | fast_hot | 1.335 | extracted core |
+| `overrange_range1_recovery` | at most 3 % FS | 1.411 | 1.162 | 1.732 | fast_hot | 1.268 | extracted core |
 | `reversed_small` | at least 2 | 2 | 2 | 2 | typical | met | extracted core |
-| `cv_agreement` | -4 to 4 mV | 0.3041 | 0.515 | 0.085 | slow_cold | 3.485 | model |
+| `cv_agreement` | -4 to 4 mV | 0.3064 | 0.5196 | 0.08633 | slow_cold | 3.48 | model |
 | `cv_sequence` | at most 0 | 0 |  |  | typical | met | logic |
 | `startup_f1_closed` | at most 100 mV | 0.03103 | 0.0339 | 0.03087 | slow_cold | 99.97 | extracted core |
 | `startup_latch` | at most 0 | 0 | 0 | 0 | typical | met | extracted core |
-| `startup_first_conversion` | at most 3 % FS | 1.771 | 1.511 | 2.168 | fast_hot | 0.8316 | extracted core |
-| `ranges_typical` | at most 3 % FS | 1.577 |  |  | typical | 1.423 | extracted core |
-| `transfer` | at most 3 % FS | 1.755 | 1.508 | 2.131 | fast_hot | 0.8694 | extracted core |
-| `held_error_10u` | -8 to 8 mV | -0.1822 | 0.4757 | -1.052 | fast_hot | 6.948 | extracted core |
-| `inl_range1` | at most 0.5 % FS | 0.1323 | 0.1143 | 0.1436 | fast_hot | 0.3564 | extracted core |
+| `startup_first_conversion` | at most 3 % FS | 1.774 | 1.514 | 2.172 | fast_hot | 0.8284 | extracted core |
+| `ranges_typical` | at most 3 % FS | 1.585 |  |  | typical | 1.415 | extracted core |
+| `transfer` | at most 3 % FS | 1.66 | 1.406 | 2.027 | fast_hot | 0.9729 | extracted core |
+| `held_error_10u` | -8 to 8 mV | 0.5219 | 1.201 | -0.6361 | slow_cold | 6.799 | extracted core |
+| `inl_range1` | at most 0.5 % FS | 0.1323 | 0.1144 | 0.1435 | fast_hot | 0.3565 | extracted core |
 | `we_offset` | at most 6 mV | 2.098 |  |  | typical, 3sigma of 30 samples | 3.902 | extracted core |
-| `comparator_offset` | at most 10 mV | 5.94 |  |  | typical, 3sigma of 30 samples | 4.06 | schematic |
+| `comparator_offset` | at most 10 mV | 3.919 |  |  | typical, 3sigma of 30 samples | 6.081 | schematic |
 | `ota_pm_10n` | at least 55 deg | 138.2 | 136.4 | 137.6 | slow_cold | 81.38 | extracted core |
 | `loop_stability` | at least 45 deg | 92.51 | 92.35 | 92.49 | slow_cold | 47.35 | extracted core |
 | `search_3u` | exactly 1 | 1 | 1 | 1 | typical | met | extracted core |
@@ -190,40 +192,43 @@ mismatch samples at typical.
 | `model_search_400n` | exactly 2 | 2 | 2 | 2 | typical | met | model |
 | `model_search_50n` | exactly 3 | 3 | 3 | 3 | typical | met | model |
 | `model_search_8n` | exactly 4 | 4 | 4 | 4 | typical | met | model |
-| `model_agreement` | -4 to 4 mV | -0.4986 | -0.5133 | -0.3216 | slow_cold | 3.487 | model |
-| `power` | at most 600 uW | 465.5 |  |  | typical | 134.5 | extracted core |
+| `model_agreement` | -4 to 4 mV | 0.008078 | -0.09093 | 0.3259 | fast_hot | 3.674 | model |
+| `power` | at most 600 uW | 462.9 |  |  | typical | 137.1 | extracted core |
 | `noise_range4` (stretch) | at most 50 pA | 45.22 | 44.09 | 47.43 | fast_hot | 2.568 | extracted core |
 | `logic_bench` | at most 0 | 0 |  |  | typical | met | logic |
 | `logic_reset` | at most 0 | 0 |  |  | typical | met | logic |
 | `flow_violations` | at most 0 | 0 |  |  | typical | met | logic |
-| `flow_setup_slack` | at least 0 ns | 2.174 |  |  | typical | 2.174 | logic |
-| `flow_hold_slack` | at least 0 ns | 0.0928 |  |  | typical | 0.0928 | logic |
+| `flow_setup_slack` | at least 0 ns | 2.183 |  |  | typical | 2.183 | logic |
+| `flow_hold_slack` | at least 0 ns | 0.0986 |  |  | typical | 0.0986 | logic |
 
 The rows from `ota_cv_reach` to `cv_sequence` are those of the voltammetry
 mode and of over-range on range 1 (section 1). `cv_zero` meets its 8 mV at
-fast_hot by 0.13 mV: the held value at zero current sits 5.8 to 7.9 mV above
+fast_hot by 1.09 mV: the held value at zero current sits 5.8 to 6.9 mV above
 the zero computed from the capacitances, and a normal conversion at zero
-current reads 3.9 to 7.5 mV above `vref` over the corners (conversion 0 of
+current reads 2.6 to 6.0 mV above `vref` over the corners (conversion 0 of
 the `cv` deck, same run), so most of it is the channel's own offset at zero
 current, the same in both modes, which the chip's calibration removes
 (datasheet, section 6).
 
 The range-1 over-range checks cost transfer accuracy on range 1: `transfer`
 read 1.29, 1.15 and 1.52 % FS at the three corners in the CI run of 383b42e,
-before them, and 1.76, 1.51 and 2.13 % FS here. That is about 6 mV, or
-120 fC on 20 pF, for the three strobes in a range-1 integration, of the order
-of the charge that the preamplifier's input pair kicks back into `in` as its
-drains swing. The kickback was not run apart.
+before them, and 1.66, 1.41 and 2.03 % FS here. That is 2.6 to 5.1 mV, or
+50 to 100 fC on 20 pF, for the three strobes in a range-1 integration, of
+the order of the charge that the preamplifier's input pair kicks back into `in`
+as its drains swing. The kickback was not run apart.
 
-The held value at 10 uA on range 1 (`held`, extracted core, same run), with
-re-referencing and without it, and the charge left on the 1 nF double layer
-are given in the following table.
+The held value at 10 uA on range 1 (`held`, extracted core, same run) is
+given in the following table: 5 ns before `hold_valid` falls, at the worst
+instant while it is high, and without re-referencing (just before F3
+closes), with the charge left on the 1 nF double layer. The bench runs the
+sequencer, its outputs through sg13g2_buf_2 cells with 50 fF, and judges the
+fourth conversion after reset.
 
-| Corner | Error, re-referenced (mV) | Error, not re-referenced (mV) | Double-layer charge (pC) |
-|---|---|---|---|
-| typical | -0.18 | 5.93 | 0.592 |
-| slow_cold | 0.48 | 13.50 | 0.599 |
-| fast_hot | -1.05 | -3.86 | 0.629 |
+| Corner | Error at the end of hold_valid (mV) | Worst error inside hold_valid (mV) | Error, not re-referenced (mV) | Double-layer charge (pC) |
+|---|---|---|---|---|
+| typical | 0.52 | 0.52 | 4.71 | 0.454 |
+| slow_cold | 1.20 | 1.20 | 11.84 | 0.434 |
+| fast_hot | -0.64 | -0.64 | -4.35 | 0.495 |
 
 The ideal is vref less the charge that flowed through C1 and C2 in the same
 run over their capacitance, read from the two capacitors' own voltages, so it
@@ -237,7 +242,7 @@ same run; DRC 0, LVS match, 66,969 um2), is given below.
 | `core_f2_step` | -8.3 to 4.7 mV | -2.536 | -1.402 | -5.324 | fast_hot | 2.976 | extracted core |
 
 The peak of `we` at the pin in the 0.4 uA step case is 148.9 mV at typical
-(121.0 at slow_cold, 170.1 at fast_hot, extracted core, same run). It is a
+(120.9 at slow_cold, 169.9 at fast_hot, extracted core, same run). It is a
 spike of about a nanosecond while F1 closes and `we` shares charge with `out`.
 The double layer moves by the `overrange_step_we` figures above.
 
@@ -248,40 +253,37 @@ sign-off ran beside them.
 
 | Bench | Runs | Longest run (min) | Sum of runs (min) |
 |---|---|---|---|
-| `overrange` | 3 | 16.4 | 46.6 |
-| `cv_scan` | 3 | 12.0 | 35.8 |
-| `comparator` | 34 | 0.7 | 21.7 |
-| `search` | 3 | 5.3 | 15.6 |
-| `ranges` | 1 | 14.7 | 14.7 |
-| `cv` | 3 | 3.9 | 11.4 |
-| `overload` | 3 | 3.9 | 10.6 |
-| `inl` | 3 | 3.0 | 8.8 |
-| `offset` | 30 | 0.4 | 8.0 |
-| `transfer` | 3 | 2.6 | 7.7 |
-| `model` | 3 | 2.0 | 6.0 |
-| `cv_overrange` | 3 | 1.2 | 3.6 |
-| `held` | 3 | 0.9 | 2.5 |
-| `comparator_cv` | 3 | 0.9 | 2.5 |
-| `power` | 1 | 2.5 | 2.5 |
+| `overrange` | 3 | 18.9 | 53.5 |
+| `cv_scan` | 3 | 14.5 | 41.9 |
+| `comparator` | 34 | 1.0 | 29.0 |
+| `search` | 3 | 6.5 | 19.1 |
+| `ranges` | 1 | 17.5 | 17.5 |
+| `cv` | 3 | 5.6 | 16.0 |
+| `overload` | 3 | 4.0 | 11.4 |
+| `inl` | 3 | 3.9 | 11.1 |
+| `transfer` | 3 | 3.1 | 9.3 |
+| `offset` | 30 | 0.4 | 9.2 |
+| `model` | 3 | 2.5 | 7.4 |
+| `held` | 3 | 2.3 | 6.4 |
+| `cv_overrange` | 3 | 1.5 | 4.5 |
+| `comparator_cv` | 3 | 1.2 | 3.4 |
+| `flow` | 1 | 2.7 | 2.7 |
+| `power` | 1 | 2.4 | 2.4 |
+| `loop` | 3 | 0.9 | 2.3 |
 | `startup` | 3 | 0.7 | 2.0 |
-| `flow` | 1 | 1.9 | 1.9 |
-| `loop` | 3 | 0.6 | 1.7 |
-| `ota_reach` | 3 | 0.4 | 1.1 |
-| `rtl` | 1 | 1.0 | 1.0 |
-| `noise` | 3 | 0.1 | 0.2 |
+| `ota_reach` | 3 | 0.5 | 1.4 |
+| `rtl` | 1 | 1.3 | 1.3 |
+| `noise` | 3 | 0.1 | 0.3 |
 | `tap_amplifier` | 3 | 0.0 | 0.0 |
-| all | 116 | | 206.0 |
+| all | 116 | | 252.0 |
 
-The channel's rows took 27.6 minutes and its planted faults 4.2 minutes, and
-the whole of `.ci/run` took 33.1 minutes, over the 30 minutes that the
-project keeps it to, so `ci_time` stays open. The voltammetry, overload, CV
-tap and OTA reach benches add 65 of the 206 minutes of runs. The two earlier
-CI runs of this work took 37.1 minutes (dd83c65) and 36.6 minutes (509f543)
-on the same machine with the same benches but for the `cv` deck's four
-further conversions. A last CI run on commit 7583810, which changed only
-documents and the pending list, gave the same values to the last digit and
-took 38.5 minutes (243 minutes of runs), so the run time moves by 15 % or
-more from run to run on this machine.
+The channel's rows took 34.4 minutes and its planted faults 5.0 minutes,
+and the whole of `.ci/run` took 40.8 minutes, over the 30 minutes that the
+project keeps it to, so `ci_time` stays open. The runs add up to 252
+minutes. Against the CI run of f082675 (33.1 minutes, 206 minutes of runs)
+every cosimulated deck converts three cycles longer per conversion, and
+`held` now runs the sequencer; the run time also moves by 15 % or more from
+run to run on this machine (38.5 minutes for the same figures on 7583810).
 
 ## 3 Use
 

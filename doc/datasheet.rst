@@ -202,9 +202,10 @@ The phases of a conversion are given in the following table. A strobe rises
 on the falling clock edge in the cycle named and falls on the next rising
 edge, where the sequencer takes the decision. F5 stays closed and F6 open
 except in CV mode (section 10). The strobe's fall and a change of tap kick
-the isolated hold by about 20 mV for a few nanoseconds, so the re-reference
-phase keeps a whole cycle free of such edges on either side of
-``hold_valid``.
+the isolated hold for a few nanoseconds, by 6.3 to 9.4 mV at the start of
+re-reference cycle 3 over the corners (``held`` runs of the CI run of
+section 4, extracted core), so the re-reference phase keeps a whole cycle
+free of such edges on either side of ``hold_valid``.
 
 .. list-table::
    :header-rows: 1

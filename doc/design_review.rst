@@ -507,7 +507,7 @@ layer, a small reversed current) ran to their ends at typical and fast_hot.
    * - 43
      - The hold moves inside ``hold_valid``
      - serious
-     - Strobes and a tap change inside it kicked the hold 18 to 23.5 mV
+     - Strobes and a tap change inside it kicked the hold 13.8 to 23.5 mV
        below ideal.
      - Seven re-reference cycles, ``hold_valid`` a cycle clear of every edge.
      - Row ``held_valid_window``, the logic's testbench.

@@ -499,9 +499,9 @@ that name the drawn core, its layout or a CI run on it.
        pair's tail and the selected tap follow. The input pair's gate
        capacitance carries that to the hold, whose plate ``x`` reaches
        ``vref`` only through F3 and 200 ohm, so for a few nanoseconds ``x``
-       moves with it (12.6 mV of the hold's 18.2 mV at typical). A bench of
-       the channel held
-       in re-reference with the comparator strobed as in the sequence gave
+       moves with it (12.6 mV of the hold's 18.2 mV at typical). A deck of
+       the channel held in re-reference with the comparator strobed as in
+       the sequence (run here and not kept, extracted core) gave
        -18.8 mV at typical, -7.6 mV with the latch's input pair cut from
        16 to 2 um2, and -3.8 mV with a cascode under the preamplifier's
        pair as well; the tap change still reached the hold through the
@@ -512,8 +512,9 @@ that name the drawn core, its layout or a CI run on it.
        a cycle after it falls. A range-1 conversion takes 21 cycles rather
        than 18. ``held`` (signoff sim, extracted core, before the latch change
        below) then read 0.49, 1.18 and -0.70 mV at the worst instant of the
-       window, within 0.03 mV of its end. The logic's testbench fails any switch, tap or strobe edge within
-       a cycle of ``hold_valid`` and any status change inside it.
+       window, within 0.03 mV of its end. The logic's testbench fails any
+       switch, tap or strobe edge within a cycle of ``hold_valid`` and any
+       status change inside it.
    * - With the new sequence ``cv_zero`` read 8.06 mV at fast_hot, against
        8 mV (``cv`` at fast_hot, signoff sim, extracted core; 7.87 mV in
        the CI run of f082675).
@@ -524,10 +525,10 @@ that name the drawn core, its layout or a CI run on it.
        11.02 pF for that end against 10.93 pF on a quiet hold and put the
        zero 2 mV high (typical). Moved to the quiet cycle 6, the step gave
        the true figure, over the limit.
-     - The latch's input pair is cut from 16 to 2 um2. The charge that each
-       strobe leaves in the integrator falls with its kick: ``cv_zero``
+     - The latch's input pair is cut from 16 to 2 um2, which cuts the kick
+       of each strobe and the charge it leaves in the integrator: ``cv_zero``
        6.91 mV at fast_hot and 6.32 mV at typical, ``cv_transfer`` 1.22 %
-       against 1.34 % FS at fast_hot. The comparator's threshold moved from
-       -97.54 to -99.54 mV at typical, because the latch's kick no longer
-       shifts the preamplifier's outputs, and its decision from 8.3 to
-       6.5 ns (``comparator``, schematic).
+       against 1.34 % FS at fast_hot (signoff sim, extracted core). The
+       comparator's threshold moved from -97.54 to -99.54 mV at typical and
+       its decision from 8.3 to 6.5 ns (``comparator``, schematic); the
+       cause of the threshold's move was not run apart.

@@ -48,7 +48,7 @@ module tetrarange_ctrl (
     // Re-reference: F3 settles x in cycle 0, thr is strobed in cycle 1 and high
     // in cycle 2, and hold_valid covers cycles 4 and 5. The strobe's fall and
     // the tap's return at the start of cycle 3 kick the isolated hold by up to
-    // 25 mV for a few nanoseconds, and F4 closes after cycle 6, so a whole
+    // 10 mV for a few nanoseconds, and F4 closes after cycle 6, so a whole
     // cycle on either side keeps every edge that moves the hold out of the
     // window.
     localparam int REREF_CYCLES     = 7;

@@ -87,9 +87,10 @@ A conversion on a range of N integrate cycles lasts N + 13 cycles of the
 reconnect (3). In re-reference F3 takes `x` to `vref` in cycle 0, the
 comparator checks `thr` in cycle 1 and `high` in cycle 2 on the finished
 hold, and `hold_valid` is high in cycles 4 and 5. Each strobe's fall and each
-change of tap kick the isolated hold by about 20 mV for a few nanoseconds, so
-no switch, tap or strobe edge falls inside `hold_valid` or within a cycle of
-either of its edges, and the ADC may sample the hold at any instant of the
+change of tap kick the isolated hold for a few nanoseconds (6.3 to 9.4 mV at
+the start of cycle 3 over the corners, `held` in the CI run of section 2,
+extracted core), so no switch, tap or strobe edge falls inside `hold_valid`
+or within a cycle of either of its edges, and the ADC may sample the hold at any instant of the
 window.
 
 On every range the comparator checks the `low` and `high` taps during
